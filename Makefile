@@ -1,19 +1,29 @@
 # alblna build and test
 
-PYTHON ?= python3
-CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
+KLAYOUT_PYTHON ?= $(PYTHON_EXE)
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+
+CONFIGS := signoff/core.toml signoff/alblna.toml
 RTL := build/rtl/test_ctrl.so
+GDS := build/layout/core.gds
 CORNERS := tt slow_hot slow_cold fast_cold
 comma := ,
 space := $(subst ,, )
 
-.PHONY: all setup test pytest signoff main bias-sweep calibrate testmode-tolerance clean
+.PHONY: all setup layout test pytest signoff main bias-sweep calibrate testmode-tolerance crossings clean
 
-all: $(RTL)
+all: $(RTL) $(GDS)
 
-# Install the Python packages
-setup:
-	$(PYTHON) -m pip install -q -r requirements.txt
+# Build the Python environment
+setup: $(VENV)/.installed
+
+$(VENV)/.installed: requirements.txt
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+	touch $@
 
 # Compile the controller for d_cosim with Verilator
 # vlnggen names its library after a .v source, so the RTL is copied under that
@@ -26,37 +36,50 @@ $(RTL): rtl/test_ctrl.sv
 	cd build/rtl && ngspice -- vlnggen -sv --x-initial-edge test_ctrl.v > vlnggen.log 2>&1 || { cat vlnggen.log; exit 1; }
 	test -f $@
 
+# Draw the core
+layout: $(GDS)
+
+$(GDS): $(wildcard layout/*.py)
+	@mkdir -p $(dir $@)
+	$(KLAYOUT_PYTHON) layout/core.py $@ build/layout/straps.txt
+
 # Run the measurement tests and the whole sign-off
 test: all pytest signoff
 
-pytest:
+pytest: setup
 	$(PYTHON) -m pytest -q tests
 
-signoff: all
+signoff: all setup
 	@for config in $(CONFIGS); do \
 	    echo "== signoff run $$config"; \
+	    start=$$(date +%s); \
 	    signoff run $$config || exit 1; \
+	    echo "== $$config took $$(( $$(date +%s) - start )) s"; \
 	done
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
 # Run the whole-circuit benches at the typical corner
-main: all
+main: all setup
 	@for bench in sp noise function power; do \
 	    signoff sim signoff/alblna.toml $$bench --corner tt || exit 1; \
 	done
 
 # Sweep the bias block over temperature at every corner
-bias-sweep:
+bias-sweep: setup
 	signoff sim signoff/alblna.toml bias_sweep --corner $(subst $(space),$(comma),$(CORNERS)) --at temp=-40,0,27,65,105 -j 2
 
 # Fix the test-mode calibration constant at tt
-calibrate: all
+calibrate: all setup
 	$(PYTHON) scripts/calibrate.py
 
 # Compare the testmode estimate at reltol 1e-4 and 1e-5
-testmode-tolerance: all
+testmode-tolerance: all setup
 	$(PYTHON) scripts/tolerance.py
+
+# Run each block's shortest bench at the crossing corners
+crossings: all setup
+	signoff sim signoff/crossings/crossings.toml sp,noise,bias_sweep,detector_check,mux_check,bias_step --corner slow_fast_lo,slow_fast_hi,fast_slow_lo,fast_slow_hi,slow_cold,fast_hot_lo -j 4
 
 clean:
 	rm -rf build

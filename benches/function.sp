@@ -2,7 +2,7 @@ alblna transient gain at 10 GHz
 
 .include ../circuits/alblna.spice
 
-Xdut rfin rfout iref atest vdd 0 tst_rst_n tst_clk tst_data tst_load alblna
+Xdut rfin rfout iref atest vdd vss tst_rst_n tst_clk tst_data tst_load alblna
 
 .include mission_drive.spice
 

@@ -1,8 +1,8 @@
 * Tester in mission mode
 
-* supply ramp through the probe contact
+* supply ramp through the leads
 Vsupply supply 0 pwl(0 0 5n 0 25n {vdd})
-Rsupply supply vdd 0.5
+.include leads.spice
 
 * bias and meter
 Iref 0 iref pwl(0 0 5n 0 25n 100u)

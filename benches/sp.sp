@@ -3,24 +3,25 @@ alblna S-parameters
 .include ../circuits/alblna_analog.spice
 .param testmode=0
 
-Xdut rfin rfout iref atest det_en chan0 chan1 chan2 chan3 chan4 chan5 chan6 chan7 vdd 0 alblna_analog
+Xdut rfin rfout iref atest det_en chan0 chan1 chan2 chan3 chan4 chan5 chan6 chan7 vdd vss alblna_analog
 
 * supply and bias
-Vsupply vdd 0 {vdd}
+Vsupply supply 0 {vdd}
+.include leads.spice
 Iref 0 iref 100u
 Rref_source iref 0 1meg
 
 * test controls tied to the rails
 * Test mode enables the detectors and reads the input detector.
-Vdet det_en 0 {testmode*vdd}
-Vchan0 chan0 0 {(1-testmode)*vdd}
-Vchan1 chan1 0 {testmode*vdd}
-Vchan2 chan2 0 0
-Vchan3 chan3 0 0
-Vchan4 chan4 0 0
-Vchan5 chan5 0 0
-Vchan6 chan6 0 0
-Vchan7 chan7 0 0
+Vdet det_en vss {testmode*vdd}
+Vchan0 chan0 vss {(1-testmode)*vdd}
+Vchan1 chan1 vss {testmode*vdd}
+Vchan2 chan2 vss 0
+Vchan3 chan3 vss 0
+Vchan4 chan4 vss 0
+Vchan5 chan5 vss 0
+Vchan6 chan6 vss 0
+Vchan7 chan7 vss 0
 
 * tester meter
 Rmeter atest 0 10meg

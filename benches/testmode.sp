@@ -9,11 +9,11 @@ alblna test-mode gain estimate
 * testmode-tolerance shows that the estimate does not move with it.
 .option reltol=1e-4 vntol=1e-7
 
-Xdut rfin rfout iref atest vdd 0 tst_rst_n tst_clk tst_data tst_load alblna
+Xdut rfin rfout iref atest vdd vss tst_rst_n tst_clk tst_data tst_load alblna
 
-* supply through the probe contact
+* supply through the leads
 Vsupply supply 0 {vdd}
-Rsupply supply vdd 0.5
+.include leads.spice
 
 * bias and meter
 Iref 0 iref 100u

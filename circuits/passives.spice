@@ -15,3 +15,19 @@ Xcb b vss cparasitic c={cend}
 .subckt pad node vss c=60f
 Xpad node vss cparasitic c={c}
 .ends pad
+
+* straight metal strap
+* Partial self-inductance of a straight bar of rectangular section, with the
+* metal's own sheet resistance. Rparasitic carries aluminium's tc1.
+.subckt strap a b length=10u width=2u thick=3u sheet=0.011
+.param lstrap={2e-7*length*(ln(2*length/(width+thick)) + 0.5 + 0.2235*(width+thick)/length)}
+.param rstrap={sheet*length/width}
+L1 a mid {lstrap}
+Xloss mid b Rparasitic r={rstrap}
+.ends strap
+
+* package lead
+.subckt lead a b henry=1n ohms=0.5
+L1 a mid {henry}
+Xloss mid b Rparasitic r={ohms}
+.ends lead

@@ -1,14 +1,14 @@
 * Stage 2, common emitter
 
-.subckt stage2 in base out rfo vdd vss
+.subckt stage2 in base out emit rfo vdd vss
 
 * interstage DC block
 XCc in base cap_cmim w=11.2u l=11.2u $ 188 fF, series-resonates Lm near the top of the band
 
 * Q2, 24 emitter units
-XQ2a out base vss vss npn13G2 Nx=8 $ 6 mA over 24 units, the same density as its reference leg
-XQ2b out base vss vss npn13G2 Nx=8
-XQ2c out base vss vss npn13G2 Nx=8
+XQ2a out base emit vss npn13G2 Nx=8 $ 6 mA over 24 units, the same density as its reference leg
+XQ2b out base emit vss npn13G2 Nx=8
+XQ2c out base emit vss npn13G2 Nx=8
 
 * load damping
 XRd2 vdd out vss rppd w=3.49u l=1.72u $ 150 ohm across Ld2, sets the 14 GHz peak's width

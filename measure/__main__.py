@@ -5,10 +5,11 @@ import re
 import sys
 from pathlib import Path
 
-from . import noise, sparams, testmode, tone
+from . import noise, sparams, step, testmode, tone
 from .sparams import MeasurementError
 
 TONE_HZ = 10e9
+SETTLE_S = 100e-9
 
 
 def printed(log, names):
@@ -41,6 +42,13 @@ def function(folder):
     return {"gain_db": gain}
 
 
+def bias_step(folder):
+    time, base = tone.load(folder / "step.txt", ["time", "v(b1)"])
+    read = printed(folder / "run.log", ["step_up", "step_down", "step_end"])
+    edges = [read["step_up"], read["step_down"]]
+    return {"overshoot_pct": step.worst_overshoot_pct(time, base, edges, read["step_end"], SETTLE_S)}
+
+
 READINGS = ["input_off", "input_on", "output_off", "output_on", "supply_off", "supply_on", "s21_10g_db"]
 
 
@@ -55,7 +63,7 @@ def testmode_error(folder):
     return {"estimate_db": estimate, "error_db": abs(estimate - read["s21_10g_db"])}
 
 
-BENCHES = {"sp": sp, "noise": noise_figures, "function": function, "testmode": testmode_error}
+BENCHES = {"sp": sp, "bias_step": bias_step, "noise": noise_figures, "function": function, "testmode": testmode_error}
 
 
 def main(arguments):

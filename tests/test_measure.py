@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from measure import noise, sparams, testmode, tone
+from measure import noise, sparams, step, testmode, tone
 from measure.sparams import MeasurementError
 
 CASES = Path(__file__).parent / "cases"
@@ -195,3 +195,64 @@ def test_testmode_post_reads_the_log_and_fails_on_a_missing_reading(tmp_path):
     (tmp_path / "run.log").write_text("\n".join(lines[1:]) + "\n")
     with pytest.raises(MeasurementError, match="input_off"):
         testmode_error(tmp_path)
+
+
+# Bias loop step
+def ringing_pulse(time, edge, damping, swing, natural_hz=30e6, final=0.2):
+    """A second-order loop's response to a current step at a node it holds, settling at final times the swing."""
+    omega = 2 * np.pi * natural_hz
+    ringing = omega * np.sqrt(1 - damping ** 2)
+    after = np.clip(time - edge, 0, None)
+    pulse = np.exp(-damping * omega * after) * np.sin(ringing * after) / np.sqrt(1 - damping ** 2)
+    return np.where(time > edge, swing * (pulse + final * (1 - np.exp(-after / 2e-9))), 0.0)
+
+
+def second_order_overshoot_pct(damping):
+    return 100 * np.exp(-np.pi * damping / np.sqrt(1 - damping ** 2))
+
+
+@pytest.mark.parametrize("damping", [0.3, 0.456, 0.7])
+@pytest.mark.parametrize("sign", [1, -1])
+def test_overshoot_of_a_second_order_loop(damping, sign):
+    time = np.linspace(0, 1e-6, 20001)
+    values = 0.9 + ringing_pulse(time, 100e-9, damping, sign * 1e-3, final=0.0)
+    found = step.overshoot_pct(time, values, 100e-9, 1e-6, 100e-9)
+    assert found == pytest.approx(second_order_overshoot_pct(damping), rel=0.02, abs=0.05)
+
+
+def test_a_pulse_that_settles_without_ringing_reads_zero():
+    time = np.linspace(0, 1e-6, 20001)
+    after = np.clip(time - 100e-9, 0, None)
+    values = 0.9 + np.where(time > 100e-9, 1e-3 * (np.exp(-after / 50e-9) - np.exp(-after / 5e-9)) + 1e-4, 0.0)
+    assert step.overshoot_pct(time, values, 100e-9, 1e-6, 100e-9) == pytest.approx(0.0, abs=1e-3)
+
+
+@pytest.mark.parametrize("ringing_first", [True, False])
+def test_the_worse_edge_is_found_in_either_order(ringing_first):
+    time = np.linspace(0, 2e-6, 40001)
+    first, second = (0.3, 0.8) if ringing_first else (0.8, 0.3)
+    values = 0.9 + ringing_pulse(time, 100e-9, first, 1e-3, final=0.0)
+    values = values + ringing_pulse(time, 1100e-9, second, -1e-3, final=0.0)
+    found = step.worst_overshoot_pct(time, values, [100e-9, 1100e-9], 2e-6, 100e-9)
+    assert found == pytest.approx(second_order_overshoot_pct(0.3), rel=0.02)
+
+
+def test_a_node_that_does_not_move_fails():
+    time = np.linspace(0, 1e-6, 1001)
+    with pytest.raises(MeasurementError, match="does not move"):
+        step.overshoot_pct(time, np.full_like(time, 0.9), 100e-9, 1e-6, 100e-9)
+    with pytest.raises(MeasurementError, match="too few points"):
+        step.overshoot_pct(time, np.full_like(time, 0.9), 2e-6, 3e-6, 100e-9)
+
+
+def test_bias_step_post_fails_without_its_edge_times(tmp_path):
+    from measure.__main__ import bias_step
+    time = np.linspace(0, 2.1e-6, 4201)
+    values = 0.9 + ringing_pulse(time, 100e-9, 0.5, 1e-4) + ringing_pulse(time, 1100e-9, 0.5, -1e-4)
+    rows = "\n".join(f"{t:e} {v:.12e}" for t, v in zip(time, values))
+    (tmp_path / "step.txt").write_text("time v(b1)\n" + rows + "\n")
+    (tmp_path / "run.log").write_text("step_up = 100e-9\nstep_down = 1100e-9\nstep_end = 2100e-9\n")
+    assert bias_step(tmp_path)["overshoot_pct"] == pytest.approx(second_order_overshoot_pct(0.5), rel=0.05)
+    (tmp_path / "run.log").write_text("step_up = 100e-9\nstep_end = 2100e-9\n")
+    with pytest.raises(MeasurementError, match="step_down"):
+        bias_step(tmp_path)
