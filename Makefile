@@ -79,7 +79,7 @@ testmode-tolerance: all setup
 
 # Run each block's shortest bench at the crossing corners
 crossings: all setup
-	signoff sim signoff/crossings/crossings.toml sp,noise,bias_sweep,detector_check,mux_check,bias_step --corner slow_fast_lo,slow_fast_hi,fast_slow_lo,fast_slow_hi,slow_cold,fast_hot_lo -j 4
+	signoff sim benches/crossings.toml sp noise bias_sweep detector_check mux_check bias_step --corner slow_fast_lo,slow_fast_hi,fast_slow_lo,fast_slow_hi,slow_cold,fast_hot_lo -j 4
 
 clean:
 	rm -rf build

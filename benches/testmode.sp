@@ -69,9 +69,9 @@ echo s21_10g_db = $&s21_10g_db
 echo calibration_db = $&calibration_db
 
 echo testmode: tester sequence to 860 ns
-save v(atest) v(vdd) i(Vsupply)
-+ @q.xdut.xanalog.xcore.xstage1.xq1a.qnpn13g2[ic] @q.xdut.xanalog.xcore.xstage1.xq1b.qnpn13g2[ic] @q.xdut.xanalog.xcore.xstage1.xq1c.qnpn13g2[ic]
-+ @q.xdut.xanalog.xcore.xstage2.xq2a.qnpn13g2[ic] @q.xdut.xanalog.xcore.xstage2.xq2b.qnpn13g2[ic] @q.xdut.xanalog.xcore.xstage2.xq2c.qnpn13g2[ic]
+* Read each stage's emitter current in its off-core return, whose names do
+* not change when the core is extracted.
+save v(atest) v(vdd) i(Vsupply) l.xdut.xanalog.xoffcore.xle.l1#branch l.xdut.xanalog.xoffcore.xstrap_emit2.l1#branch
 tran 1n 860n
 
 * average each reading over 200 tone periods
@@ -82,9 +82,9 @@ meas tran output_off avg v(atest) from=600n to=620n
 meas tran supply_off avg v(atest) from=760n to=780n
 meas tran supply_on avg v(atest) from=840n to=860n
 
-* collector currents with the tone off and on
-let ic1 = @q.xdut.xanalog.xcore.xstage1.xq1a.qnpn13g2[ic] + @q.xdut.xanalog.xcore.xstage1.xq1b.qnpn13g2[ic] + @q.xdut.xanalog.xcore.xstage1.xq1c.qnpn13g2[ic]
-let ic2 = @q.xdut.xanalog.xcore.xstage2.xq2a.qnpn13g2[ic] + @q.xdut.xanalog.xcore.xstage2.xq2b.qnpn13g2[ic] + @q.xdut.xanalog.xcore.xstage2.xq2c.qnpn13g2[ic]
+* emitter currents with the tone off and on
+let ic1 = l.xdut.xanalog.xoffcore.xle.l1#branch
+let ic2 = l.xdut.xanalog.xoffcore.xstrap_emit2.l1#branch
 meas tran ic1_off avg ic1 from=340n to=360n
 meas tran ic1_on avg ic1 from=420n to=440n
 meas tran ic2_off avg ic2 from=340n to=360n

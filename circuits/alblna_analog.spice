@@ -22,10 +22,10 @@ Xlm out1 in2 vss inductor_q12 henry=0.47n $ absorbs the interstage capacitance
 Xld2 vdd out2 vss inductor_q12 henry=0.62n $ stage 2 peak near 14 GHz
 
 * straps
-Xstrap_rfin lb_core in1 strap length=30u width=4u thick=3u sheet=0.011
-Xstrap_emit1 emit1 le_top strap length=40u width=10u thick=3u sheet=0.011
-Xstrap_emit2 emit2 vss strap length=40u width=10u thick=3u sheet=0.011
-Xstrap_rfout rfout_core rfout strap length=30u width=4u thick=3u sheet=0.011
+Xstrap_rfin lb_core in1 strap length=6.4u width=8u thick=3u sheet=0.011
+Xstrap_emit1 emit1 le_top strap length=6u width=6u thick=3u sheet=0.011
+Xstrap_emit2 emit2 vss strap length=6u width=6u thick=3u sheet=0.011
+Xstrap_rfout rfout_core rfout strap length=8.2u width=10u thick=3u sheet=0.011
 
 .ends offcore
 

@@ -3,7 +3,7 @@
 .subckt stage2 in base out emit rfo vdd vss
 
 * interstage DC block
-XCc in base cap_cmim w=11.2u l=11.2u $ 188 fF, series-resonates Lm near the top of the band
+XCc base in cap_cmim w=11.2u l=11.2u $ 188 fF, series-resonates Lm near the top of the band, its bottom plate on the interstage side
 
 * Q2, 24 emitter units
 XQ2a out base emit vss npn13G2 Nx=8 $ 6 mA over 24 units, the same density as its reference leg

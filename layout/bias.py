@@ -260,6 +260,15 @@ def draw(layout):
         rect(layout, cell, "Metal3", mirror_x(end, side), top_bar[0], mirror_x(end + 1.0, side), HEIGHT)
         block.pin("b" + k, "Metal3", mirror_x(end, side), HEIGHT - 2.0, mirror_x(end + 1.0, side), HEIGHT)
 
+        # drop b1 to the bottom edge for the test mux
+        # b1 is high impedance, so the drop stays on Metal3, 2 um clear of the chain's tap via and every other line,
+        # and below the core's decoupling caps on Metal5 and TopMetal1.
+        if side == 0:
+            drop = end + 3.0
+            rect(layout, cell, "Metal3", end, top_bar[0], drop + 1.0, top_bar[0] + 1.0)
+            rect(layout, cell, "Metal3", drop, 0, drop + 1.0, top_bar[0] + 1.0)
+            block.pin("b1", "Metal3", drop, 0, drop + 1.0, 2.0)
+
         # place the base resistor between the leg and the filter strap
         base_y = LEG_LINE + 0.9
         base_length = length(SIZE["base"])
