@@ -2,12 +2,12 @@ alblna bias reference loop step
 
 .include ../circuits/alblna_analog.spice
 
-* amplifier as the analog level holds it, with b1 reachable
+* build the analog level with b1 reachable
 Xoffcore rfin rfout in1 emit1 out1 in2 out2 emit2 rfout_core iref atest vdd vss offcore
 Xcore rfin in1 emit1 out1 in2 out2 emit2 rfout_core iref det_en det_in det_out dbias s1 s2 b1 vdd vss core
 Xmux chan0 chan1 chan2 chan3 chan4 chan5 chan6 chan7 det_in det_out s1 s2 b1 dbias atest vdd vss test_mux
 
-* supply, bias and terminations
+* supply, bias and terminate
 Vsupply supply 0 {vdd}
 .include leads.spice
 Iref 0 iref 100u
@@ -17,7 +17,7 @@ Rload rfout 0 50
 Rmeter atest 0 10meg
 Cmeter atest 0 2p
 
-* test controls in mission mode
+* hold mission mode
 Vdet det_en vss 0
 Vchan0 chan0 vss {vdd}
 Vchan1 chan1 vss 0
@@ -28,7 +28,7 @@ Vchan5 chan5 vss 0
 Vchan6 chan6 vss 0
 Vchan7 chan7 vss 0
 
-* current step into the reference base
+* step the current into the reference base
 * 100 nA moves b1 by well under a millivolt, so the loop stays linear. Each
 * edge takes 1 ns. The responses are a few hundred microvolts on a node near
 * 0.9 V, so reltol is tightened to keep the ringing above the solver's error.

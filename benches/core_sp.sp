@@ -2,11 +2,11 @@ alblna core S-parameters
 
 .include ../circuits/alblna_analog.spice
 
-* core with its off-core parts, test mode off
+* place the core with its off-core parts
 Xoffcore rfin rfout in1 emit1 out1 in2 out2 emit2 rfout_core iref atest vdd vss offcore
 Xcore rfin in1 emit1 out1 in2 out2 emit2 rfout_core iref det_en det_in det_out dbias s1 s2 b1 vdd vss core
 
-* supply, bias and detector enable
+* supply and bias, detectors off
 Vsupply supply 0 {vdd}
 .include leads.spice
 Iref 0 iref 100u
@@ -14,7 +14,7 @@ Rref_source iref 0 1meg
 Vdet det_en vss 0
 Rmeter atest 0 10meg
 
-* RF ports
+* drive the RF ports
 Vport1 rfin 0 dc 0 ac 1 portnum 1 z0 50
 Vport2 rfout 0 dc 0 ac 1 portnum 2 z0 50
 

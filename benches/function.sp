@@ -6,7 +6,7 @@ Xdut rfin rfout iref atest vdd vss tst_rst_n tst_clk tst_data tst_load alblna
 
 .include mission_drive.spice
 
-* -30 dBm tone from 450 ns
+* apply a -30 dBm tone from 450 ns
 * 20 mV of emf gives -30 dBm available from the 50 ohm source. The bias
 * takes up to 400 ns to settle at slow_cold.
 Vtone src 0 sin(0 20m 10g 450n)

@@ -1,16 +1,16 @@
 * Tester in mission mode
 
-* supply ramp through the leads
+* ramp the supply through the leads
 Vsupply supply 0 pwl(0 0 5n 0 25n {vdd})
 .include leads.spice
 
-* bias and meter
+* bias and load with the meter
 Iref 0 iref pwl(0 0 5n 0 25n 100u)
 Rref_source iref 0 1meg
 Rmeter atest 0 10meg
 Cmeter atest 0 2p
 
-* tester drivers, reset released at 60 ns
+* drive the tester's pins, releasing reset at 60 ns
 Vrst rst_drive 0 pwl(0 0 59n 0 60n {vdd})
 Rrst rst_drive tst_rst_n 50
 Vclk clk_drive 0 0

@@ -10,7 +10,7 @@ Vsupply supply 0 {vdd}
 Iref 0 iref 100u
 Rref_source iref 0 1meg
 
-* test controls in mission mode
+* hold mission mode
 Vdet det_en vss 0
 Vchan0 chan0 vss {vdd}
 Vchan1 chan1 vss 0
@@ -21,11 +21,11 @@ Vchan5 chan5 vss 0
 Vchan6 chan6 vss 0
 Vchan7 chan7 vss 0
 
-* tester meter
+* load with the tester's meter
 Rmeter atest 0 10meg
 Cmeter atest 0 2p
 
-* noiseless source and load
+* terminate without noise
 * The figure is the noise that the amplifier adds, referred to 290 K, so
 * neither termination may add its own.
 Vsource source 0 dc 0 ac 1

@@ -6,7 +6,7 @@ Xdut rfin rfout iref atest vdd vss tst_rst_n tst_clk tst_data tst_load alblna
 
 .include mission_drive.spice
 
-* RF ports
+* terminate the RF ports
 Rsource rfin 0 50
 Rload rfout 0 50
 

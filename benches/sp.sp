@@ -11,7 +11,7 @@ Vsupply supply 0 {vdd}
 Iref 0 iref 100u
 Rref_source iref 0 1meg
 
-* test controls tied to the rails
+* tie the test controls to the rails
 * Test mode enables the detectors and reads the input detector.
 Vdet det_en vss {testmode*vdd}
 Vchan0 chan0 vss {(1-testmode)*vdd}
@@ -23,11 +23,11 @@ Vchan5 chan5 vss 0
 Vchan6 chan6 vss 0
 Vchan7 chan7 vss 0
 
-* tester meter
+* load with the tester's meter
 Rmeter atest 0 10meg
 Cmeter atest 0 2p
 
-* RF ports
+* drive the RF ports
 Vport1 rfin 0 dc 0 ac 1 portnum 1 z0 50
 Vport2 rfout 0 dc 0 ac 1 portnum 2 z0 50
 

@@ -15,13 +15,13 @@ Xdut rfin rfout iref atest vdd vss tst_rst_n tst_clk tst_data tst_load alblna
 Vsupply supply 0 {vdd}
 .include leads.spice
 
-* bias and meter
+* bias and load with the meter
 Iref 0 iref 100u
 Rref_source iref 0 1meg
 Rmeter atest 0 10meg
 Cmeter atest 0 2p
 
-* RF ports
+* drive the RF ports
 * The 10 GHz tone of -25 dBm (35.6 mV of emf) is gated in series with port 1,
 * so the same ports serve the S-parameters and the transient.
 Vport1 rfin tone dc 0 ac 1 portnum 1 z0 50
@@ -29,7 +29,7 @@ Btone tone 0 v = v(gate) * 35.57m * sin(2 * pi * 10g * time)
 Vgate gate 0 pwl(0 0 360n 0 361n 1 540n 1 541n 0 780n 0 781n 1)
 Vport2 rfout 0 dc 0 ac 1 portnum 2 z0 50
 
-* tester drivers
+* drive the tester's pins
 * The clock runs in bursts, so each word waits in the shift register for its
 * load edge: 1000_1001 (input detector) loads at 260 ns, 1000_1010 (output
 * detector) at 460 ns and 1000_1111 (dbias, which follows vdd) at 720 ns. The
@@ -82,7 +82,7 @@ meas tran output_off avg v(atest) from=600n to=620n
 meas tran supply_off avg v(atest) from=760n to=780n
 meas tran supply_on avg v(atest) from=840n to=860n
 
-* emitter currents with the tone off and on
+* read the emitter currents with the tone off and on
 let ic1 = l.xdut.xanalog.xoffcore.xle.l1#branch
 let ic2 = l.xdut.xanalog.xoffcore.xstrap_emit2.l1#branch
 meas tran ic1_off avg ic1 from=340n to=360n
@@ -92,7 +92,7 @@ meas tran ic2_on avg ic2 from=420n to=440n
 meas tran vdd_off avg v(vdd) from=340n to=360n
 meas tran vdd_on avg v(vdd) from=420n to=440n
 
-* drift of each on reading against the 20 ns before it
+* compare each on reading with the 20 ns before it
 meas tran input_on_early avg v(atest) from=400n to=420n
 meas tran output_on_early avg v(atest) from=500n to=520n
 let input_drift_uv = (input_on - input_on_early) * 1e6

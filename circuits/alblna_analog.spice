@@ -3,25 +3,25 @@
 .include core.spice
 .include test_mux.spice
 
-* pads, off-core inductors and core straps
+* Place the pads, the off-core inductors and the core's straps.
 * The strap sizes are the main bars that layout/core.py reports for the drawn
 * core, whose extraction holds their capacitance but not their inductance.
 .subckt offcore rfin rfout in1 emit1 out1 in2 out2 emit2 rfout_core iref atest vdd vss
 
-* pads
+* load the pads
 Xpad_rfin rfin vss pad c=60f
 Xpad_rfout rfout vss pad c=60f
 Xpad_iref iref vss pad c=150f
 Xpad_atest atest vss pad c=150f
 
-* inductors
-Xlb rfin lb_core vss inductor_q12 henry=0.49n $ with Le, resonates the input near 10 GHz
-Xle le_top vss vss inductor_q12 henry=0.16n $ sets the input's real part, gm Le over the base-emitter capacitance
-Xld1 vdd out1 vss inductor_q12 henry=1.29n $ stage 1 peak near 8 GHz
-Xlm out1 in2 vss inductor_q12 henry=0.47n $ absorbs the interstage capacitance
-Xld2 vdd out2 vss inductor_q12 henry=0.62n $ stage 2 peak near 14 GHz
+* place the inductors
+Xlb rfin lb_core vss inductor_q12 henry=0.51n $ with Le, resonates the input near 10 GHz
+Xle le_top vss vss inductor_q12 henry=0.117n $ sets the input's real part with its strap and the ground lead
+Xld1 vdd out1 vss inductor_q12 henry=2.37n $ stage 1 load, low in the band
+Xlm out1 in2 vss inductor_q12 henry=0.556n $ absorbs the interstage capacitance
+Xld2 vdd out2 vss inductor_q12 henry=0.49n $ stage 2 load, high in the band
 
-* straps
+* add the core straps
 Xstrap_rfin lb_core in1 strap length=6.4u width=8u thick=3u sheet=0.011
 Xstrap_emit1 emit1 le_top strap length=6u width=6u thick=3u sheet=0.011
 Xstrap_emit2 emit2 vss strap length=6u width=6u thick=3u sheet=0.011

@@ -2,12 +2,12 @@
 
 .subckt bias iref base1 base2 s1 s2 b1 vdd vss
 
-* delta-VBE cell
+* set the delta-VBE current
 XQdiode iref iref vss vss npn13G2 Nx=1 $ one emitter unit carries iref
 XQwidlar gate iref widlar_emitter vss npn13G2 Nx=8 $ eight units at a quarter of iref, ln 32 keeps the law near T^0.75
-XRwidlar widlar_emitter vss vss rppd w=1u l=14.4u $ 3.77 kohm sets 25 uA at 27 C
+XRwidlar widlar_emitter vss vss rppd w=1u l=12.16u $ 3.2 kohm sets about 28 uA at 27 C
 
-* PMOS mirror, ratio ten
+* mirror it by ten
 XRdiode vdd diode_source vss rppd w=1u l=3.58u $ 1 kohm, a tenth of the sense width at the same length
 XMdiode gate gate diode_source vdd sg13_lv_pmos w=80u l=0.5u ng=8 as=16.7p ad=15.2p ps=93.34u pd=83.04u $ a tenth of each leg device, same fingers
 XRsense1 vdd s1 vss rppd w=10u l=3.58u $ 100 ohm drops 25 mV at 250 uA
@@ -23,7 +23,7 @@ XMleg2 leg2 gate s2 vdd sg13_lv_pmos w=800u l=0.5u ng=80 as=153.5p ad=152p ps=84
 * through the 65 kohm chain, so at power-up the stage took the leg's excess
 * current as base current and drew 40 mA for 100 ns.
 
-* stage 1 reference leg
+* build the stage 1 reference leg
 XQref1 leg1 b1 vss vss npn13G2 Nx=1 $ one unit at 250 uA, the density of the stage's 24 units at 6 mA
 XRbase1a leg1 filter1 vss rppd w=1u l=2.5u $ 0.7 kohm, delays the stage base by 14 ns with the filter cap, and with the 1.9 kohm makes one chain unit
 XCfilter1a filter1 vss cap_cmim w=66.6u l=66.6u $ a third of 20 pF, which shunts the leg's own noise and makes the stage base rise after the reference base
@@ -33,7 +33,7 @@ XRbase1b filter1 base1 vss rppd w=1u l=7.08u $ 1.9 kohm at the stage base, whose
 XCref1 b1 vss cap_cmim w=8.16u l=8.16u $ 0.1 pF holds the reference base, and more would let the stage base overtake it at power-up
 XClead1 leg1 b1 cap_cmim w=10u l=10u $ 0.15 pF lead
 
-* stage 2 reference leg
+* build the stage 2 reference leg
 XQref2 leg2 b2 vss vss npn13G2 Nx=1 $ one unit at 250 uA, the density of the stage's 24 units at 6 mA
 XRbase2a leg2 filter2 vss rppd w=1u l=2.5u $ 0.7 kohm, delays the stage base by 14 ns with the filter cap, and with the 1.9 kohm makes one chain unit
 XCfilter2a filter2 vss cap_cmim w=66.6u l=66.6u $ a third of 20 pF, which shunts the leg's own noise and makes the stage base rise after the reference base
@@ -47,7 +47,7 @@ XClead2 leg2 b2 cap_cmim w=10u l=10u $ 0.15 pF lead
 * count. The extra drop grows as beta falls, and lifts the stage current at
 * slow_hot from 7.6% to 5.6% below N times the leg current.
 
-* stage 1 compensation chain
+* chain stage 1
 XRcomp1_01 leg1 chain1_01 vss rppd w=1u l=9.85u
 XRcomp1_02 chain1_01 chain1_02 vss rppd w=1u l=9.85u
 XRcomp1_03 chain1_02 chain1_03 vss rppd w=1u l=9.85u
@@ -74,7 +74,7 @@ XRcomp1_23 chain1_22 chain1_23 vss rppd w=1u l=9.85u
 XRcomp1_24 chain1_23 chain1_24 vss rppd w=1u l=9.85u
 XRcomp1_25 chain1_24 b1 vss rppd w=1u l=9.85u
 
-* stage 2 compensation chain
+* chain stage 2
 XRcomp2_01 leg2 chain2_01 vss rppd w=1u l=9.85u
 XRcomp2_02 chain2_01 chain2_02 vss rppd w=1u l=9.85u
 XRcomp2_03 chain2_02 chain2_03 vss rppd w=1u l=9.85u

@@ -1,6 +1,6 @@
 * Off-core passives
 
-* lumped inductor
+* model an inductor
 * Rparasitic sets Q = 12 at 10 GHz and carries aluminium's tc1. The winding
 * capacitance is split to the ground ring at both ends, 7.5 fF per nH.
 .subckt inductor_q12 a b vss henry=1n
@@ -11,12 +11,12 @@ Xca a vss cparasitic c={cend}
 Xcb b vss cparasitic c={cend}
 .ends inductor_q12
 
-* bond pad
+* load a bond pad
 .subckt pad node vss c=60f
 Xpad node vss cparasitic c={c}
 .ends pad
 
-* straight metal strap
+* model a straight metal strap
 * Partial self-inductance of a straight bar of rectangular section, with the
 * metal's own sheet resistance. Rparasitic carries aluminium's tc1.
 .subckt strap a b length=10u width=2u thick=3u sheet=0.011
@@ -26,7 +26,7 @@ L1 a mid {lstrap}
 Xloss mid b Rparasitic r={rstrap}
 .ends strap
 
-* package lead
+* model a package lead
 .subckt lead a b henry=1n ohms=0.5
 L1 a mid {henry}
 Xloss mid b Rparasitic r={ohms}

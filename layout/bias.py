@@ -12,7 +12,7 @@ SIZE = {
     "diode": {"w": "80u", "l": "0.5u", "ng": "8"},
     "sense": {"w": "10u", "l": "3.58u"},
     "diode_sense": {"w": "1u", "l": "3.58u"},
-    "widlar": {"w": "1u", "l": "14.4u"},
+    "widlar": {"w": "1u", "l": "12.16u"},
     "base": {"w": "1u", "l": "2.5u"},
     "chain": {"w": "1u", "l": "9.85u"},
     "filter": {"w": "66.6u", "l": "66.6u"},
@@ -207,7 +207,8 @@ def draw(layout):
     tap_left = diode_x - 5.0
     tap_right = widlar_x + 17.0
     device(layout, cell, "ptap1", {"w": f"{tap_right - tap_left:.2f}u", "l": "1u"}, tap_left, NPN_TAP_Y)
-    rect(layout, cell, "Metal1", widlar_x - 1.33, NPN_TAP_Y + 0.5, widlar_x - 1.03, WIDLAR_Y + 0.8)
+    far_end = widlar_x + 13.5 - length(SIZE["widlar"])
+    rect(layout, cell, "Metal1", far_end - 0.43, NPN_TAP_Y + 0.5, far_end - 0.13, WIDLAR_Y + 0.8)
     rect(layout, cell, "Metal2", diode_x - 0.3, NPN_TAP_Y + 0.2, diode_x + 0.3, NPN_Y)
     via(layout, cell, "Metal1", "Metal2", diode_x - 0.3, NPN_TAP_Y + 0.2, diode_x + 0.3, NPN_TAP_Y + 0.8)
     via(layout, cell, "Metal1", "Metal5", tap_left + 0.1, NPN_TAP_Y + 0.1, tap_left + 0.9, NPN_TAP_Y + 0.9)

@@ -20,35 +20,26 @@ METAL = {
 
 # floorplan (um)
 MARGIN = 20.0                     # side channels for the tap lines and the ports
-CHANNEL = 20.0                    # routing channel between the detector and the bias block
-TRACK_PITCH = 2.0
 TAP_X = 4.0                       # tap line centre, from each side
 TAP_WIDTH = 2.0
+RFIN_GAP = 6.0                    # rfin port below the in1 line
 DECOUPLE = {"w": "56.6u", "l": "56.6u"}
 DECOUPLE_X = (71.6, 184.4)        # left corners in the bias block's frame, mirrored about its centre
 DECOUPLE_Y = 13.6
 SPINE = (154.5, 157.5)            # vdd spine of the bias block, TopMetal1
 SPINE_FOOT = 158.5
 BIAS_VSS_BUS = (4.0, 10.0)
-
-# channel nets: pin owner, side of the core they leave by
-CHANNEL_NETS = [
-    ("bias", "b1", "left"),
-    ("bias", "s1", "left"),
-    ("bias", "iref", "left"),
-    ("bias", "s2", "right"),
-    ("detector", "det_in", "left"),
-    ("detector", "det_en", "left"),
-    ("detector", "dbias", "right"),
-    ("detector", "det_out", "right"),
-]
+BIAS_VSS_CORNER = 67.8            # width of the bias block's vss pads at its top corners
+LOWER = 14.0                      # channel between the bias block and the detector
+UPPER = 14.0                      # channel between the detector and the stage pair
+JOG_X = (80.0, 84.0)              # leg and b lines beside the detector, in the bias block's frame
+VDD_JOG = 70.0                    # stage vdd line beside the detector, its left edge
 
 
-def place(core, block, name, x, y, flip=False):
+def place(core, block, name, x, y):
     """Insert a block under its own cell name and return its pins in the core's frame."""
     block.cell.name = name
-    top = block.cell.dbbox().top
-    trans = db.DCplxTrans(1, 0, flip, x, y + (top if flip else 0))
+    trans = db.DCplxTrans(1, 0, False, x, y)
     core.cell.insert(db.DCellInstArray(block.cell.cell_index(), trans))
     return {net: [(metal, box.transformed(trans)) for metal, box in pads] for net, pads in block.pins.items()}
 
@@ -70,61 +61,101 @@ def draw(layout):
     def box(metal, x1, y1, x2, y2):
         rect(layout, cell, metal, x1, y1, x2, y2)
 
+    def mirror(x):
+        return MARGIN + bias.WIDTH - (x - MARGIN)
+
     # draw the blocks
     detector_block = detector.draw(layout)
     bias_block = bias.draw(layout)
     stage_block = stages.draw(layout)
     width = 2 * MARGIN + bias.WIDTH
 
-    # stack detector, bias and stages, the detector turned so its pins face the channel
-    detector_x = MARGIN + bias.CENTRE - detector.CENTRE
-    det = place(core, detector_block, "detector_pair", detector_x, 0.0, flip=True)
-    detector_top = detector_block.cell.dbbox().top
-    bias_y = detector_top + CHANNEL
-    bia = place(core, bias_block, "bias_block", MARGIN, bias_y)
-    stage_y = bias_y + bias.HEIGHT
+    # stack bias, detector and stages, the detector between the other two so its taps are short
+    bia = place(core, bias_block, "bias_block", MARGIN, 0.0)
+    bias_top = bias.HEIGHT
+    detector_y = bias_top + LOWER
+    det = place(core, detector_block, "detector_pair", MARGIN + bias.CENTRE - detector.CENTRE, detector_y)
+    detector_top = detector_y + detector_block.cell.dbbox().top
+    stage_y = detector_top + UPPER
     stg = place(core, stage_block, "stage_pair", MARGIN, stage_y)
-    pins = {"detector": det, "bias": bia}
 
     # place the decoupling caps in the bias block's free middle
     size = float(DECOUPLE["w"].rstrip("u"))
     spine_left, spine_right = MARGIN + SPINE[0], MARGIN + SPINE[1]
     for corner in DECOUPLE_X:
-        x, y = MARGIN + corner, bias_y + DECOUPLE_Y
+        x, y = MARGIN + corner, DECOUPLE_Y
         device(layout, cell, "cmim", DECOUPLE, x, y)
-        box("Metal5", x - 0.6, bias_y + BIAS_VSS_BUS[0], x + size + 0.6, y)
+        box("Metal5", x - 0.6, BIAS_VSS_BUS[0], x + size + 0.6, y)
         middle = y + size / 2
         if x < spine_left:
             box("TopMetal1", x + size - 2.0, middle - 5.0, spine_left, middle + 5.0)
         else:
             box("TopMetal1", spine_right, middle - 5.0, x + 2.0, middle + 5.0)
+    box("TopMetal1", spine_left, DECOUPLE_Y + size / 2 - 5.0, spine_right, SPINE_FOOT)
 
-    # extend the vdd spine down to the detector's vdd pad
+    # drop the detector's vdd onto the bias block's vdd bus
     vdd_pad = pad(det, "vdd")
-    box("TopMetal1", spine_left, vdd_pad.bottom, spine_right, bias_y + SPINE_FOOT)
     via(layout, cell, "Metal5", "TopMetal1", vdd_pad.left, vdd_pad.bottom, vdd_pad.right, vdd_pad.top)
+    box("TopMetal1", vdd_pad.left, bias_top - 4.0, vdd_pad.right, vdd_pad.top)
 
-    # tie the detector's ground to the bias block's vss bus
-    # Each strap stays under the 30 um that Metal5 allows without slits.
+    # take the detector's ground to the bias block's corner pads
     for metal, vss_pad in det["vss"]:
-        middle = (vss_pad.left + vss_pad.right) / 2
-        box("Metal5", middle - 6.0, vss_pad.bottom, middle + 6.0, bias_y + BIAS_VSS_BUS[1])
+        left_side = vss_pad.center().x < MARGIN + bias.CENTRE
+        corner = MARGIN + BIAS_VSS_CORNER - 6.0 if left_side else mirror(MARGIN + BIAS_VSS_CORNER - 6.0)
+        x1, x2 = sorted((corner, vss_pad.right if left_side else vss_pad.left))
+        box("Metal5", x1, bias_top + 2.0, x2, bias_top + 8.0)
+        box("Metal5", vss_pad.left, bias_top + 2.0, vss_pad.right, vss_pad.top)
+        box("Metal5", corner - 6.0 if left_side else corner, bias_top - 4.0, corner if left_side else corner + 6.0,
+            bias_top + 8.0)
 
-    # route the test nets along the channel to the core's sides
-    track = bias_y - TRACK_PITCH
-    for owner, net, side in CHANNEL_NETS:
-        pin = pad(pins[owner], net, "Metal3", lowest=owner == "bias")
-        x1, x2 = pin.left, pin.right
-        if owner == "bias":
-            box("Metal3", x1, track - 0.5, x2, pin.top)
-        else:
-            box("Metal3", x1, pin.bottom, x2, track + 0.5)
-        via(layout, cell, "Metal3", "Metal4", x1, track - 0.5, x2, track + 0.5)
+    # take the detector's test nets to the sides along the lower channel
+    tracks = {"det_in": 1, "det_en": 3, "dbias": 1, "det_out": 3}
+    for net, side in (("det_in", "left"), ("det_en", "left"), ("dbias", "right"), ("det_out", "right")):
+        pin = pad(det, net, "Metal3")
+        track = bias_top + tracks[net] + 0.5
+        box("Metal3", pin.left, track - 0.5, pin.right, pin.top)
+        via(layout, cell, "Metal3", "Metal4", pin.left, track - 0.5, pin.right, track + 0.5)
         end = 0.0 if side == "left" else width
-        box("Metal4", min(end, x1), track - 0.5, max(end, x2), track + 0.5)
+        box("Metal4", min(end, pin.left), track - 0.5, max(end, pin.right), track + 0.5)
         core.pin(net, "Metal4", end - 1.0 if side == "right" else end, track - 0.5,
                  end + 1.0 if side == "left" else end, track + 0.5)
-        track -= TRACK_PITCH
+
+    # run the leg and reference base lines past the detector
+    lower_track = {"leg": bias_top + 6.0, "b": bias_top + 8.5}
+    upper_track = {"leg": detector_top + 3.0, "b": detector_top + 5.5}
+    for net, jog in (("leg1", JOG_X[0]), ("b1", JOG_X[1]), ("b2", mirror(MARGIN + JOG_X[1]) - MARGIN),
+                     ("leg2", mirror(MARGIN + JOG_X[0]) - MARGIN)):
+        kind = net[:-1]
+        top_pin = pad(stg, net, "Metal3")
+        bottom_pin = pad(bia, net, "Metal3", lowest=False)
+        x = MARGIN + jog
+        for pin, track, y_end in ((top_pin, upper_track[kind], top_pin.top), (bottom_pin, lower_track[kind], bottom_pin.bottom)):
+            box("Metal3", pin.left, min(track - 0.5, y_end), pin.right, max(track + 0.5, y_end))
+            via(layout, cell, "Metal3", "Metal4", pin.left, track - 0.5, pin.right, track + 0.5)
+            box("Metal4", min(x, pin.left), track - 0.5, max(x + 1.0, pin.right), track + 0.5)
+            via(layout, cell, "Metal3", "Metal4", x, track - 0.5, x + 1.0, track + 0.5)
+        box("Metal3", x, lower_track[kind] - 0.5, x + 1.0, upper_track[kind] + 0.5)
+
+    # carry the filter nets past the taps on TopMetal1
+    for net in ("filter1", "filter2"):
+        top_pin, bottom_pin = pad(stg, net, "TopMetal2"), pad(bia, net, "TopMetal2")
+        upper, lower = stage_y - 8.0, bias_top + 3.0
+        box("TopMetal2", top_pin.left, upper, top_pin.right, top_pin.top)
+        via(layout, cell, "TopMetal1", "TopMetal2", top_pin.left, upper, top_pin.right, upper + 6.0)
+        box("TopMetal1", top_pin.left, lower, top_pin.right, upper + 6.0)
+        via(layout, cell, "TopMetal1", "TopMetal2", bottom_pin.left, lower, bottom_pin.right, lower + 6.0)
+        box("TopMetal2", bottom_pin.left, bottom_pin.bottom, bottom_pin.right, lower + 6.0)
+
+    # join the stage pair's vss to the bias block's corner pads
+    for metal, vss_pad in stg["vss"]:
+        box("Metal5", vss_pad.left, bias_top - 4.0, vss_pad.right, vss_pad.top)
+
+    # bring the stage pair's vdd down beside the detector
+    stage_vdd = pad(stg, "vdd")
+    jog = MARGIN + VDD_JOG
+    box("TopMetal1", stage_vdd.left, detector_top + 8.0, stage_vdd.right, stage_vdd.top)
+    box("TopMetal1", jog, detector_top + 8.0, stage_vdd.right, detector_top + 12.0)
+    box("TopMetal1", jog, bias_top - 4.0, jog + 4.0, detector_top + 12.0)
 
     # carry the RF ports to the core's sides
     in1 = pad(stg, "in1")
@@ -137,8 +168,8 @@ def draw(layout):
         top_pin = pad(stg, net)
         core.pin(net, "TopMetal2", top_pin.left, top_pin.bottom, top_pin.right, top_pin.top)
 
-    # run the two tap lines alike, up the sides of the core
-    rfin_top = in1.bottom - 10.0
+    # run the two tap lines alike to the ports
+    rfin_top = in1.bottom - RFIN_GAP
     tap_in, tap_out = pad(det, "tap_in"), pad(det, "tap_out")
     left = (TAP_X - TAP_WIDTH / 2, TAP_X + TAP_WIDTH / 2)
     right = (width - TAP_X - TAP_WIDTH / 2, width - TAP_X + TAP_WIDTH / 2)
@@ -148,6 +179,11 @@ def draw(layout):
     core.pin("rfin", "TopMetal2", 0.0, rfin_top - TAP_WIDTH, 2.0, rfin_top)
     box("TopMetal2", tap_out.right, tap_out.bottom, right[1], tap_out.top)
     box("TopMetal2", right[0], tap_out.bottom, right[1], rfout.bottom)
+
+    # label the bias block's bottom pins as core ports
+    for net in ("s1", "iref", "s2", "b1"):
+        bottom = pad(bia, net, "Metal3", lowest=True)
+        core.pin(net, "Metal3", bottom.left, bottom.bottom, bottom.right, bottom.top)
 
     # bring vdd and vss out to the left side
     vdd_bus = pad(bia, "vdd")

@@ -11,10 +11,10 @@ SIZES = {
     "Cin": {"w": "36.5u", "l": "36.5u"},
     "Cbe1": {"w": "10.15u", "l": "10.15u"},
     "Cf1": {"w": "47.3u", "l": "47.3u"},
-    "Rf1": {"w": "1u", "l": "2.52u"},
-    "Rd1": {"w": "10u", "l": "1.65u"},
+    "Rf1": {"w": "1u", "l": "2.61u"},
+    "Rd1": {"w": "10u", "l": "1.42u"},
     "Cc": {"w": "11.2u", "l": "11.2u"},
-    "Rd2": {"w": "3.49u", "l": "1.72u"},
+    "Rd2": {"w": "3.49u", "l": "1u"},
     "Cout": {"w": "45.3u", "l": "45.3u"},
     "Q": {"Nx": 8},
     "Rbase": {"w": "1u", "l": "7.08u"},
@@ -255,7 +255,8 @@ def draw(layout):
     # stand Rd2 upright over Cc, between the vdd line and the collector plate
     device(layout, cell, "rppd", SIZES["Rd2"], 196.0, ROW + 1.7, rotation=1)
     via(layout, cell, "Metal1", "Metal3", 196.1, ROW + 1.72, 196.45, ROW + 5.17)
-    via(layout, cell, "Metal1", "Metal4", 193.82, ROW + 1.72, 194.17, ROW + 5.17)
+    far_end = 196.0 - float(SIZES["Rd2"]["l"].rstrip("u"))
+    via(layout, cell, "Metal1", "Metal4", far_end - 0.46, ROW + 1.72, far_end - 0.11, ROW + 5.17)
     rect(layout, cell, "Metal3", 196.1, ROW + 1.5, start2, ROW + 5.5)
     rect(layout, cell, "Metal4", 196.1, ROW + 1.5, start2, ROW + 5.5)
 
@@ -285,7 +286,7 @@ def draw(layout):
     rect(layout, cell, "Metal2", 198.0, ROW - 8.5, start2 + 1.3, ROW - 8.0)
 
     # run the vdd line from its pad to both loads
-    rect(layout, cell, "Metal4", 95.1, ROW + 1.5, 194.17, ROW + 5.5)
+    rect(layout, cell, "Metal4", 95.1, ROW + 1.5, far_end - 0.11, ROW + 5.5)
     via(layout, cell, "Metal4", "TopMetal1", VDD[0], ROW + 1.5, VDD[1], ROW + 5.5)
     rect(layout, cell, "TopMetal1", VDD[0], 0.0, VDD[1], ROW + 5.5)
     block.pin("vdd", "TopMetal1", VDD[0], 0.0, VDD[1], PAD)

@@ -54,6 +54,34 @@ Fix: the tester reads the input detector off then on, the output detector on the
 The first testmode deck, at reltol 1e-5 and with 660 ns of tone, had not finished after 30 CPU minutes on one thread at tt and was stopped. At reltol 1e-4, ngspice takes about 1.7 ps steps while the tone is on and about 3 ms a step.
 Fix: the controller's clock runs in bursts, so the next word is shifted in while a reading is taken, and the tone is on for 260 ns in all. The deck uses reltol 1e-4 and takes about 6 CPU minutes at tt.
 
+## Bias loop bench read every response as overshoot
+A current step injected at the reference base b1 makes a pulse there, not a step, because the loop pulls b1 back near its start. The first bias_step deck took the overshoot against the settled step, and read 660% at fast_cold with the lead caps in place (the pulse peaked at 107 uV and settled at 14 uV, with no ringing at all).
+Fix: the bench takes the first swing away from the settled level as the step and the swing past the settled level that follows as the overshoot. For a second-order loop that ratio is exactly the overshoot of its closed-loop step response, so the 20% bound keeps its meaning (a phase margin near 48 degrees). The measurement test holds it to exp(-pi zeta / sqrt(1 - zeta^2)) for damping factors of 0.3, 0.456 and 0.7, of either sign.
+
+## Reference loop without its lead caps
+With the lead caps removed from a copy of the project, bias_step read 0.0% at fast_cold, not the 20% or more that the first cut's 26 degrees of phase margin would give. A loop-gain run of the same copy (the loop broken at the reference collector, whole amplifier, schematic, fast_cold) gave 82 degrees of phase margin at 94 MHz, and 118 degrees at 1.4 GHz with the lead caps in. The first cut's low margin came before the base resistor was split around its 20 pF filter cap, which lowered the loop gain above 11 MHz to gm times 0.7 kohm.
+To show that the bench sees a ringing loop, two more copies without the lead caps had their reference base caps enlarged. At 1.35 pF the loop-gain run gave 65 degrees and bias_step 3.8%. At 5 pF it gave 45 degrees and bias_step 23.4%, over the 20% bound. The lead caps stay, because they add margin for a later change of the chain.
+
+## Supply and ground leads moved the input
+Feeding vdd through 1 nH and 0.5 ohm, and vss through a ground lead, with the emitter straps in place, took Re(Zin) at 10 GHz from 47.5 to 37.7 ohm at tt and the ripple at slow_cold to 3.5 dB (sp bench, schematic, with a ground lead of 30 pH). The ground lead carries the return of both stages and of the input port, so it acts as common emitter inductance. With 1 pH the same run gave 1.9 dB of ripple at slow_cold and with 10 pH 2.3 dB.
+Fix: the IP assumes a ground lead of 20 pH, which several down bonds in parallel give, and Le and the other off-core inductors are retuned with the straps and leads counted (see the retune below).
+
+## Base nodes on the bottom plates of their caps
+The first drawn stage pair had 44.7 fF from base1 to vss (extracted), nearly all of it from the Metal5 bottom plates of Cin and Cf1, whose second pins were the base. The MIM's bottom plate sits on Metal5, close to the substrate.
+Fix: Cin, Cf1 and Cc are connected with their top plate on the base, so their bottom plates load the input, the feedback resistor and the interstage node instead. base1 then extracted at 16.1 fF to vss.
+
+## Stage vss landed on the bias block's vdd bus
+The first assembly of the core shorted vdd to vss, which LVS reported as both ports on the substrate's net. The stage pair's vss pad was on TopMetal1 at its bottom edge, and the bias block's vdd bus runs on TopMetal1 along its whole top edge.
+Fix: the stage pair was redrawn to abut the bias block, with its vss pads on Metal5 over the bias block's corner vss pads and nothing but pads within 3 um of the shared edge.
+
+## Detector cross-coupling in the first drawn pair
+The first drawn detector extracted 2.1 fF from tap_in to base_out and 2.5 fF from base_in to base_out, against a 5.7 fF Ctop, so the output detector heard the input tone. The Metal4 via stacks and tap lines crossed the other divider's Metal3 channel tracks, and base_out carried 3.8 fF more to vss than base_in.
+Fix: each divider's plates are routed on its own side of the common-centroid array, with vss TopMetal1 strips between input and output columns and ballast metal on base_in. Every input-to-output coupling is now under 0.2 fF and the base loads differ by 0.11 fF (extracted).
+
+## Long tap lines cost stability and ripple
+The first core placed the detector below the bias block, so each tap line ran about 400 um up the side of the core. The extraction put 40 fF on rfin and 59 fF on rfout to vss. At fast_cold Rollett k fell to 0.56 near 31 GHz and the ripple at slow_cold reached 4.0 dB (sp bench, extracted core). Deleting those capacitors from the extracted netlist brought k to 1.7, and deleting the rfout ones alone took the ripple at slow_cold to 3.4 dB. The coupling between collector and emitter leads (20 fF a stage) moved k by only 0.05.
+Fix: the detector sits between the stage pair and the bias block, so each tap line is about 150 um. The leg, reference base and vdd lines of the stages jog past it, and the filter lines cross under the tap lines on TopMetal1. rfin then extracted at 29 fF and rfout at 52 fF, of which about 23 fF is the bottom plate of Cout.
+
 ## Records
 
 ### Bias sweep
