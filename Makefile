@@ -13,7 +13,7 @@ CORNERS := tt slow_hot slow_cold fast_cold
 comma := ,
 space := $(subst ,, )
 
-.PHONY: all setup layout test pytest signoff main bias-sweep calibrate testmode-tolerance crossings clean
+.PHONY: all setup layout layout-picture test pytest signoff main bias-sweep calibrate testmode-tolerance crossings clean
 
 all: $(RTL) $(GDS)
 
@@ -42,6 +42,10 @@ layout: $(GDS)
 $(GDS): $(wildcard layout/*.py)
 	@mkdir -p $(dir $@)
 	$(KLAYOUT_PYTHON) layout/core.py $@ build/layout/straps.txt
+
+# Draw the committed picture of the core
+layout-picture: $(GDS)
+	$(KLAYOUT_PYTHON) scripts/layout_picture.py $(GDS) doc/core_layout.png
 
 # Run the measurement tests and the whole sign-off
 test: all pytest signoff

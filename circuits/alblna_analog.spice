@@ -15,11 +15,11 @@ Xpad_iref iref vss pad c=150f
 Xpad_atest atest vss pad c=150f
 
 * place the inductors
-Xlb rfin lb_core vss inductor_q12 henry=0.51n $ with Le, resonates the input near 10 GHz
-Xle le_top vss vss inductor_q12 henry=0.117n $ sets the input's real part with its strap and the ground lead
-Xld1 vdd out1 vss inductor_q12 henry=2.37n $ stage 1 load, low in the band
-Xlm out1 in2 vss inductor_q12 henry=0.556n $ absorbs the interstage capacitance
-Xld2 vdd out2 vss inductor_q12 henry=0.49n $ stage 2 load, high in the band
+Xlb rfin lb_core vss inductor_q12 henry=0.56n $ with Le, resonates the input near 10 GHz
+Xle le_top vss vss inductor_q12 henry=0.111n $ sets the input's real part with its strap and the ground lead
+Xld1 vdd out1 vss inductor_q12 henry=2.82n $ stage 1 load, low in the band
+Xlm out1 in2 vss inductor_q12 henry=0.643n $ absorbs the interstage capacitance
+Xld2 vdd out2 vss inductor_q12 henry=0.527n $ stage 2 load, high in the band
 
 * add the core straps
 Xstrap_rfin lb_core in1 strap length=6.4u width=8u thick=3u sheet=0.011

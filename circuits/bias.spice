@@ -5,7 +5,7 @@
 * set the delta-VBE current
 XQdiode iref iref vss vss npn13G2 Nx=1 $ one emitter unit carries iref
 XQwidlar gate iref widlar_emitter vss npn13G2 Nx=8 $ eight units at a quarter of iref, ln 32 keeps the law near T^0.75
-XRwidlar widlar_emitter vss vss rppd w=1u l=12.16u $ 3.2 kohm sets about 28 uA at 27 C
+XRwidlar widlar_emitter vss vss rppd w=1u l=12.13u $ 3.2 kohm sets about 28 uA at 27 C
 
 * mirror it by ten
 XRdiode vdd diode_source vss rppd w=1u l=3.58u $ 1 kohm, a tenth of the sense width at the same length

@@ -14,10 +14,10 @@ XQ1c out base emit vss npn13G2 Nx=8
 XCbe1 base emit cap_cmim w=10.15u l=10.15u $ 155 fF, lowers the input Q and keeps the test-tone swing near 0.4 VT, as more would cost noise at 15 GHz
 
 * feed back from collector to base
-XRf1 out feedback vss rppd w=1u l=2.61u $ 750 ohm, positive base conductance below the band, flattens the low peak
+XRf1 out feedback vss rppd w=1u l=3.14u $ 890 ohm, positive base conductance below the band, flattens the low peak
 XCf1 base feedback cap_cmim w=47.3u l=47.3u $ 3.4 pF, keeps the feedback resistive down to 0.5 GHz, its bottom plate away from the base
 
 * damp the load
-XRd1 vdd out vss rppd w=10u l=1.42u $ 44 ohm across Ld1, widens the low peak
+XRd1 vdd out vss rppd w=10u l=1u $ 33 ohm across Ld1, widens the low peak
 
 .ends stage1

@@ -11,7 +11,7 @@ XQ2b out base emit vss npn13G2 Nx=8
 XQ2c out base emit vss npn13G2 Nx=8
 
 * damp the load
-XRd2 vdd out vss rppd w=3.49u l=1u $ 95 ohm across Ld2, sets the high peak's width
+XRd2 vdd out vss rppd w=3.49u l=0.8u $ 80 ohm across Ld2, sets the high peak's width
 
 * block the output DC
 XCout out rfo cap_cmim w=45.3u l=45.3u $ 3.1 pF, with Ld2 forms the high-pass output match

@@ -11,7 +11,7 @@ import sg13g2_pycell_lib  # noqa: E402,F401
 
 DBU = 0.001
 
-# drawing layers, (layer, datatype)
+# map the drawing layers to (layer, datatype)
 LAYER = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "nSD": (7, 0), "pSD": (14, 0), "NWell": (31, 0),
     "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0),
@@ -21,7 +21,7 @@ LAYER = {
 PIN_DATATYPE = 25
 METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
 
-# cut between each metal and the next: name, size, space, enclosure below, enclosure above (um)
+# list the cut above each metal: name, size, space, enclosure below and above (um)
 # Via1 to Via4 take the space that the kit asks of arrays over three by three.
 CUTS = {
     "Metal1": ("Via1", 0.19, 0.29, 0.05, 0.05),

@@ -11,10 +11,10 @@ SIZES = {
     "Cin": {"w": "36.5u", "l": "36.5u"},
     "Cbe1": {"w": "10.15u", "l": "10.15u"},
     "Cf1": {"w": "47.3u", "l": "47.3u"},
-    "Rf1": {"w": "1u", "l": "2.61u"},
-    "Rd1": {"w": "10u", "l": "1.42u"},
+    "Rf1": {"w": "1u", "l": "3.14u"},
+    "Rd1": {"w": "10u", "l": "1u"},
     "Cc": {"w": "11.2u", "l": "11.2u"},
-    "Rd2": {"w": "3.49u", "l": "1u"},
+    "Rd2": {"w": "3.49u", "l": "0.8u"},
     "Cout": {"w": "45.3u", "l": "45.3u"},
     "Q": {"Nx": 8},
     "Rbase": {"w": "1u", "l": "7.08u"},
@@ -211,14 +211,16 @@ def draw(layout):
     # hang Rf1 between the collector plate and the Cf1 bottom plate
     device(layout, cell, "rppd", SIZES["Rf1"], 88.0, ROW - 4.6)
     via(layout, cell, "Metal1", "Metal5", 87.9, ROW - 5.3, 89.1, ROW - 4.73)
-    via(layout, cell, "Metal1", "Metal3", 87.9, ROW - 1.95, 89.1, ROW - 1.6)
-    rect(layout, cell, "Metal3", 87.9, ROW - 1.95, 89.1, ROW + 1.5)
-    rect(layout, cell, "Metal3", end1, ROW + 1.5, 93.25, ROW + 5.5)
-    rect(layout, cell, "Metal4", end1, ROW + 1.5, 93.25, ROW + 5.5)
+    feedback_end = ROW - 4.6 + float(SIZES["Rf1"]["l"].rstrip("u"))
+    via(layout, cell, "Metal1", "Metal3", 87.9, feedback_end + 0.13, 89.1, feedback_end + 0.48)
+    rect(layout, cell, "Metal3", 87.9, feedback_end + 0.13, 89.1, ROW + 1.5)
+    load_end = 95.0 - float(SIZES["Rd1"]["l"].rstrip("u"))
+    rect(layout, cell, "Metal3", end1, ROW + 1.5, load_end - 0.11, ROW + 5.5)
+    rect(layout, cell, "Metal4", end1, ROW + 1.5, load_end - 0.11, ROW + 5.5)
 
     # stand Rd1 upright at the end of the plate, its far contact on the vdd line
     device(layout, cell, "rppd", SIZES["Rd1"], 95.0, ROW - 4.4, rotation=1)
-    via(layout, cell, "Metal1", "Metal3", 92.9, ROW + 1.5, 93.25, ROW + 5.5)
+    via(layout, cell, "Metal1", "Metal3", load_end - 0.46, ROW + 1.5, load_end - 0.11, ROW + 5.5)
     via(layout, cell, "Metal1", "Metal4", 95.1, ROW + 1.5, 95.45, ROW + 5.5)
 
     # place the stage 1 reference leg beside Cf1
