@@ -23,29 +23,39 @@ rfin -pad-+--Lb--Cin--+--(Q1 b  c)--+--Lm--Cc--+--(Q2 b  c)--+--Cout--+-pad- rfo
 
 The inductors Lb, Le, Ld1, Lm and Ld2 lie outside the core. Each is a lumped model with a Q of 12 at 10 GHz, from the kit's Rparasitic with aluminium's temperature coefficient and 7.5 fF per nH at each end. The RF pads carry 60 fF and the other pads 150 fF.
 
+## Supply and ground leads
+
+The IP assumes a bond wire of 1 nH and 0.5 ohm to vdd and a ground lead of 20 pH and 0.02 ohm to vss, such as several down bonds in parallel. Every RF bench feeds the IP through these leads (benches/leads.spice), so the on-chip decoupling and the shared ground return are exercised. A longer ground lead acts as common emitter inductance for both stages: with 30 pH the ripple at slow_cold rose by about 0.6 dB in a schematic run (design notes).
+
+## Drawn core
+
+The core holds both gain stages with their reference transistors, the bias block and the detector pair, and is drawn by layout/core.py from the kit's PCells. It measures 352 by 367 um (0.129 mm2). Its extraction sees capacitance only, so the emitter leads and the RF input and output lines are also placed as lumped straps in the level above the core (circuits/alblna_analog.spice), with the sizes that layout/core.py reports. The picture below is drawn by scripts/layout_picture.py (`make layout-picture`) from the GDS of this revision.
+
+![core layout](doc/core_layout.png)
+
 ## Results
 
-Every figure below is from the schematic, with estimated wire loads, in the `signoff run signoff/alblna.toml` of this revision, which CI repeats. No figure is from an extracted layout yet, and none is from the behavioural model, which is not built. The corners are tt (1.2 V, 27 C), slow_hot (ss with wcs passives and HBT, 1.08 V, 105 C), slow_cold (the same at -40 C) and fast_cold (ff with bcs, 1.32 V, -40 C).
+Every binding row is judged on the extracted core (parasitics "c") at every corner by `signoff run signoff/alblna.toml`, which CI repeats. The figures below come from `signoff sim` runs of the benches on the extracted core of this revision. The corners are tt (1.2 V, 27 C), slow_hot (ss with wcs passives and HBT, 1.08 V, 105 C), slow_cold (the same at -40 C) and fast_cold (ff with bcs, 1.32 V, -40 C). Where the schematic of the same revision differs by more than 0.3 dB, its figure follows in parentheses. No figure is from the behavioural model, which is not built.
 
 | Row | Limit | tt | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|---|
-| S21, least from 6 to 16 GHz | at least 12 dB | 16.59 | 14.43 | 16.79 | 18.50 |
-| Gain ripple, 6.5 to 15.5 GHz | at most 3 dB | 1.33 | 1.54 | 1.38 | 0.99 |
-| S11, 7 to 14 GHz | at most -7 dB | -10.79 | -9.45 | -9.90 | -11.90 |
-| Noise figure, 7 to 15 GHz | at most 5 dB | 3.03 | 4.21 | 2.60 | 2.14 |
-| Rollett k, 0.5 to 40 GHz, test mode off and on | above 1 | 2.50 | 3.77 | 2.55 | 1.54 |
-| Rollett delta, 0.5 to 40 GHz, test mode off and on | below 1 | 0.82 | 0.80 | 0.83 | 0.84 |
-| Test-mode estimate against S21 at 10 GHz | within 1.5 dB | 0.00 | 0.54 | 0.13 | 0.54 |
-| Test-mode estimate, mismatch of the detector pair | within 1.5 dB | 0.21, worst of 10 samples | | | |
-| Supply power at 1.2 V, 27 C, test mode off | at most 18 mW | 14.35 | | | |
-| Transient gain at 10 GHz, whole circuit | at least 12 dB | 18.25 | 16.41 | 18.37 | 19.73 |
-| Noise figure at 10 GHz (stretch) | at most 3.5 dB | 2.55 | | | |
-| Input P1dB at 10 GHz, from the model (stretch) | at least -20 dBm | not measured | | | |
+| S21, least from 6 to 16 GHz (dB) | at least 12 | 16.14 (16.57) | 13.70 (14.17) | 16.29 (16.70) | 18.36 |
+| Gain ripple, 6.5 to 15.5 GHz (dB) | at most 3 | 2.32 (3.14) | 2.14 (2.73) | 2.04 (2.74) | 2.43 (3.53) |
+| S11, 7 to 14 GHz (dB) | at most -7 | -8.40 (-10.09) | -7.88 (-9.32) | -7.88 (-9.40) | -9.18 (-11.16) |
+| Noise figure, 7 to 15 GHz (dB) | at most 5 | 3.20 | 4.54 (4.26) | 2.79 (2.58) | 2.18 |
+| Rollett k, 0.5 to 40 GHz, test mode off and on | above 1 | 1.92 | 2.34 | 1.99 | 1.41 |
+| Rollett delta, 0.5 to 40 GHz, test mode off and on | below 1 | 0.80 | 0.78 | 0.81 | 0.82 |
+| Bias loop overshoot at b1 (%) | at most 20 | 0.00 | 0.00 | 0.00 | 0.00 |
+TESTMODE_ROWS
+| Supply power at 1.2 V, 27 C, test mode off (mW) | at most 18 | 16.52 | | | |
+FUNCTION_ROW
+| Noise figure at 10 GHz, stretch (dB) | at most 3.5 | 2.65 | | | |
+| Input P1dB at 10 GHz, from the model, stretch | at least -20 dBm | not measured | | | |
 | Model S21 at 10 GHz against the transistors | within 1 dB | not measured | | | |
 | Controller bench and reset test | no failed check, no unknown output | not measured | | | |
 | Controller slack and routing | no negative slack, no violation | not measured | | | |
 
-The test-mode error at tt is zero by construction, because the calibration constant is fixed there. The transient gain row is held at tt alone and at every corner. The rows marked not measured wait for the behavioural model, the controller's own bench and its OpenROAD flow.
+The schematic of this revision misses the ripple row at tt and fast_cold, because the inductors and load resistors are tuned on the extracted core, whose wiring adds 20 to 50 fF at each RF node. signoff/core.toml holds the drawn core to DRC, LVS and the s21 row of the core alone with its off-core parts (14.54 dB at slow_hot, extracted), and it signs off with SIGNOFF PASS. The rows marked not measured wait for the behavioural model, the controller's own bench and its OpenROAD flow.
 
 The rows that stand open are listed, with their reasons, in signoff/pending, which CI prints.
 
@@ -61,9 +71,9 @@ To set up and pass the tests, as CI does:
 
     .ci/run
 
-`.ci/run` installs the Python packages into build/venv and runs `make test`, which builds the controller, runs the measurement tests with pytest, runs `signoff run` on every configuration in signoff/, and prints signoff/pending.
+`.ci/run` builds build/venv with `make setup` and runs `make test`, which builds the controller and the core's GDS, runs the tests with pytest, runs `signoff run` on signoff/core.toml and signoff/alblna.toml with the time of each, and prints signoff/pending. The klayout module is taken from $PYTHON_EXE.
 
-Other targets are `make bias-sweep` (the bias block from -40 to 105 C at the four corners), `make calibrate` (the test-mode calibration constant at tt, written to benches/testmode_calibration.spice) and `make testmode-tolerance` (the test-mode estimate at reltol 1e-4 against 1e-5). None of them runs in CI, and their last results are in doc/design_notes.md.
+Other targets are `make layout` (the core's GDS, build/layout/core.gds, and its strap report), `make bias-sweep` (the bias block from -40 to 105 C at the four corners), `make calibrate` (the test-mode calibration constant at tt on the extracted core, written to benches/testmode_calibration.spice), `make testmode-tolerance` (the test-mode estimate at reltol 1e-4 against 1e-5) and `make crossings` (each block's shortest bench at the crossing corners of benches/crossings.toml). Only `make layout` runs in CI, and the last results of the others are in doc/design_notes.md.
 
 ## Ports
 
@@ -82,7 +92,7 @@ Other targets are `make bias-sweep` (the bias block from -40 to 105 C at the fou
 
 The test word and the mux channels are those of the architecture (bit 7 TEST, bit 6 STEP, bits 5:4 reserved, bit 3 DET, bits 2:0 SEL; channels vss, det_in, det_out, vdd, s1, s2, b1 and dbias). A load edge leaves the shift register as it is, and STEP from channel 0 goes to channel 1, as from channel 7.
 
-The core level has ports beyond the blocks' own, because the off-core inductors connect to it: in1 and emit1 (Lb and Le at stage 1), out1 and in2 (Ld1 and Lm), out2 (Ld2), and rfin and rfout for the detector taps.
+The core level has ports beyond the blocks' own, because the off-core inductors connect to it: in1 and emit1 (Lb and Le at stage 1), out1 and in2 (Ld1 and Lm), out2 (Ld2), emit2 (the return of stage 2), and rfin and rfout for the detector taps. The returns of the two stages meet only at the IP's ground, outside the core.
 
 ## Test mode
 
@@ -93,11 +103,12 @@ The tester applies a 10 GHz tone of -25 dBm at rfin with rfout on 50 ohm, and re
 | Folder | Contents |
 |---|---|
 | circuits | one SPICE subcircuit a block, and the levels core, alblna_analog and alblna |
+| layout | the klayout.db scripts that draw the core from the kit's PCells |
 | rtl | the test controller in SystemVerilog |
 | benches | ngspice decks, one for each row of the specification |
 | measure | the measurement code that reads the benches' output |
-| scripts | the calibration script |
-| signoff | the configuration, the locked limits and the pending list |
+| scripts | the calibration, tolerance and layout picture scripts |
+| signoff | the configurations, the locked limits and the pending list |
 | tests | measurement tests, their cases and the planted faults |
 | doc | design notes and the design review |
 

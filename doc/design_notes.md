@@ -82,18 +82,60 @@ Fix: each divider's plates are routed on its own side of the common-centroid arr
 The first core placed the detector below the bias block, so each tap line ran about 400 um up the side of the core. The extraction put 40 fF on rfin and 59 fF on rfout to vss. At fast_cold Rollett k fell to 0.56 near 31 GHz and the ripple at slow_cold reached 4.0 dB (sp bench, extracted core). Deleting those capacitors from the extracted netlist brought k to 1.7, and deleting the rfout ones alone took the ripple at slow_cold to 3.4 dB. The coupling between collector and emitter leads (20 fF a stage) moved k by only 0.05.
 Fix: the detector sits between the stage pair and the bias block, so each tap line is about 150 um. The leg, reference base and vdd lines of the stages jog past it, and the filter lines cross under the tap lines on TopMetal1. rfin then extracted at 29 fF and rfout at 52 fF, of which about 23 fF is the bottom plate of Cout.
 
+## Extracted core missed ripple and gain together
+With the first drawn core, the inductors tuned on the schematic gave 3.8 dB of ripple at slow_cold and S11 of -7.0 dB (sp bench, extracted core). A search over the five off-core inductors alone could not meet both the s21 row at slow_hot and the ripple row at slow_cold, and ended 0.2 dB short. The extraction adds 30 to 50 fF at the collector, emitter and port nodes, which the schematic had estimated at 5 to 10 fF, so both band edges fell.
+Fix: a search over the inductors, Rd1, Rd2, Rf1 and the bias current together, on the extracted netlists of the four corners and of the two crossings of fast transistors with slow passives, with the noise figure at tt and slow_hot. Each run's margin against every row was scored and the worst was raised (a Nelder-Mead search, outside the project). The result is Lb 0.56 nH, Le 0.111 nH, Ld1 2.82 nH, Lm 0.643 nH, Ld2 0.527 nH, Rd1 33 ohm, Rd2 80 ohm, Rf1 890 ohm and Rwidlar 3.2 kohm. The stage currents rise by about 12% and the supply power at tt is 16.5 mW (power bench, extracted core).
+
+## Crossing corners missed stability
+The first run of make crossings on the extracted core gave k of 0.63 near 29 GHz and 3.47 dB of ripple with fast transistors and slow passives at -40 C and 1.32 V (fast_slow_hi, test mode on). The slow rppd corner raises Rd1, Rd2 and Rf1 while the fast HBT corner raises the gain, so both the feedback and the load damping weaken at once.
+Fix: the retune above includes both fast_slow corners. They now give k of 1.19 and 1.32 and ripple of 2.57 and 2.38 dB (crossings table below).
+
 ## Records
 
 ### Bias sweep
-`make bias-sweep` runs the bias block alone, loaded by the stage transistors, from -40 to 105 C. Stage current (mA) and its ratio to 24 times the leg current, from the run of this revision (schematic). slow_hot and slow_cold differ only in temperature, which the sweep sets, so they share a row. The stage gm at 27 C is 165 mS at tt, 143 mS at slow and 195 mS at fast_cold.
+`make bias-sweep` runs the bias block alone, loaded by the stage transistors, from -40 to 105 C. Stage current (mA) and its ratio to 24 times the leg current, from its run of this revision (schematic of the bias block, with Rwidlar at 3.2 kohm). slow_hot and slow_cold differ only in temperature, which the sweep sets, so they share a row. The stage gm at 27 C is 181 mS at tt, 157 mS at slow and 214 mS at fast_cold.
 
 | Process | -40 C | 0 C | 27 C | 65 C | 105 C |
 |---|---|---|---|---|---|
-| tt | 4.98 (1.028) | 5.61 (1.017) | 6.01 (1.010) | 6.54 (1.001) | 7.08 (0.991) |
-| slow | 4.38 (1.000) | 4.92 (0.985) | 5.27 (0.975) | 5.72 (0.961) | 6.16 (0.946) |
-| fast_cold | 5.73 (1.072) | 6.46 (1.064) | 6.93 (1.060) | 7.57 (1.055) | 8.23 (1.051) |
+| tt | 5.68 (1.029) | 6.38 (1.017) | 6.83 (1.010) | 7.43 (1.000) | 8.02 (0.990) |
+| slow | 4.99 (1.000) | 5.60 (0.985) | 5.98 (0.975) | 6.49 (0.960) | 6.97 (0.945) |
+| fast_cold | 6.54 (1.075) | 7.35 (1.066) | 7.87 (1.060) | 8.58 (1.053) | 9.31 (1.048) |
 
-In the amplifier, stage 1 runs about 8% below these figures (5.50 mA at tt in the testmode bench), because the lumped Le carries its 10 GHz loss resistance of 0.84 ohm at DC too.
+In the amplifier, stage 1 runs a little below these figures, because the lumped Le carries its 10 GHz loss resistance at DC too.
 
 ### Testmode deck time and tolerance
 The testmode deck at tt took 6 minutes 18 seconds of wall time on one thread (make calibrate). With the deck at reltol 1e-3 instead of 1e-4, the ratio of the two rises moved by 0.017 dB (1.542 against 1.559 dB, an earlier sequence with the same tone and readings). make testmode-tolerance runs the deck at tt as committed and in a copy with reltol 1e-5. The estimate was 18.3552 dB at 1e-4 and 18.3548 dB at 1e-5, 0.0004 dB apart against the 0.05 dB that finding DR6 of the design review allows. The 1e-5 run took 15 minutes 27 seconds on one thread.
+
+### Drawn core
+`make layout` draws the core with layout/core.py from the three block cells (layout/stages.py, layout/bias.py, layout/detector.py) in about 5 s. The core is 352 by 367 um (129,184 um2). In the `signoff run signoff/core.toml` of this revision DRC took 7 s, LVS 2 s and the extraction 2 s on this machine, and the extracted wiring adds 1,515 fF in all. doc/core_layout.png is drawn from the GDS by scripts/layout_picture.py (`make layout-picture`).
+
+Total extracted capacitance of each RF node (to vss and to other nets), against the wire load that the schematic estimated before the core was drawn:
+
+| Node | Estimate (fF) | Extracted (fF) | Of which to vss (fF) |
+|---|---|---|---|
+| rfin | 8 | 28.7 | 21.8 |
+| in1 | 8 | 23.7 | 16.4 |
+| base1 | 8 | 38.9 | 16.1 |
+| emit1 | 5 | 45.8 | 11.3 |
+| out1 | 10 | 38.9 | 17.6 |
+| in2 | 5 | 6.4 | 3.6 |
+| base2 | 8 | 21.0 | 8.8 |
+| out2 | 10 | 49.7 | 23.2 |
+| emit2 | 0 (was vss) | 41.8 | 11.2 |
+| rfout | 8 | 52.2 | 41.5 |
+
+The collector to emitter coupling of each stage is about 20 fF, and about 23 fF of rfout is the bottom plate of Cout. The table is from the extraction before the last retune, which changed only resistor lengths.
+
+### Crossings
+`make crossings` runs the shortest bench of each block at the crossing corners of benches/crossings.toml, outside CI. Figures from its run on the extracted core of this revision (sp at test mode off, noise, bias_step, bias_sweep, detector_check and mux_check). slow_fast is ss transistors and HBT with bcs passives at 105 C, fast_slow is ff and bcs HBT with wcs passives at -40 C, lo and hi are 1.08 and 1.32 V, and fast_hot_lo is ff with bcs passives at 1.08 V and 105 C.
+
+| Corner | S21 min (dB) | Ripple (dB) | S11 max (dB) | k min | NF max (dB) | bias_loop (%) | Stage current (mA) | Detector ratio (dB) | Mux worst R (ohm) |
+|---|---|---|---|---|---|---|---|---|---|
+| slow_fast_lo | 12.14 | 2.47 | -8.57 | 2.58 | 4.59 | 0.0000 | 8.05 | 0.117 | 993 |
+| slow_fast_hi | 12.54 | 2.48 | -8.68 | 2.52 | 4.54 | 0.0001 | 8.40 | 0.118 | 639 |
+| fast_slow_lo | 19.20 | 2.38 | -7.96 | 1.32 | 2.21 | 0.0000 | 5.15 | 0.116 | 434 |
+| fast_slow_hi | 19.77 | 2.57 | -8.10 | 1.19 | 2.16 | 0.0000 | 5.61 | 0.117 | 451 |
+| slow_cold | 16.29 | 2.04 | -7.88 | 1.99 | 2.79 | 0.0000 | 4.99 | 0.118 | 528 |
+| fast_hot_lo | 15.43 | 2.62 | -8.83 | 1.87 | 3.72 | 0.0000 | 8.78 | 0.116 | 684 |
+
+Every binding row that these benches measure is met at every crossing. The stage current is the bias block's own (bias_sweep, loaded by the stage transistors). The k figures above are at test mode off, and test mode on gives 1.19 at fast_slow_hi as its worst. At fast_hot_lo the off channels of the test mux leak up to 68 uV onto atest (mux_check), over the 10 uV of a reading, but moving det_in by 1.27 mV moved the reading error by only 0.12 uV there, so a difference taken at one channel keeps its accuracy. The stretch row nf_10g is stated at tt only and reads 3.96 dB at slow_fast_lo.
