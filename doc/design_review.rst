@@ -42,11 +42,12 @@ where the row says so, in the runs named, and each run is repeated by
      - More base-emitter capacitance and a nominal gain near 16 dB. As built,
        Cbe1 is 155 fF rather than the planned 350 fF, because the larger cap
        cost 0.7 dB of noise figure at 15 GHz (see the design notes).
-     - An AC run of the input network gives 8.4 to 9.5 mV of base-emitter
-       swing at the tone (0.42 VT at -40 C). The testmode bench prints the
-       collector currents with the tone off and on: at tt Q1 moves by 0.7%
-       and Q2 by 7.1% (16% at fast_cold), over the 5% aimed at, and listed
-       as pending. function row at every corner; testmode rows.
+     - An AC run of the input network gave 8.4 to 9.5 mV of base-emitter
+       swing at the tone (0.42 VT at -40 C, schematic). The testmode bench
+       reads the emitter currents with the tone off and on: on the extracted
+       core stage 2 moves by 1.8% at slow_hot and 21.8% at fast_cold, over
+       the 5% aimed at (design notes). function row at every corner; testmode
+       rows.
    * - DR4
      - A single input resonance of 120 fF reaches only -3 to -4 dB of S11 at
        7 and 14 GHz, and the ripple row fails.
@@ -79,7 +80,8 @@ where the row says so, in the runs named, and each run is repeated by
      - serious
      - Faults aim at short rows. The first testmode deck was timed.
      - The circuit fault aims at the s21 row. The testmode deck takes about
-       6 CPU minutes a run at tt (design notes).
+       20 CPU minutes a run at tt on the extracted core (design notes), and
+       the whole run is over the 30 minutes aimed at (signoff/pending).
    * - DR8
      - TEST drove both det_en and the mux, so dbias could never be read low
        and a part with its detectors stuck on passed.

@@ -90,6 +90,9 @@ Fix: a search over the inductors, Rd1, Rd2, Rf1 and the bias current together, o
 The first run of make crossings on the extracted core gave k of 0.63 near 29 GHz and 3.47 dB of ripple with fast transistors and slow passives at -40 C and 1.32 V (fast_slow_hi, test mode on). The slow rppd corner raises Rd1, Rd2 and Rf1 while the fast HBT corner raises the gain, so both the feedback and the load damping weaken at once.
 Fix: the retune above includes both fast_slow corners. They now give k of 1.19 and 1.32 and ripple of 2.57 and 2.38 dB (crossings table below).
 
+## Testmode deck slower on the extracted core
+The testmode deck at tt took 16 minutes 40 seconds on one thread on the first extracted core, and 20 minutes 13 seconds after the retune (make calibrate), against about 6 minutes on the schematic. The extracted netlist adds about 700 wiring capacitors and splits the PMOS mirror into 168 fingers. With ten mismatch samples and four corners the testmode rows take 14 such runs, so a whole `signoff run signoff/alblna.toml` needs about two waves of them on 8 cores, over the 30 minutes that CI aims at. This is not mended yet and stands in signoff/pending.
+
 ## Records
 
 ### Bias sweep
@@ -139,3 +142,6 @@ The collector to emitter coupling of each stage is about 20 fF, and about 23 fF 
 | fast_hot_lo | 15.43 | 2.62 | -8.83 | 1.87 | 3.72 | 0.0000 | 8.78 | 0.116 | 684 |
 
 Every binding row that these benches measure is met at every crossing. The stage current is the bias block's own (bias_sweep, loaded by the stage transistors). The k figures above are at test mode off, and test mode on gives 1.19 at fast_slow_hi as its worst. At fast_hot_lo the off channels of the test mux leak up to 68 uV onto atest (mux_check), over the 10 uV of a reading, but moving det_in by 1.27 mV moved the reading error by only 0.12 uV there, so a difference taken at one channel keeps its accuracy. The stretch row nf_10g is stated at tt only and reads 3.96 dB at slow_fast_lo.
+
+### Test-mode error terms on the extracted core
+The sp bench gives tap_db, 20 log10 abs(1 + S11) at 10 GHz, of -2.15 dB at tt, -2.45 dB at slow_hot and slow_cold and -1.72 dB at fast_cold on the extracted core of this revision, so the input tap term moves by -0.30 to +0.43 dB around tt, against the 0.4 dB spread that finding DR1 of the design review aims at. With the -25 dBm tone, the testmode bench reads the emitter current of stage 2 1.8% above its quiescent value at slow_hot, 13.7% at slow_cold and 21.8% at fast_cold, and that of stage 1 0.3% to 2.2% above, against the 5% that finding DR3 aims at. The testmode row still holds: the error is 0.96 dB at slow_hot, 0.01 dB at slow_cold and 0.98 dB at fast_cold (testmode runs of this revision, extracted core, with the constant of 16.94 dB applied).
