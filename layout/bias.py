@@ -4,7 +4,7 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from common import Block, device, new_layout, rect, via  # noqa: E402
+from common import Block, device, rect, via, write_alone  # noqa: E402
 
 # device sizes, as in circuits/bias.spice
 SIZE = {
@@ -297,8 +297,5 @@ def draw(layout):
 
 
 if __name__ == "__main__":
-    layout = new_layout()
-    block = draw(layout)
-    block.label_pins()
-    layout.write(sys.argv[1])
+    write_alone(draw, sys.argv[1])
     print(f"wrote {sys.argv[1]}: {WIDTH:.1f} x {HEIGHT:.1f} um")

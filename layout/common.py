@@ -112,3 +112,12 @@ class Block:
         for net, pads in self.pins.items():
             metal, box = pads[0]
             label(self.layout, self.cell, metal, net, box.center().x, box.center().y)
+
+
+def write_alone(draw, path):
+    """Draw a block as its own top cell, label its pins and write its GDS."""
+    layout = new_layout()
+    block = draw(layout)
+    block.label_pins()
+    layout.write(path)
+    return block

@@ -7,7 +7,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import bias  # noqa: E402
 import detector  # noqa: E402
 import stages  # noqa: E402
-from common import Block, db, device, label, new_layout, rect, via  # noqa: E402
+from common import Block, db, device, new_layout, rect, via  # noqa: E402
 
 # metal thickness (um) and sheet resistance (ohm) at 27 C, for the strap report
 METAL = {

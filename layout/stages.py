@@ -4,7 +4,7 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from common import Block, device, new_layout, rect, via  # noqa: E402
+from common import Block, device, rect, via, write_alone  # noqa: E402
 
 # device sizes, as in stage1.spice, stage2.spice and bias.spice
 SIZES = {
@@ -303,10 +303,7 @@ def draw(layout):
 
 
 if __name__ == "__main__":
-    layout = new_layout()
-    block = draw(layout)
-    block.label_pins()
-    layout.write(sys.argv[1])
+    block = write_alone(draw, sys.argv[1])
     print(f"stages: {block.cell.dbbox().width():.2f} x {block.cell.dbbox().height():.2f} um")
     for name, (length, width, metal) in block.straps.items():
         print(f"  {name}: {length:.2f} x {width:.2f} um on {metal}")
