@@ -47,7 +47,7 @@ Every binding row is judged on the extracted core (parasitics "c") at every corn
 | Rollett delta, 0.5 to 40 GHz, test mode off and on | below 1 | 0.80 | 0.78 | 0.81 | 0.82 |
 | Bias loop overshoot at b1 (%) | at most 20 | 0.00 | 0.00 | 0.00 | 0.00 |
 | Test-mode estimate against S21 at 10 GHz (dB) | within 1.5 | 0.00 | 0.96 | 0.01 | 0.98 |
-| Test-mode estimate, mismatch of the detector pair (dB) | within 1.5 | measured by CI's run only, 10 samples at tt | | | |
+| Test-mode estimate, mismatch of the detector pair (dB) | within 1.5 | 0.22, worst of the first 4 of 10 samples at tt | | | |
 | Supply power at 1.2 V, 27 C, test mode off (mW) | at most 18 | 16.52 | | | |
 | Transient gain at 10 GHz, whole circuit, -30 dBm (dB) | at least 12 | 18.40 | 15.96 | 18.33 | 20.55 |
 | Noise figure at 10 GHz, stretch (dB) | at most 3.5 | 2.65 | | | |
@@ -56,7 +56,7 @@ Every binding row is judged on the extracted core (parasitics "c") at every corn
 | Controller bench and reset test | no failed check, no unknown output | not measured | | | |
 | Controller slack and routing | no negative slack, no violation | not measured | | | |
 
-The test-mode error at tt is zero by construction, because the calibration constant (16.94 dB) is fixed there by `make calibrate` on the extracted core. The errors at the other corners come from testmode runs made with the previous constant and shifted by the change of the constant, which enters the estimate as a plain offset. The mismatch row was not run in this revision outside CI. The schematic of this revision misses the ripple row at tt and fast_cold, because the inductors and load resistors are tuned on the extracted core, whose wiring adds 20 to 50 fF at each RF node. signoff/core.toml holds the drawn core to DRC, LVS and the s21 row of the core alone with its off-core parts (14.54 dB at slow_hot, extracted), and it signs off with SIGNOFF PASS. The rows marked not measured wait for the behavioural model, the controller's own bench and its OpenROAD flow.
+The test-mode error at tt is zero by construction, because the calibration constant (16.94 dB) is fixed there by `make calibrate` on the extracted core. The errors at the other corners come from testmode runs made with the previous constant and shifted by the change of the constant, which enters the estimate as a plain offset. The four corner figures and the first four mismatch samples were confirmed by a `signoff run signoff/alblna.toml` of this revision in a clean clone (the corners gave 0.96, 0.01 and 0.98 dB with the new constant), whose remaining six samples had not finished when these figures were written. The schematic of this revision misses the ripple row at tt and fast_cold, because the inductors and load resistors are tuned on the extracted core, whose wiring adds 20 to 50 fF at each RF node. signoff/core.toml holds the drawn core to DRC, LVS and the s21 row of the core alone with its off-core parts (14.54 dB at slow_hot, extracted), and it signs off with SIGNOFF PASS. The rows marked not measured wait for the behavioural model, the controller's own bench and its OpenROAD flow.
 
 The rows that stand open are listed, with their reasons, in signoff/pending, which CI prints.
 
