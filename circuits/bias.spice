@@ -9,11 +9,11 @@ XRwidlar widlar_emitter vss vss rppd w=1u l=12.13u $ 3.2 kohm sets about 28 uA a
 
 * mirror it by ten
 XRdiode vdd diode_source vss rppd w=1u l=3.58u $ 1 kohm, a tenth of the sense width at the same length
-XMdiode gate gate diode_source vdd sg13_lv_pmos w=80u l=0.5u ng=8 as=16.7p ad=15.2p ps=93.34u pd=83.04u $ a tenth of each leg device, same fingers
+XMdiode gate gate diode_source vdd sg13_lv_pmos w=80u l=0.5u ng=4 $ a tenth of each leg device, same fingers
 XRsense1 vdd s1 vss rppd w=10u l=3.58u $ 100 ohm drops 25 mV at 250 uA
-XMleg1 leg1 gate s1 vdd sg13_lv_pmos w=800u l=0.5u ng=80 as=153.5p ad=152p ps=840.7u pd=830.4u $ moderate inversion at 0.5 um, so 25 uA slews the mirror gate within 150 ns
+XMleg1 leg1 gate s1 vdd sg13_lv_pmos w=800u l=0.5u ng=40 $ moderate inversion at 0.5 um, so 25 uA slews the mirror gate within 150 ns
 XRsense2 vdd s2 vss rppd w=10u l=3.58u $ 100 ohm drops 25 mV at 250 uA
-XMleg2 leg2 gate s2 vdd sg13_lv_pmos w=800u l=0.5u ng=80 as=153.5p ad=152p ps=840.7u pd=830.4u $ moderate inversion at 0.5 um, so 25 uA slews the mirror gate within 150 ns
+XMleg2 leg2 gate s2 vdd sg13_lv_pmos w=800u l=0.5u ng=40 $ moderate inversion at 0.5 um, so 25 uA slews the mirror gate within 150 ns
 
 * Bridge each compensation chain with a small lead cap. Without it the
 * reference loop has only 26 degrees of phase margin at fast_cold.

@@ -8,8 +8,8 @@ from common import Block, device, rect, via, write_alone  # noqa: E402
 
 # device sizes, as in circuits/bias.spice
 SIZE = {
-    "leg_group": {"w": "100u", "l": "0.5u", "ng": "10"},  # each leg device drawn as eight such groups
-    "diode": {"w": "80u", "l": "0.5u", "ng": "8"},
+    "leg_group": {"w": "200u", "l": "0.5u", "ng": "10"},  # each leg device drawn as four such groups
+    "diode": {"w": "80u", "l": "0.5u", "ng": "4"},
     "sense": {"w": "10u", "l": "3.58u"},
     "diode_sense": {"w": "1u", "l": "3.58u"},
     "widlar": {"w": "1u", "l": "12.13u"},
@@ -19,7 +19,7 @@ SIZE = {
     "qdiode": {"Nx": 1},
     "qwidlar": {"Nx": 8},
 }
-GROUPS = 8
+GROUPS = 4
 CHAIN_UNITS = 25
 
 
@@ -38,10 +38,12 @@ VSS_BUS = (4.0, 10.0)
 STRAP = (20.0, 48.0)  # filter strap on TopMetal2 over each column
 
 FINGER_PITCH = 0.88
+FINGER_WIDTH = 20.0  # wide fingers: the extracted mirror holds 84 devices, not 168 (design notes)
 GROUP_GAP = 0.6
-ROW_Y = 172.0
+NTAP_Y = 182.8
+ROW_Y = NTAP_Y - FINGER_WIDTH - 0.8
+LOWER_TAP_Y = ROW_Y - 3.0
 TRACKS = {"diode_source": 1.0, "s1": 3.0, "s2": 5.0, "leg1": 7.0, "leg2": 9.0}
-NTAP_Y = ROW_Y + 10.8
 
 CHAIN_Y = 194.0
 CHAIN_PITCH = 2.0
@@ -50,11 +52,11 @@ LEG_LINE = CHAIN_Y - 1.5
 CHAIN_TAP_Y = CHAIN_Y - 3.4
 BASE_X = 80.0
 
-SENSE_Y = 163.0
-VDD_LINE = (159.5, 160.5)
-NPN_Y = 150.0
-WIDLAR_Y = 143.0
-NPN_TAP_Y = 139.5
+SENSE_Y = ROW_Y - 9.0
+VDD_LINE = (ROW_Y - 12.5, ROW_Y - 11.5)
+NPN_Y = ROW_Y - 22.0
+WIDLAR_Y = ROW_Y - 29.0
+NPN_TAP_Y = ROW_Y - 32.5
 
 
 def draw(layout):
@@ -102,12 +104,13 @@ def draw(layout):
 
     # cover the row with one well and one implant
     # The groups' own pSD would leave 0.24 um gaps, under the 0.31 um pSD space.
-    rect(layout, cell, "NWell", row_left - 0.31, ROW_Y - 0.31, row_right + 0.31, NTAP_Y + 1.24)
-    rect(layout, cell, "pSD", row_left - 0.18, ROW_Y - 0.3, row_right + 0.18, ROW_Y + 10.3)
+    rect(layout, cell, "NWell", row_left - 0.31, LOWER_TAP_Y - 0.24, row_right + 0.31, NTAP_Y + 1.24)
+    rect(layout, cell, "pSD", row_left - 0.18, ROW_Y - 0.3, row_right + 0.18, ROW_Y + FINGER_WIDTH + 0.3)
 
-    # tie the well to vdd
+    # tie the well to vdd above and below the row, so no finger is over 20 um from a tie
     device(layout, cell, "ntap1", {"w": f"{row_width:.2f}u", "l": "1u"}, row_left, NTAP_Y)
     via(layout, cell, "Metal1", "TopMetal1", CENTRE - 1.5, NTAP_Y, CENTRE + 1.5, NTAP_Y + 3.0)
+    device(layout, cell, "ntap1", {"w": f"{row_width:.2f}u", "l": "1u"}, row_left, LOWER_TAP_Y)
 
     # run the source and drain tracks over the row
     diode_strips = [centre for name, _, centre in strips if name == "diode"]
@@ -174,6 +177,11 @@ def draw(layout):
     for x in (row_left + 5.0, CENTRE, row_right - 5.0):
         via(layout, cell, "Metal1", "Metal4", x - 0.3, sense_bottom, x + 0.3, sense_bottom + 0.3)
         rect(layout, cell, "Metal4", x - 0.3, VDD_LINE[0], x + 0.3, sense_bottom + 0.3)
+
+    # feed the lower well tie from the same line
+    for x in (row_left + 5.0, row_right - 5.0):
+        rect(layout, cell, "Metal4", x - 0.3, VDD_LINE[0], x + 0.3, LOWER_TAP_Y + 0.8)
+        via(layout, cell, "Metal1", "Metal4", x - 0.3, LOWER_TAP_Y + 0.2, x + 0.3, LOWER_TAP_Y + 0.8)
     via(layout, cell, "Metal4", "TopMetal1", CENTRE - 1.5, VDD_LINE[0] - 1.0, CENTRE + 1.5, VDD_LINE[1])
     rect(layout, cell, "TopMetal1", CENTRE - 1.5, VDD_LINE[0] - 1.0, CENTRE + 1.5, VDD_BUS[1])
 
@@ -238,15 +246,15 @@ def draw(layout):
 
         # run the leg up from the row to the chain, the base resistor and the pin
         leg_wire = row_left - 1.0
+        leg_pin = units[-1] - 6.0
         rect(layout, cell, "Metal2", mirror_x(leg_wire - 0.3, side), ROW_Y + TRACKS["leg" + k] - 0.3,
              mirror_x(leg_wire + 0.3, side), LEG_LINE + 0.3)
-        rect(layout, cell, "Metal2", mirror_x(leg_wire - 0.3, side), LEG_LINE - 0.3, mirror_x(units[0] + 0.8, side),
-             LEG_LINE + 0.3)
+        rect(layout, cell, "Metal2", mirror_x(min(leg_wire, leg_pin, BASE_X) - 0.5, side), LEG_LINE - 0.3,
+             mirror_x(units[0] + 0.8, side), LEG_LINE + 0.3)
         rect(layout, cell, "Metal2", mirror_x(units[0] + 0.2, side), LEG_LINE, mirror_x(units[0] + 0.8, side),
              bottom_bar[1])
         via(layout, cell, "Metal1", "Metal2", mirror_x(units[0] + 0.2, side), bottom_bar[0],
             mirror_x(units[0] + 0.8, side), bottom_bar[1])
-        leg_pin = units[-1] - 6.0
         via(layout, cell, "Metal2", "Metal3", mirror_x(leg_pin - 0.5, side), LEG_LINE - 0.3,
             mirror_x(leg_pin + 0.5, side), LEG_LINE + 0.3)
         rect(layout, cell, "Metal3", mirror_x(leg_pin - 0.5, side), LEG_LINE - 0.3, mirror_x(leg_pin + 0.5, side),
