@@ -6,10 +6,8 @@ alblna test-mode gain estimate
 
 * The rises are about 1 mV on nodes near 0.4 V, so reltol is ten times
 * tighter than the default. 1e-5 takes 2.5 times the CPU time, and make
-* testmode-tolerance shows that the estimate does not move with it. KLU
-* solves the same steps in about half the time of the default sparse solver
-* and gave the same readings to every printed digit at tt.
-.option reltol=1e-4 vntol=1e-7 klu
+* testmode-tolerance shows that the estimate does not move with it.
+.option reltol=1e-4 vntol=1e-7
 
 Xdut rfin rfout iref atest vdd vss tst_rst_n tst_clk tst_data tst_load alblna
 
@@ -53,6 +51,11 @@ Vload load_drive 0 pwl(0n 0 250n 0 251n {vdd} 269n {vdd} 270n 0 430n 0 431n {vdd
 Rload_pin load_drive tst_load 50
 
 .control
+* Keep the truncation tolerance at ngspice's default of 7. The controller's
+* XSPICE devices would lower it to 1 for the whole circuit, which takes twice
+* the steps while the tone is on and moved the ratio of the rises by 0.014 dB.
+set xtrtol=7
+
 echo testmode: S21 at 10 GHz in mission mode
 sp lin 1 10e9 10e9
 let s21_10g_db = db(s_2_1)

@@ -184,8 +184,9 @@ where the row says so, in the runs named, and each run is repeated by
        the layout fault patches layout/core.py with build = "make -B
        layout".
      - Faults check of signoff/core.toml: the decoupling strap fault is
-       caught by lvs. The Ld2 fault aims at the s21 row of
-       signoff/alblna.toml.
+       caught by lvs. The Ld2 fault aims at the ripple row of
+       signoff/alblna.toml (3.53 dB at slow_hot with the fault, extracted);
+       tests/test_faults.py applies every fault patch as a dry run.
    * - DR19
      - The 20 pF filter caps and the 9.6 pF decoupling cap break MIM.g.
      - serious
