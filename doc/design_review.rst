@@ -78,10 +78,12 @@ where the row says so, in the runs named, and each run is repeated by
      - The CI budget left out the planted faults, and a fault on
        testmode_mismatch would add 40 CPU minutes.
      - serious
-     - Faults aim at short rows. The first testmode deck was timed.
-     - The circuit fault aims at the s21 row. The testmode deck takes about
-       20 CPU minutes a run at tt on the extracted core (design notes), and
-       the whole run is over the 30 minutes aimed at (signoff/pending).
+     - Faults aim at short rows. The testmode deck was timed; the mirror is
+       drawn with 20 um fingers, the tone is on for 209 ns and the deck
+       keeps trtol at 7 (design notes).
+     - The circuit fault aims at the ripple row. The testmode deck takes 7
+       minutes at tt alone on the extracted core, and .ci/run in a clean
+       clone took 18 minutes 18 seconds on 8 cores.
    * - DR8
      - TEST drove both det_en and the mux, so dbias could never be read low
        and a part with its detectors stuck on passed.

@@ -35,28 +35,28 @@ The core holds both gain stages with their reference transistors, the bias block
 
 ## Results
 
-Every binding row is judged on the extracted core (parasitics "c") at every corner by `signoff run signoff/alblna.toml`, which CI repeats. The figures below come from `signoff sim` runs of the benches on the extracted core of this revision. The corners are tt (1.2 V, 27 C), slow_hot (ss with wcs passives and HBT, 1.08 V, 105 C), slow_cold (the same at -40 C) and fast_cold (ff with bcs, 1.32 V, -40 C). Where the schematic of the same revision differs by more than 0.3 dB, its figure follows in parentheses. No figure is from the behavioural model, which is not built.
+Every binding row is judged on the extracted core (parasitics "c") at every corner by `signoff run signoff/alblna.toml`, which CI repeats. The figures below come from the run of this revision by `.ci/run` in a clean clone with an empty HOME (extracted core, SIGNOFF OPEN with only the rows of signoff/pending open). The corners are tt (1.2 V, 27 C), slow_hot (ss with wcs passives and HBT, 1.08 V, 105 C), slow_cold (the same at -40 C) and fast_cold (ff with bcs, 1.32 V, -40 C). In parentheses follow the schematic's figures where they differ by more than 0.3 dB; they come from `signoff sim` runs of the schematic before the mirror was redrawn with fewer, wider fingers, and were not run again since. No figure is from the behavioural model, which is not built.
 
 | Row | Limit | tt | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|---|
-| S21, least from 6 to 16 GHz (dB) | at least 12 | 16.14 (16.57) | 13.70 (14.17) | 16.29 (16.70) | 18.36 |
-| Gain ripple, 6.5 to 15.5 GHz (dB) | at most 3 | 2.32 (3.14) | 2.14 (2.73) | 2.04 (2.74) | 2.43 (3.53) |
-| S11, 7 to 14 GHz (dB) | at most -7 | -8.40 (-10.09) | -7.88 (-9.32) | -7.88 (-9.40) | -9.18 (-11.16) |
+| S21, least from 6 to 16 GHz (dB) | at least 12 | 16.12 (16.57) | 13.68 (14.17) | 16.26 (16.70) | 18.33 |
+| Gain ripple, 6.5 to 15.5 GHz (dB) | at most 3 | 2.32 (3.14) | 2.15 (2.73) | 2.04 (2.74) | 2.43 (3.53) |
+| S11, 7 to 14 GHz (dB) | at most -7 | -8.39 (-10.09) | -7.87 (-9.32) | -7.87 (-9.40) | -9.17 (-11.16) |
 | Noise figure, 7 to 15 GHz (dB) | at most 5 | 3.20 | 4.54 (4.26) | 2.79 (2.58) | 2.18 |
-| Rollett k, 0.5 to 40 GHz, test mode off and on | above 1 | 1.92 | 2.34 | 1.99 | 1.41 |
+| Rollett k, 0.5 to 40 GHz, test mode off and on | above 1 | 1.92 | 2.34 | 2.00 | 1.41 |
 | Rollett delta, 0.5 to 40 GHz, test mode off and on | below 1 | 0.80 | 0.78 | 0.81 | 0.82 |
 | Bias loop overshoot at b1 (%) | at most 20 | 0.00 | 0.00 | 0.00 | 0.00 |
-| Test-mode estimate against S21 at 10 GHz (dB) | within 1.5 | 0.00 | 0.96 | 0.01 | 0.98 |
-| Test-mode estimate, mismatch of the detector pair (dB) | within 1.5 | 0.22, worst of the first 4 of 10 samples at tt | | | |
-| Supply power at 1.2 V, 27 C, test mode off (mW) | at most 18 | 16.52 | | | |
-| Transient gain at 10 GHz, whole circuit, -30 dBm (dB) | at least 12 | 18.40 | 15.96 | 18.33 | 20.55 |
+| Test-mode estimate against S21 at 10 GHz (dB) | within 1.5 | 0.00 | 0.98 | 0.01 | 0.98 |
+| Test-mode estimate, mismatch of the detector pair (dB) | within 1.5 | 0.33, worst of 10 samples at tt | | | |
+| Supply power at 1.2 V, 27 C, test mode off (mW) | at most 18 | 16.47 | | | |
+| Transient gain at 10 GHz, whole circuit, -30 dBm (dB) | at least 12 | 18.37 | 15.93 | 18.30 | 20.52 |
 | Noise figure at 10 GHz, stretch (dB) | at most 3.5 | 2.65 | | | |
 | Input P1dB at 10 GHz, from the model, stretch | at least -20 dBm | not measured | | | |
 | Model S21 at 10 GHz against the transistors | within 1 dB | not measured | | | |
 | Controller bench and reset test | no failed check, no unknown output | not measured | | | |
 | Controller slack and routing | no negative slack, no violation | not measured | | | |
 
-The test-mode error at tt is zero by construction, because the calibration constant (16.94 dB) is fixed there by `make calibrate` on the extracted core. The errors at the other corners come from testmode runs made with the previous constant and shifted by the change of the constant, which enters the estimate as a plain offset. The four corner figures and the first four mismatch samples were confirmed by a `signoff run signoff/alblna.toml` of this revision in a clean clone (the corners gave 0.96, 0.01 and 0.98 dB with the new constant), whose remaining six samples had not finished when these figures were written. The schematic of this revision misses the ripple row at tt and fast_cold, because the inductors and load resistors are tuned on the extracted core, whose wiring adds 20 to 50 fF at each RF node. signoff/core.toml holds the drawn core to DRC, LVS and the s21 row of the core alone with its off-core parts (14.54 dB at slow_hot, extracted), and it signs off with SIGNOFF PASS. The rows marked not measured wait for the behavioural model, the controller's own bench and its OpenROAD flow.
+The test-mode error at tt is zero by construction, because the calibration constant (16.92 dB) is fixed there by `make calibrate` on the extracted core. The schematic misses the ripple row at tt and fast_cold, because the inductors and load resistors are tuned on the extracted core, whose wiring adds 20 to 50 fF at each RF node. signoff/core.toml holds the drawn core to DRC, LVS and the s21 row of the core alone with its off-core parts, and it signs off with SIGNOFF PASS. The rows marked not measured wait for the behavioural model, the controller's own bench and its OpenROAD flow. The same clean-clone run took 18 minutes 18 seconds on 8 cores: 16 s for signoff/core.toml and 1049 s for signoff/alblna.toml, whose 14 testmode runs took 6.5 to 9.5 minutes each, eight at a time.
 
 The rows that stand open are listed, with their reasons, in signoff/pending, which CI prints.
 

@@ -91,9 +91,11 @@ The first run of make crossings on the extracted core gave k of 0.63 near 29 GHz
 Fix: the retune above includes both fast_slow corners. They now give k of 1.19 and 1.32 and ripple of 2.57 and 2.38 dB (crossings table below).
 
 ## Testmode deck slower on the extracted core
-The testmode deck at tt took 16 minutes 40 seconds on one thread on the first extracted core, and 20 minutes 13 seconds after the retune (make calibrate), against about 6 minutes on the schematic. The extracted netlist adds about 700 wiring capacitors and splits the PMOS mirror into 168 devices of 10 um, one for each finger. With ten mismatch samples and four corners the testmode rows take 14 such runs, two waves on 8 cores, and the clean-clone CI run took 2274 s in all, over the 30 minutes that CI aims at.
+The testmode deck at tt took 16 minutes 40 seconds on one thread on the first extracted core, and 20 minutes 13 seconds after the retune (make calibrate), against about 6 minutes on the schematic. The extracted netlist adds about 700 wiring capacitors and splits the PMOS mirror into 168 devices of 10 um, one for each finger. With ten mismatch samples and four corners the testmode rows take 14 such runs, two waves on 8 cores, and the landing CI run took 2274 s in all, over the 30 minutes that CI aims at.
 Cause: the 168 PSP devices of the mirror. On a copy of the extracted fast_cold deck run to 450 ns with KLU, one thread, the run took 247 s with the 168 devices, 173 s with them merged by hand into 84 devices of 20 um, 138 s with 42 devices of 40 um and 122 s with 6 (one run each, three at a time on the machine).
-Fix: the mirror is drawn with 20 um fingers (ng 40 a leg, ng 4 for the diode device), with a well tie above and below the row. 40 um fingers broke the kit's rule that no part of a P+ active in an NWell lies over 20 um from a well tie (LU.a). The deck also solves with KLU, which gave the same readings to every printed digit at tt as the default solver in about half the time (851 s against over 1500 s, both on a loaded machine), and the tone is on for 209 ns instead of 260 ns: the output word is loaded at 440 ns, as the input detector's reading ends, instead of at 460 ns, the input and dbias on readings start 49 ns after the tone turns on, and the output reading 50 ns after its word is loaded. make calibrate then took 6 minutes 41 seconds at tt alone, and the drift within each on reading is under 2 uV. The calibration constant moved from 16.9398 to 16.9305 dB.
+Fix: the mirror is drawn with 20 um fingers (ng 40 a leg, ng 4 for the diode device), with a well tie above and below the row. 40 um fingers broke the kit's rule that no part of a P+ active in an NWell lies over 20 um from a well tie (LU.a). The tone is on for 209 ns instead of 260 ns: the output word is loaded at 440 ns, as the input detector's reading ends, instead of at 460 ns, the input and dbias on readings start 49 ns after the tone turns on, and the output reading 50 ns after its word is loaded. The drift within each on reading is under 2 uV.
+The controller's XSPICE devices made ngspice lower the truncation tolerance trtol from 7 to 1 for the whole circuit ("Reducing trtol to 1 for xspice 'A' devices"). The deck sets xtrtol to 7, ngspice's default for the analog benches: at tt the transient kept 48222 time points instead of 100717, and the ratio of the two rises moved by 0.014 dB (input rise 741.5 against 739.1 uV, output rise 1077.4 against 1070.4 uV). make calibrate then took 7 minutes 11 seconds at tt alone, and the constant moved from 16.9398 to 16.9162 dB.
+KLU was tried first: it solved the same steps in about half the time on a loaded machine and gave the same readings to every printed digit at tt, but in the clean-clone run it found no operating point for mismatch sample 5 at tt, through gmin and source stepping, where the default solver finds it. The deck keeps the default solver.
 
 ## Ld2 fault patch left behind by the retune
 The landing CI run failed in its faults check: the patch for the Ld2 fault still held the value of Ld2 from before the retune, so it no longer applied. With Ld2 typed as 5.27 nH instead of 0.527 nH, the extracted core still meets the s21 row at slow_hot (12.46 dB against 12), because Rd2 sets most of the stage 2 load, while the ripple row reads 3.53 dB.
