@@ -69,11 +69,12 @@ where the row says so, in the runs named, and each run is repeated by
      - serious
      - Tight tolerances, readings averaged over whole tone periods, each
        detector read off then on, meter modelled as 10 Mohm and 2 pF. The
-       deck uses reltol 1e-4, because 1e-5 costs several times the CPU time.
-     - testmode bench: each reading drifts under 3 uV between its window and
-       the 20 ns before it. The ratio of the rises moved by 0.017 dB between
-       reltol 1e-3 and 1e-4, and the estimate by 0.0004 dB between 1e-4 and
-       1e-5 (make testmode-tolerance, outside CI).
+       deck uses reltol 1e-4, because 1e-5 costs several times the CPU time,
+       and keeps trtol at ngspice's default of 7.
+     - testmode bench: each on reading drifts under 2 uV between the halves
+       of its window. On the extracted core the estimate moved by 0.018 dB
+       between reltol 1e-4 and 1e-5 (make testmode-tolerance, outside CI),
+       and the ratio of the rises by 0.014 dB between trtol 1 and 7.
    * - DR7
      - The CI budget left out the planted faults, and a fault on
        testmode_mismatch would add 40 CPU minutes.

@@ -115,7 +115,8 @@ Fix: the patch is made again from the present source and aimed at the ripple row
 In the amplifier, stage 1 runs a little below these figures, because the lumped Le carries its 10 GHz loss resistance at DC too.
 
 ### Testmode deck time and tolerance
-The testmode deck at tt took 6 minutes 18 seconds of wall time on one thread (make calibrate). With the deck at reltol 1e-3 instead of 1e-4, the ratio of the two rises moved by 0.017 dB (1.542 against 1.559 dB, an earlier sequence with the same tone and readings). make testmode-tolerance runs the deck at tt as committed and in a copy with reltol 1e-5. The estimate was 18.3552 dB at 1e-4 and 18.3548 dB at 1e-5, 0.0004 dB apart against the 0.05 dB that finding DR6 of the design review allows. The 1e-5 run took 15 minutes 27 seconds on one thread.
+make testmode-tolerance runs the testmode deck at tt as committed (reltol 1e-4) and in a copy with reltol 1e-5, side by side, on the extracted core. With the present deck (209 ns of tone, xtrtol 7) the estimate was 18.5389 dB at 1e-4 and 18.5208 dB at 1e-5, 0.0181 dB apart against the 0.05 dB that finding DR6 of the design review allows; the 1e-5 run took 20 minutes. The script's first run on the drawn core stopped because its copy of the project lacked the core's GDS; it now copies build/layout too.
+Earlier figures, from the schematic with the earlier sequence and trtol 1: the deck took 6 minutes 18 seconds at tt; the estimate was 18.3552 dB at 1e-4 and 18.3548 dB at 1e-5 (0.0004 dB apart), and the ratio of the two rises moved by 0.017 dB between reltol 1e-3 and 1e-4.
 
 ### Drawn core
 `make layout` draws the core with layout/core.py from the three block cells (layout/stages.py, layout/bias.py, layout/detector.py) in about 5 s. The core is 352 by 367 um (129,184 um2). In the `signoff run signoff/core.toml` of this revision DRC took 7 s, LVS 2 s and the extraction 2 s on this machine, and the extracted wiring adds 1,515 fF in all. doc/core_layout.png is drawn from the GDS by scripts/layout_picture.py (`make layout-picture`).
