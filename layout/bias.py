@@ -8,6 +8,7 @@ from common import Block, device, rect, via, write_alone  # noqa: E402
 
 # device sizes, as in circuits/bias.spice
 SIZE = {
+    # 20 um fingers: the extracted mirror holds 84 devices, not 168 (design notes)
     "leg_group": {"w": "200u", "l": "0.5u", "ng": "10"},  # each leg device drawn as four such groups
     "diode": {"w": "80u", "l": "0.5u", "ng": "4"},
     "sense": {"w": "10u", "l": "3.58u"},
@@ -38,7 +39,7 @@ VSS_BUS = (4.0, 10.0)
 STRAP = (20.0, 48.0)  # filter strap on TopMetal2 over each column
 
 FINGER_PITCH = 0.88
-FINGER_WIDTH = 20.0  # wide fingers: the extracted mirror holds 84 devices, not 168 (design notes)
+FINGER_WIDTH = float(SIZE["leg_group"]["w"].rstrip("u")) / int(SIZE["leg_group"]["ng"])
 GROUP_GAP = 0.6
 NTAP_Y = 182.8
 ROW_Y = NTAP_Y - FINGER_WIDTH - 0.8
@@ -57,6 +58,8 @@ VDD_LINE = (ROW_Y - 12.5, ROW_Y - 11.5)
 NPN_Y = ROW_Y - 22.0
 WIDLAR_Y = ROW_Y - 29.0
 NPN_TAP_Y = ROW_Y - 32.5
+SPINE = (CENTRE - 1.5, CENTRE + 1.5)  # vdd spine on TopMetal1, from the resistors' vdd line up to the bus
+SPINE_FOOT = VDD_LINE[0] - 1.0
 
 
 def draw(layout):
@@ -182,8 +185,8 @@ def draw(layout):
     for x in (row_left + 5.0, row_right - 5.0):
         rect(layout, cell, "Metal4", x - 0.3, VDD_LINE[0], x + 0.3, LOWER_TAP_Y + 0.8)
         via(layout, cell, "Metal1", "Metal4", x - 0.3, LOWER_TAP_Y + 0.2, x + 0.3, LOWER_TAP_Y + 0.8)
-    via(layout, cell, "Metal4", "TopMetal1", CENTRE - 1.5, VDD_LINE[0] - 1.0, CENTRE + 1.5, VDD_LINE[1])
-    rect(layout, cell, "TopMetal1", CENTRE - 1.5, VDD_LINE[0] - 1.0, CENTRE + 1.5, VDD_BUS[1])
+    via(layout, cell, "Metal4", "TopMetal1", SPINE[0], SPINE_FOOT, SPINE[1], VDD_LINE[1])
+    rect(layout, cell, "TopMetal1", SPINE[0], SPINE_FOOT, SPINE[1], VDD_BUS[1])
 
     # place the delta-VBE cell
     widlar_x = CENTRE - 4.0

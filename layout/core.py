@@ -26,8 +26,6 @@ RFIN_GAP = 6.0                    # rfin port below the in1 line
 DECOUPLE = {"w": "56.6u", "l": "56.6u"}
 DECOUPLE_X = (71.6, 184.4)        # left corners in the bias block's frame, mirrored about its centre
 DECOUPLE_Y = 13.6
-SPINE = (154.5, 157.5)            # vdd spine of the bias block, TopMetal1
-SPINE_FOOT = bias.VDD_LINE[0] - 1.0
 BIAS_VSS_BUS = (4.0, 10.0)
 BIAS_VSS_CORNER = 67.8            # width of the bias block's vss pads at its top corners
 LOWER = 14.0                      # channel between the bias block and the detector
@@ -81,7 +79,7 @@ def draw(layout):
 
     # place the decoupling caps in the bias block's free middle
     size = float(DECOUPLE["w"].rstrip("u"))
-    spine_left, spine_right = MARGIN + SPINE[0], MARGIN + SPINE[1]
+    spine_left, spine_right = MARGIN + bias.SPINE[0], MARGIN + bias.SPINE[1]
     for corner in DECOUPLE_X:
         x, y = MARGIN + corner, DECOUPLE_Y
         device(layout, cell, "cmim", DECOUPLE, x, y)
@@ -91,7 +89,7 @@ def draw(layout):
             box("TopMetal1", x + size - 2.0, middle - 5.0, spine_left, middle + 5.0)
         else:
             box("TopMetal1", spine_right, middle - 5.0, x + 2.0, middle + 5.0)
-    box("TopMetal1", spine_left, DECOUPLE_Y + size / 2 - 5.0, spine_right, SPINE_FOOT)
+    box("TopMetal1", spine_left, DECOUPLE_Y + size / 2 - 5.0, spine_right, bias.SPINE_FOOT)
 
     # drop the detector's vdd onto the bias block's vdd bus
     vdd_pad = pad(det, "vdd")
