@@ -98,8 +98,13 @@ The controller's XSPICE devices made ngspice lower the truncation tolerance trto
 KLU was tried first: it solved the same steps in about half the time on a loaded machine and gave the same readings to every printed digit at tt, but in the clean-clone run it found no operating point for mismatch sample 5 at tt, through gmin and source stepping, where the default solver finds it. The deck keeps the default solver.
 
 ## Ld2 fault patch left behind by the retune
-The landing CI run failed in its faults check: the patch for the Ld2 fault still held the value of Ld2 from before the retune, so it no longer applied. With Ld2 typed as 5.27 nH instead of 0.527 nH, the extracted core still meets the s21 row at slow_hot (12.46 dB against 12), because Rd2 sets most of the stage 2 load, while the ripple row reads 3.53 dB.
+The landing CI run failed in its faults check: the patch for the Ld2 fault still held the value of Ld2 from before the retune, so it no longer applied. With Ld2 typed as 5.27 nH instead of 0.527 nH, the extracted core still meets the s21 row at slow_hot (12.46 dB against 12, `signoff sim` of the sp bench in a patched copy), because Rd2 sets most of the stage 2 load, while the ripple row reads 3.53 dB in the same run.
 Fix: the patch is made again from the present source and aimed at the ripple row. tests/test_faults.py applies every fault patch to the sources as a dry run, so a patch that a later change leaves behind fails pytest before the sign-off runs.
+The test caught the layout fault's patch the same way when the vdd spine's constants moved from layout/core.py to layout/bias.py (applied only with an offset and fuzz); that patch was made again with the same change.
+
+## Leg lines cut when the mirror row narrowed
+The first LVS of the redrawn mirror found both legs split from their base resistors and pins: the Metal2 line at the top of each leg started at the leg's own wire, which used to lie outside the base resistor and the pin and now, with the narrower row, lies inside them.
+Fix: the line starts at whichever of the leg wire, the pin and the base resistor lies furthest out (layout/bias.py); LVS matches.
 
 ## Records
 
