@@ -1,4 +1,4 @@
-"""Strap values in the levels against the drawn core"""
+"""Strap values of the off-core parts against the drawn core"""
 
 import re
 from pathlib import Path
@@ -7,8 +7,8 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 REPORT = ROOT / "build/layout/straps.txt"
-LEVEL = ROOT / "circuits/alblna_analog.spice"
-INSTANCE = {"emit1": "Xstrap_emit1", "emit2": "Xstrap_emit2", "rfin_line": "Xstrap_rfin", "rfout_line": "Xstrap_rfout"}
+VALUES = ROOT / "circuits/offcore_values.spice"
+PARAMETER = {"emit1": "emit1", "emit2": "emit2", "rfin_line": "rfin", "rfout_line": "rfout"}
 
 
 def drawn_straps(path):
@@ -27,23 +27,26 @@ def drawn_straps(path):
     return straps
 
 
-def level_straps(path):
-    """Strap instances in the level: instance name to (length, width, thickness, sheet)."""
+def placed_straps(path):
+    """Strap parameters of the off-core values: strap name to (length, width, thickness, sheet)."""
+    values = {name: float(value) for name, value in re.findall(r"(strap_\w+)=([\d.]+)u?", path.read_text())}
     straps = {}
-    for match in re.finditer(r"(?m)^(Xstrap_\w+) \S+ \S+ strap (.*)$", path.read_text()):
-        values = dict(re.findall(r"(\w+)=([\d.]+)u?", match.group(2)))
-        straps[match.group(1)] = tuple(float(values[key]) for key in ("length", "width", "thick", "sheet"))
+    for name in PARAMETER.values():
+        try:
+            straps[name] = (values[f"strap_{name}_length"], values[f"strap_{name}_width"],
+                            values["strap_thick"], values["strap_sheet"])
+        except KeyError as missing:
+            pytest.fail(f"{path}: no parameter {missing}")
     return straps
 
 
-def test_every_drawn_strap_is_in_the_level_with_its_size():
-    print("comparing build/layout/straps.txt with circuits/alblna_analog.spice")
+def test_every_drawn_strap_is_in_the_values_with_its_size():
+    print("comparing build/layout/straps.txt with circuits/offcore_values.spice")
     drawn = drawn_straps(REPORT)
-    placed = level_straps(LEVEL)
-    assert set(drawn) == set(INSTANCE)
-    for name, instance in INSTANCE.items():
-        assert instance in placed, f"{instance} is not in the level"
-        assert placed[instance] == pytest.approx(drawn[name], abs=0.006), f"{instance} differs from the drawn {name}"
+    placed = placed_straps(VALUES)
+    assert set(drawn) == set(PARAMETER)
+    for name, parameter in PARAMETER.items():
+        assert placed[parameter] == pytest.approx(drawn[name], abs=0.006), f"strap_{parameter} differs from the drawn {name}"
 
 
 def test_a_garbled_report_fails(tmp_path):
@@ -53,3 +56,10 @@ def test_a_garbled_report_fails(tmp_path):
         drawn_straps(report)
     with pytest.raises(pytest.fail.Exception):
         drawn_straps(tmp_path / "absent.txt")
+
+
+def test_a_missing_strap_parameter_fails(tmp_path):
+    values = tmp_path / "offcore_values.spice"
+    values.write_text(".param strap_emit1_length=6u strap_emit1_width=6u strap_thick=3u strap_sheet=0.011\n")
+    with pytest.raises(pytest.fail.Exception):
+        placed_straps(values)
