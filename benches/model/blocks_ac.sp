@@ -1,0 +1,36 @@
+alblna model blocks, small signal
+
+.param detectors=0
+.include $ROOT/circuits/offcore_values.spice
+.include $ROOT/benches/model/blocks.spice
+.include $ROOT/benches/leads.spice
+
+* drive the input, inject at out1 and at rfout
+Vsource source 0 dc 0 ac 1
+Rsource source rfin 50
+Rload rfout 0 50
+Iout1 0 out1 dc 0 ac 0
+Irfout 0 rfout dc 0 ac 0
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(rfin) v(out1) v(in2) v(rfout) i(Vinterstage)
+
+* drive from the source
+ac lin 41 6e9 16e9
+wrdata input.txt v(rfin) v(out1) v(in2) v(rfout) i(Vinterstage)
+
+* inject into the stage 1 tank
+alter @Vsource[acmag] = 0
+alter @Iout1[acmag] = 1
+ac lin 41 6e9 16e9
+wrdata out1.txt v(out1) i(Vinterstage)
+
+* inject into the output
+alter @Iout1[acmag] = 0
+alter @Irfout[acmag] = 1
+ac lin 41 6e9 16e9
+wrdata output.txt v(rfout) v(in2) i(Vinterstage)
+.endc
+.end

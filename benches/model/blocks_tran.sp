@@ -1,0 +1,21 @@
+alblna model blocks, large signal at 10 GHz
+
+.param detectors=0
+.include $ROOT/circuits/offcore_values.spice
+.include $ROOT/benches/model/blocks.spice
+.include $ROOT/benches/leads.spice
+
+* drive the input with the tone
+Vsource source 0 dc 0 sin(0 1m 10e9)
+Rsource source rfin 50
+Rload rfout 0 50
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(source) v(rfin) v(out1) v(in2) v(rfout) i(Vinterstage)
+
+* step the tone's power
+* SWEEP
+.endc
+.end

@@ -1,0 +1,362 @@
+"""Behavioural model fits"""
+
+import math
+from pathlib import Path
+
+import numpy as np
+from scipy.integrate import quad
+from scipy.optimize import brentq, least_squares
+
+
+class FitError(ValueError):
+    """A run that can't be read, or a fit that can't stand."""
+
+
+# Run files
+
+def read_wrdata(path, names):
+    """Read an ngspice wrdata file (wr_singlescale, wr_vecnames) into its scale and named vectors.
+
+    Complex vectors take two columns, real and imaginary, under the same name.
+    """
+    path = Path(path)
+    if not path.exists():
+        raise FitError(f"{path}: missing")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if len(lines) < 3:
+        raise FitError(f"{path}: fewer than two data rows")
+    header, rows = lines[0], lines[1:]
+    try:
+        data = np.array([[float(value) for value in row] for row in rows])
+    except ValueError as error:
+        raise FitError(f"{path}: unparsed row ({error})") from None
+    if data.ndim != 2 or data.shape[1] != len(header):
+        raise FitError(f"{path}: rows do not match the header {header}")
+    vectors = {}
+    for name in names:
+        columns = [index for index, column in enumerate(header) if column == name]
+        if len(columns) == 1:
+            vectors[name] = data[:, columns[0]]
+        elif len(columns) == 2:
+            vectors[name] = data[:, columns[0]] + 1j * data[:, columns[1]]
+        else:
+            raise FitError(f"{path}: no vector {name}")
+    return data[:, 0], vectors
+
+
+# Small-signal networks
+
+def series_rlc(freq, r, l, c):
+    omega = 2 * np.pi * freq
+    return r + 1j * omega * l + 1 / (1j * omega * c)
+
+
+def tank_admittance(freq, g, c, l, r):
+    """Parallel G and C beside an inductor L with its series loss r."""
+    omega = 2 * np.pi * freq
+    return g + 1j * omega * c + 1 / (r + 1j * omega * l)
+
+
+def input_admittance(freq, c_pad, r, l, c):
+    return 1j * 2 * np.pi * freq * c_pad + 1 / series_rlc(freq, r, l, c)
+
+
+def output_admittance(freq, c_pad, c_out, g, c, l, r):
+    """Output pad beside the series output cap into the stage 2 tank."""
+    omega = 2 * np.pi * freq
+    tank = 1 / tank_admittance(freq, g, c, l, r)
+    return 1j * omega * c_pad + 1 / (1 / (1j * omega * c_out) + tank)
+
+
+def _check(freq, values, what):
+    freq = np.asarray(freq, dtype=float)
+    values = np.asarray(values, dtype=complex)
+    if freq.shape != values.shape or freq.size < 4:
+        raise FitError(f"{what}: too few points to fit")
+    if not np.all(np.isfinite(values)):
+        raise FitError(f"{what}: values are not finite")
+    return freq, values
+
+
+def _refine(model, start, freq, target, what):
+    """Least squares on the relative complex error, with every parameter positive."""
+    scale = np.abs(target)
+
+    def residual(logs):
+        error = (model(freq, *np.exp(logs)) - target) / scale
+        return np.concatenate([error.real, error.imag])
+
+    result = least_squares(residual, np.log(start), method="lm", xtol=1e-12, ftol=1e-12)
+    if not result.success:
+        raise FitError(f"{what}: the fit did not converge ({result.message})")
+    return tuple(np.exp(result.x))
+
+
+def fit_series(freq, impedance, what="series network"):
+    """Series R, L and C from an impedance, by linear least squares: (r, l, c)."""
+    freq, impedance = _check(freq, impedance, what)
+    centre = 2 * np.pi * np.median(freq)
+    ratio = freq / np.median(freq)
+    r = float(np.mean(impedance.real))
+    reactance_l, reactance_c = np.linalg.lstsq(np.column_stack([ratio, -1 / ratio]), impedance.imag, rcond=None)[0]
+    l, elastance = reactance_l / centre, reactance_c * centre
+    if elastance <= 0 or r <= 0:
+        raise FitError(f"{what}: no series resonance (r {r:.3g}, 1/C {elastance:.3g})")
+    return r, max(float(l), 0.0), float(1 / elastance)
+
+
+def fit_input(freq, admittance, what="input"):
+    """Pad C beside a series R, L and C: (c_pad, r, l, c)."""
+    freq, admittance = _check(freq, admittance, what)
+    r, l, c = fit_series(freq, 1 / admittance, what)
+    start = (10e-15, r, max(l, 1e-12), c)
+    return _refine(input_admittance, start, freq, admittance, what)
+
+
+def fit_tank(freq, admittance, what="tank"):
+    """Parallel G, C and L with the inductor's series loss: (g, c, l, r)."""
+    freq, admittance = _check(freq, admittance, what)
+    centre = 2 * np.pi * np.median(freq)
+    ratio = freq / np.median(freq)
+    g = float(np.mean(admittance.real))
+    susceptance_c, susceptance_l = np.linalg.lstsq(np.column_stack([ratio, -1 / ratio]), admittance.imag, rcond=None)[0]
+    c, reciprocal_l = susceptance_c / centre, susceptance_l * centre
+    if c <= 0 or reciprocal_l <= 0 or g <= 0:
+        raise FitError(f"{what}: no parallel resonance (G {g:.3g}, C {c:.3g}, 1/L {reciprocal_l:.3g})")
+    l = 1 / reciprocal_l
+    # start the inductor at a Q of 10 in the middle of the band
+    start = (g, c, l, float(2 * np.pi * np.median(freq) * l / 10))
+    return _refine(tank_admittance, start, freq, admittance, what)
+
+
+def fit_output(freq, admittance, what="output"):
+    """Output pad, series output C and the stage 2 tank: (c_pad, c_out, g, c, l, r)."""
+    freq, admittance = _check(freq, admittance, what)
+    omega = 2 * np.pi * freq
+    # start from a large output cap in front of the tank seen directly
+    c_out = 3e-12
+    tank = 1 / (1 / admittance - 1 / (1j * omega * c_out))
+    g, c, l, r = fit_tank(freq, tank, what)
+    return _refine(output_admittance, (10e-15, c_out, g, c, l, r), freq, admittance, what)
+
+
+def fit_gain(values, what="transconductance"):
+    """A real gain from its complex values over the band, as the mean magnitude."""
+    values = np.asarray(values, dtype=complex)
+    if values.size == 0 or not np.all(np.isfinite(values)):
+        raise FitError(f"{what}: no finite values")
+    return float(np.mean(np.abs(values)))
+
+
+# Large signal
+
+def tanh_compression(drive):
+    """Fundamental of tanh(x sin t) over x, for a peak drive x in units of the limit voltage."""
+    drive = float(drive)
+    if drive < 1e-6:
+        return 1.0
+    integral, _ = quad(lambda angle: math.tanh(drive * math.sin(angle)) * math.sin(angle), 0, math.pi)
+    return 2 * integral / (math.pi * drive)
+
+
+def fit_limit(amplitudes, compression, what="limit voltage"):
+    """Limit voltage of a tanh stage from its gain compression against its peak drive.
+
+    Points from 0.05 to 2 dB of compression take part, because the model is
+    meant to hold up to P1dB and the transistors compress more softly beyond.
+    """
+    amplitudes = np.asarray(amplitudes, dtype=float)
+    compression = np.asarray(compression, dtype=float)
+    if amplitudes.shape != compression.shape or not np.all(np.isfinite(compression)):
+        raise FitError(f"{what}: amplitudes and compression do not match")
+    used = (compression <= 10 ** (-0.05 / 20)) & (compression >= 10 ** (-2 / 20))
+    if used.sum() < 2:
+        raise FitError(f"{what}: fewer than two compressed points")
+
+    def residual(log_limit):
+        limit = math.exp(log_limit[0])
+        return [20 * math.log10(tanh_compression(a / limit)) - 20 * math.log10(k)
+                for a, k in zip(amplitudes[used], compression[used])]
+
+    start = math.log(float(np.median(amplitudes[used])))
+    result = least_squares(residual, [start])
+    return float(math.exp(result.x[0]))
+
+
+def fundamental(time, values, frequency, periods):
+    """Complex amplitude of a tone over the last whole periods of a waveform."""
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    start = time[-1] - periods / frequency
+    if time.size < 2 or start < time[0]:
+        raise FitError("waveform shorter than the periods asked for")
+    grid = np.linspace(start, time[-1], int(periods * 64), endpoint=False)
+    samples = np.interp(grid, time, values)
+    return 2 * np.mean(samples * np.exp(-2j * np.pi * frequency * grid))
+
+
+def fit_first_order(time, values, start):
+    """Step response v0 + step (1 - exp(-(t - start) / tau)): (v0, step, tau)."""
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    before = values[time < start]
+    after = time >= start
+    if before.size < 2 or after.sum() < 8:
+        raise FitError("detector run too short around its step")
+    v0 = float(np.mean(before))
+
+    def residual(parameters):
+        step, log_tau = parameters
+        return v0 + step * (1 - np.exp(-(time[after] - start) / math.exp(log_tau))) - values[after]
+
+    guess_step = float(np.mean(values[after][-max(2, after.sum() // 10):]) - v0)
+    duration = time[-1] - start
+    result = least_squares(residual, [guess_step, math.log(duration / 5)])
+    step, log_tau = result.x
+    return v0, float(step), float(math.exp(log_tau))
+
+
+def p1db(input_dbm, gain_db):
+    """Input power where the gain has fallen 1 dB below its value at the lowest power."""
+    input_dbm = np.asarray(input_dbm, dtype=float)
+    gain_db = np.asarray(gain_db, dtype=float)
+    order = np.argsort(input_dbm)
+    input_dbm, gain_db = input_dbm[order], gain_db[order]
+    drop = gain_db[0] - gain_db - 1
+    crossing = np.nonzero(drop >= 0)[0]
+    if input_dbm.size < 2 or crossing.size == 0:
+        raise FitError("the gain never falls by 1 dB in the sweep")
+    index = crossing[0]
+    if index == 0:
+        raise FitError("the sweep starts already compressed")
+    return float(brentq(lambda p: np.interp(p, input_dbm, drop), input_dbm[index - 1], input_dbm[index]))
+
+
+# Block fits
+
+STAGE1 = ("c_pad_in", "l_in", "r_in", "c_in", "gm1", "g1", "c1", "l1", "r1", "r_f1")
+STAGE2 = ("l2", "r2", "c2", "c_f2", "gm2", "g3", "c3", "l3", "r3", "c_out", "c_pad_out")
+SOURCE_OHMS = 50.0
+
+
+def _solve(matrix, drive):
+    return np.linalg.solve(matrix, drive)
+
+
+def stage1_response(freq, parameters, load):
+    """Stage 1 as the model has it, with its measured load at the tank node.
+
+    Returns v(rfin) and v(tank1) for a 1 V source behind 50 ohm, the tank
+    node's impedance with the source at rest, and v(base1) for the source.
+    """
+    c_pad, l_in, r_in, c_in, gm, g, c, l, r, r_f = parameters
+    v_rfin, v_tank, z_tank, v_base = [], [], [], []
+    for f, y_load in zip(freq, load):
+        s = 2j * np.pi * f
+        y_l, y_r, y_f = 1 / (s * l_in), 1 / r_in, 1 / r_f
+        y_tank = g + s * c + 1 / (r + s * l) + y_load
+        # nodes rfin, series, base1, tank1
+        matrix = np.array([
+            [1 / SOURCE_OHMS + s * c_pad + y_l, -y_l, 0, 0],
+            [-y_l, y_l + y_r, -y_r, 0],
+            [0, -y_r, y_r + s * c_in + y_f, -y_f],
+            [0, 0, gm - y_f, y_tank + y_f],
+        ], dtype=complex)
+        driven = _solve(matrix, np.array([1 / SOURCE_OHMS, 0, 0, 0], dtype=complex))
+        injected = _solve(matrix, np.array([0, 0, 0, 1], dtype=complex))
+        v_rfin.append(driven[0])
+        v_tank.append(driven[3])
+        z_tank.append(injected[3])
+        v_base.append(driven[2])
+    return np.array(v_rfin), np.array(v_tank), np.array(z_tank), np.array(v_base)
+
+
+def stage2_response(freq, parameters, termination):
+    """Stage 2 as the model has it, its output on 50 ohm.
+
+    Returns the input node's voltage and v(rfout) for 1 A into its input,
+    v(rfout) for 1 A into rfout with the input on its measured termination,
+    and v(base2) for 1 A into its input.
+    """
+    l2, r2, c2, c_f, gm, g, c, l, r, c_out, c_pad = parameters
+    v_input, v_output, z_output, v_base = [], [], [], []
+    for f, y_term in zip(freq, termination):
+        s = 2j * np.pi * f
+        y_input = 1 / (s * l2 + r2)
+        y_tank = g + s * c + 1 / (r + s * l)
+        y_out = s * c_out
+        y_f = s * c_f
+        # nodes input2, base2, tank2, rfout
+        matrix = np.array([
+            [y_input, -y_input, 0, 0],
+            [-y_input, y_input + s * c2 + y_f, -y_f, 0],
+            [0, gm - y_f, y_tank + y_out + y_f, -y_out],
+            [0, 0, -y_out, y_out + s * c_pad + 1 / SOURCE_OHMS],
+        ], dtype=complex)
+        driven = _solve(matrix, np.array([1, 0, 0, 0], dtype=complex))
+        matrix[0, 0] += y_term
+        injected = _solve(matrix, np.array([0, 0, 0, 1], dtype=complex))
+        v_input.append(driven[0])
+        v_output.append(driven[3])
+        z_output.append(injected[3])
+        v_base.append(driven[1])
+    return np.array(v_input), np.array(v_output), np.array(z_output), np.array(v_base)
+
+
+def _relative(predicted, measured):
+    error = predicted / measured - 1
+    return np.concatenate([error.real, error.imag])
+
+
+def _fit_logs(residual, start, what):
+    result = least_squares(residual, np.log(np.asarray(start, dtype=float)), method="trf", x_scale=1.0,
+                           xtol=1e-12, ftol=1e-12, max_nfev=4000)
+    if not result.success:
+        raise FitError(f"{what}: the fit did not converge ({result.message})")
+    return tuple(float(value) for value in np.exp(result.x)), float(np.sqrt(np.mean(result.fun ** 2)))
+
+
+def fit_stage1(freq, v_rfin, v_tank, z_tank, load):
+    """Fit stage 1 and its input network to its runs: parameters in STAGE1 order, and the rms error."""
+    freq, v_rfin = _check(freq, v_rfin, "stage 1 input")
+    for values, what in ((v_tank, "stage 1 output"), (z_tank, "stage 1 tank"), (load, "stage 1 load")):
+        _check(freq, values, what)
+    omega = 2 * np.pi * freq
+    c_pad, r_in, l_in, c_in = fit_input(freq, (1 - v_rfin) / SOURCE_OHMS / v_rfin, "stage 1 input")
+    g, c, l, r = fit_tank(freq, 1 / z_tank - load, "stage 1 tank")
+    base = v_rfin / series_rlc(freq, r_in, l_in, c_in) / (1j * omega * c_in)
+    gm = fit_gain(v_tank / (base * z_tank), "stage 1 transconductance")
+    start = (max(c_pad, 1e-15), l_in, r_in, c_in, gm, g, c, l, r, 1e5)
+
+    def residual(logs):
+        predicted = stage1_response(freq, np.exp(logs), load)
+        return np.concatenate([weight * _relative(p, m) for p, m, weight
+                               in zip(predicted[:3], (v_rfin, v_tank, z_tank), (1, 2, 1))])
+
+    return _fit_logs(residual, start, "stage 1")
+
+
+def fit_stage2(freq, v_input, v_output, z_output, termination):
+    """Fit stage 2 to its runs: parameters in STAGE2 order, and the rms error.
+
+    v_input and v_output are per ampere into the input, z_output is v(rfout)
+    for 1 A into rfout beside its 50 ohm load, and termination is the
+    admittance that the input sees then.
+    """
+    freq, v_input = _check(freq, v_input, "stage 2 input")
+    for values, what in ((v_output, "stage 2 output"), (z_output, "stage 2 output impedance"),
+                         (termination, "stage 2 termination")):
+        _check(freq, values, what)
+    r2, l2, c2 = fit_series(freq, v_input, "stage 2 input")
+    c_pad, c_out, g, c, l, r = fit_output(freq, 1 / z_output - 1 / SOURCE_OHMS, "stage 2 output")
+    unit = (max(l2, 1e-12), r2, c2, 1e-16, 1.0, g, c, l, r, c_out, max(c_pad, 1e-15))
+    _, unit_output, _, _ = stage2_response(freq, unit, termination)
+    gm = fit_gain(v_output / unit_output, "stage 2 transconductance")
+    start = unit[:4] + (gm,) + unit[5:]
+
+    def residual(logs):
+        predicted = stage2_response(freq, np.exp(logs), termination)
+        return np.concatenate([weight * _relative(p, m) for p, m, weight
+                               in zip(predicted[:3], (v_input, v_output, z_output), (1, 2, 1))])
+
+    return _fit_logs(residual, start, "stage 2")
