@@ -13,7 +13,7 @@ CORNERS := tt slow_hot slow_cold fast_cold
 comma := ,
 space := $(subst ,, )
 
-.PHONY: all setup layout layout-picture test pytest signoff main bias-sweep calibrate testmode-tolerance crossings clean
+.PHONY: all setup layout layout-picture test pytest signoff main ctrl bias-sweep calibrate testmode-tolerance crossings clean
 
 all: $(RTL) $(GDS)
 
@@ -68,6 +68,10 @@ main: all setup
 	@for bench in sp noise function power; do \
 	    signoff sim signoff/alblna.toml $$bench --corner tt || exit 1; \
 	done
+
+# Run the controller's Icarus bench and reset test
+ctrl:
+	python3 scripts/ctrl_bench.py
 
 # Sweep the bias block over temperature at every corner
 bias-sweep: setup
