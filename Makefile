@@ -10,10 +10,12 @@ CONFIGS := signoff/core.toml signoff/alblna.toml
 RTL := build/rtl/test_ctrl.so
 GDS := build/layout/core.gds
 CORNERS := tt slow_hot slow_cold fast_cold
+VALUES ?= build/signoff/alblna/spec/values.csv
+MODEL_SWEEP ?=
 comma := ,
 space := $(subst ,, )
 
-.PHONY: all setup layout layout-picture test pytest signoff main bias-sweep calibrate testmode-tolerance crossings clean
+.PHONY: all setup layout layout-picture test pytest signoff main bias-sweep calibrate testmode-tolerance crossings views plots clean
 
 all: $(RTL) $(GDS)
 
@@ -84,6 +86,15 @@ testmode-tolerance: all setup
 # Run each block's shortest bench at the crossing corners
 crossings: all setup
 	signoff sim benches/crossings.toml sp noise bias_sweep detector_check mux_check bias_step --corner slow_fast_lo,slow_fast_hi,fast_slow_lo,fast_slow_hi,slow_cold,fast_hot_lo -j 4
+
+# Write the Touchstone and noise figure views at every corner
+views: all setup
+	$(PYTHON) scripts/views.py
+
+# Draw the datasheet plots from the views and a whole sign-off run
+# Without MODEL_SWEEP the model plot is left out, and the script says so.
+plots: setup
+	$(PYTHON) scripts/datasheet_plots.py --values $(VALUES) $(if $(MODEL_SWEEP),--model $(MODEL_SWEEP),--skip-model)
 
 clean:
 	rm -rf build
