@@ -74,7 +74,10 @@ To set up and pass the tests, as CI does:
 
 `.ci/run` builds build/venv with `make setup` and runs `make test`, which builds the controller and the core's GDS, runs the tests with pytest, runs `signoff run` on signoff/core.toml and signoff/alblna.toml with the time of each, and prints signoff/pending. The klayout module is taken from $PYTHON_EXE.
 
-Other targets are `make layout` (the core's GDS, build/layout/core.gds, and its strap report), `make bias-sweep` (the bias block from -40 to 105 C at the four corners), `make calibrate` (the test-mode calibration constant at tt on the extracted core, written to benches/testmode_calibration.spice), `make testmode-tolerance` (the test-mode estimate at reltol 1e-4 against 1e-5) and `make crossings` (each block's shortest bench at the crossing corners of benches/crossings.toml). Only `make layout` runs in CI, and the last results of the others are in doc/design_notes.md.
+Other targets are `make layout` (the core's GDS, build/layout/core.gds, and its strap report), `make bias-sweep` (the bias block from -40 to 105 C at the four corners), `make calibrate` (the test-mode calibration constant at tt on the extracted core, written to benches/testmode_calibration.spice), `make testmode-tolerance` (the test-mode estimate at reltol 1e-4 against 1e-5) and `make crossings` (each block's shortest bench at the crossing corners of benches/crossings.toml).
+`make views` runs the sp and noise benches on the extracted core at the four corners, and writes the Touchstone file with test mode off (build/views/alblna_CORNER.s2p) and the noise figure against frequency (build/views/alblna_CORNER_nf.csv) of each corner for your own system simulation.
+`make plots` draws the datasheet plots in doc/plots from those views and from spec/values.csv of a whole `signoff run` (VALUES=path), and leaves out the model's gain plot unless you give its sweep as MODEL_SWEEP=path.
+Only `make layout` runs in CI, and the last results of the others are in doc/design_notes.md.
 
 ## Ports
 
@@ -108,9 +111,9 @@ The tester applies a 10 GHz tone of -25 dBm at rfin with rfout on 50 ohm, and re
 | rtl | the test controller in SystemVerilog |
 | benches | ngspice decks, one for each row of the specification |
 | measure | the measurement code that reads the benches' output |
-| scripts | the calibration, tolerance and layout picture scripts |
+| scripts | the calibration, tolerance, layout picture, view and datasheet plot scripts |
 | signoff | the configurations, the locked limits and the pending list |
 | tests | measurement tests, their cases and the planted faults |
 | doc | design notes and the design review |
 
-The measurement scripts use numpy, scipy and scikit-rf, and pytest runs their tests. All are installed from PyPI by `make setup` or `.ci/run`.
+The measurement scripts use numpy, scipy and scikit-rf, the plots use matplotlib and Pillow, and pytest runs their tests. All are installed from PyPI by `make setup` or `.ci/run`.
