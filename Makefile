@@ -13,7 +13,7 @@ CORNERS := tt slow_hot slow_cold fast_cold
 comma := ,
 space := $(subst ,, )
 
-.PHONY: all setup layout layout-picture test pytest signoff main bias-sweep calibrate testmode-tolerance crossings clean
+.PHONY: all setup layout layout-picture test pytest signoff main bias-sweep calibrate testmode-tolerance crossings flow clean
 
 all: $(RTL) $(GDS)
 
@@ -84,6 +84,10 @@ testmode-tolerance: all setup
 # Run each block's shortest bench at the crossing corners
 crossings: all setup
 	signoff sim benches/crossings.toml sp noise bias_sweep detector_check mux_check bias_step --corner slow_fast_lo,slow_fast_hi,fast_slow_lo,fast_slow_hi,slow_cold,fast_hot_lo -j 4
+
+# Place and route the controller with the stock OpenROAD flow
+flow:
+	python3 scripts/flow_bench.py build/flow
 
 clean:
 	rm -rf build

@@ -74,7 +74,7 @@ To set up and pass the tests, as CI does:
 
 `.ci/run` builds build/venv with `make setup` and runs `make test`, which builds the controller and the core's GDS, runs the tests with pytest, runs `signoff run` on signoff/core.toml and signoff/alblna.toml with the time of each, and prints signoff/pending. The klayout module is taken from $PYTHON_EXE.
 
-Other targets are `make layout` (the core's GDS, build/layout/core.gds, and its strap report), `make bias-sweep` (the bias block from -40 to 105 C at the four corners), `make calibrate` (the test-mode calibration constant at tt on the extracted core, written to benches/testmode_calibration.spice), `make testmode-tolerance` (the test-mode estimate at reltol 1e-4 against 1e-5) and `make crossings` (each block's shortest bench at the crossing corners of benches/crossings.toml). Only `make layout` runs in CI, and the last results of the others are in doc/design_notes.md.
+Other targets are `make layout` (the core's GDS, build/layout/core.gds, and its strap report), `make bias-sweep` (the bias block from -40 to 105 C at the four corners), `make calibrate` (the test-mode calibration constant at tt on the extracted core, written to benches/testmode_calibration.spice), `make testmode-tolerance` (the test-mode estimate at reltol 1e-4 against 1e-5), `make crossings` (each block's shortest bench at the crossing corners of benches/crossings.toml) and `make flow` (the controller through the kit's stock OpenROAD flow into build/flow, about a minute on 2 cores, printing its worst slacks and routing violations). Only `make layout` runs in CI, where `signoff run` also runs the controller's flow as its flow bench, and the last results of the others are in doc/design_notes.md.
 
 ## Ports
 

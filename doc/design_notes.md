@@ -159,3 +159,13 @@ Every binding row that these benches measure is met at every crossing. The stage
 
 ### Test-mode error terms on the extracted core
 The sp bench gives tap_db, 20 log10 abs(1 + S11) at 10 GHz, of -2.15 dB at tt, -2.45 dB at slow_hot and slow_cold and -1.72 dB at fast_cold on the extracted core of this revision, so the input tap term moves by -0.30 to +0.43 dB around tt, against the 0.4 dB spread that finding DR1 of the design review aims at. With the -25 dBm tone, the testmode bench reads the emitter current of stage 2 1.8% above its quiescent value at slow_hot, 13.7% at slow_cold and 21.8% at fast_cold, and that of stage 1 0.3% to 2.2% above, against the 5% that finding DR3 aims at. The testmode row still holds: the error is 0.96 dB at slow_hot, 0.01 dB at slow_cold and 0.98 dB at fast_cold (testmode runs of this revision, extracted core, with the constant of 16.94 dB applied).
+
+### Controller flow
+`make flow` takes rtl/test_ctrl.sv through the kit's stock OpenROAD flow (flow/config.mk and flow/constraint.sdc, with the RTL read by Yosys's slang front end) into build/flow, and the flow bench of signoff/alblna.toml runs the same script in its own folder. The SDC gives tst_clk a 20 ns period and a 5% derate, and gives the inputs, tst_rst_n included, and the outputs half a period each, so a setup slack near 9 ns is what a short path leaves. The die is 141.12 by 147.42 um and the core 100.80 by 102.06 um (27 rows), which the platform's power ring needs. It holds 92 cells, 17 of them flip-flops, besides the fill. The figures below are from the run of this revision.
+
+| Corner | Setup slack (ns) | Hold slack (ns) |
+|---|---|---|
+| slow (1.08 V, 125 C) | 9.117 | 0.453 |
+| fast (1.32 V, -40 C) | 9.638 | 0.187 |
+
+The worst setup path runs from channel[0] to the output chan0, and the worst hold path is det_en's own feedback at the fast corner. The detailed router ended with no DRC violation after four iterations, and no net breaks the antenna rule. On 2 cores (NUM_CORES=2), `make flow` and the flow bench under `signoff sim` each took 56 to 59 s of wall clock in four runs, with the same figures every time. Detailed routing took 9 s, the clock tree 5 s and global routing 4 s, and the rest went to the flow's other steps and the GDS merge.
