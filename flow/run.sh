@@ -9,8 +9,11 @@ work="$(cd "$work" && pwd)"
 
 # Keep yosys-abc's temporary path short, or abc hangs
 export TMPDIR=/tmp
+
+# Find the flow and the cores
 export NUM_CORES="${NUM_CORES:-2}"
-: "${FLOW_HOME:?FLOW_HOME is not set}"
+export FLOW_HOME="${FLOW_HOME:-/opt/orfs/flow}"
+[ -f "$FLOW_HOME/Makefile" ] || { echo "flow: no OpenROAD flow in $FLOW_HOME" >&2; exit 1; }
 
 # Run every stage to the final report
 echo "flow: test_ctrl into $work on $NUM_CORES cores"
