@@ -15,7 +15,7 @@ MODEL_SWEEP ?=
 comma := ,
 space := $(subst ,, )
 
-.PHONY: all setup layout layout-picture test pytest signoff main ctrl bias-sweep calibrate testmode-tolerance crossings views plots clean
+.PHONY: all setup layout layout-picture test pytest signoff main ctrl flow bias-sweep calibrate testmode-tolerance crossings views plots clean
 
 all: $(RTL) $(GDS)
 
@@ -99,6 +99,10 @@ views: all setup
 # Without MODEL_SWEEP the model plot is left out, and the script says so.
 plots: setup
 	$(PYTHON) scripts/datasheet_plots.py --values $(VALUES) $(if $(MODEL_SWEEP),--model $(MODEL_SWEEP),--skip-model)
+
+# Place and route the controller with the stock OpenROAD flow
+flow:
+	python3 scripts/flow_bench.py build/flow
 
 clean:
 	rm -rf build
