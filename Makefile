@@ -15,9 +15,9 @@ MODEL_SWEEP ?=
 comma := ,
 space := $(subst ,, )
 
-.PHONY: all setup layout layout-picture test pytest signoff main ctrl flow bias-sweep calibrate testmode-tolerance crossings views plots clean
+.PHONY: all setup layout layout-picture model linearity test pytest signoff main ctrl flow bias-sweep calibrate testmode-tolerance crossings views plots clean
 
-all: $(RTL) $(GDS)
+all: $(RTL) $(GDS) build/model/alblna.osdi
 
 # Build the Python environment
 setup: $(VENV)/.installed
@@ -44,6 +44,17 @@ layout: $(GDS)
 $(GDS): $(wildcard layout/*.py)
 	@mkdir -p $(dir $@)
 	$(KLAYOUT_PYTHON) layout/core.py $@ build/layout/straps.txt
+
+# Compile the behavioural model with OpenVAF
+model: build/model/alblna.osdi
+
+build/model/alblna.osdi: model/alblna.va
+	@mkdir -p $(dir $@)
+	openvaf $< -o $@
+
+# Sweep P1dB and IIP3 of the fitted model across the band at every corner
+linearity: all setup
+	$(PYTHON) scripts/linearity.py
 
 # Draw the committed picture of the core
 layout-picture: $(GDS)

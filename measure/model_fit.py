@@ -86,7 +86,9 @@ def _refine(model, start, freq, target, what):
         error = (model(freq, *np.exp(logs)) - target) / scale
         return np.concatenate([error.real, error.imag])
 
-    result = least_squares(residual, np.log(start), method="lm", xtol=1e-12, ftol=1e-12)
+    # trial steps may overflow, and the optimiser steps back from them
+    with np.errstate(all="ignore"):
+        result = least_squares(residual, np.log(start), method="lm", xtol=1e-12, ftol=1e-12)
     if not result.success:
         raise FitError(f"{what}: the fit did not converge ({result.message})")
     return tuple(np.exp(result.x))
@@ -103,6 +105,15 @@ def fit_series(freq, impedance, what="series network"):
     if elastance <= 0 or r <= 0:
         raise FitError(f"{what}: no series resonance (r {r:.3g}, 1/C {elastance:.3g})")
     return r, max(float(l), 0.0), float(1 / elastance)
+
+
+def _series_start(freq, impedance):
+    """A starting series R, L and C that is positive even where feedback makes the real part negative."""
+    ratio = freq / np.median(freq)
+    centre = 2 * np.pi * np.median(freq)
+    reactance_l, reactance_c = np.linalg.lstsq(np.column_stack([ratio, -1 / ratio]), impedance.imag, rcond=None)[0]
+    r = max(float(np.mean(impedance.real)), 1.0)
+    return r, max(reactance_l / centre, 1e-12), 1 / (reactance_c * centre) if reactance_c > 0 else 100e-15
 
 
 def fit_input(freq, admittance, what="input"):
@@ -309,8 +320,9 @@ def _relative(predicted, measured):
 
 
 def _fit_logs(residual, start, what):
-    result = least_squares(residual, np.log(np.asarray(start, dtype=float)), method="trf", x_scale=1.0,
-                           xtol=1e-12, ftol=1e-12, max_nfev=4000)
+    with np.errstate(all="ignore"):
+        result = least_squares(residual, np.log(np.asarray(start, dtype=float)), method="trf", x_scale=1.0,
+                               xtol=1e-12, ftol=1e-12, max_nfev=4000)
     if not result.success:
         raise FitError(f"{what}: the fit did not converge ({result.message})")
     return tuple(float(value) for value in np.exp(result.x)), float(np.sqrt(np.mean(result.fun ** 2)))
@@ -326,14 +338,15 @@ def fit_stage1(freq, v_rfin, v_tank, z_tank, load):
     g, c, l, r = fit_tank(freq, 1 / z_tank - load, "stage 1 tank")
     base = v_rfin / series_rlc(freq, r_in, l_in, c_in) / (1j * omega * c_in)
     gm = fit_gain(v_tank / (base * z_tank), "stage 1 transconductance")
-    start = (max(c_pad, 1e-15), l_in, r_in, c_in, gm, g, c, l, r, 1e5)
-
     def residual(logs):
         predicted = stage1_response(freq, np.exp(logs), load)
         return np.concatenate([weight * _relative(p, m) for p, m, weight
                                in zip(predicted[:3], (v_rfin, v_tank, z_tank), (1, 2, 1))])
 
-    return _fit_logs(residual, start, "stage 1")
+    # start the feedback from weak to strong and keep the best
+    fits = [_fit_logs(residual, (max(c_pad, 1e-15), l_in, r_in, c_in, gm, g, c, l, r, r_f), "stage 1")
+            for r_f in (1e5, 2e3, 500)]
+    return min(fits, key=lambda fit: fit[1])
 
 
 def fit_stage2(freq, v_input, v_output, z_output, termination):
@@ -347,16 +360,32 @@ def fit_stage2(freq, v_input, v_output, z_output, termination):
     for values, what in ((v_output, "stage 2 output"), (z_output, "stage 2 output impedance"),
                          (termination, "stage 2 termination")):
         _check(freq, values, what)
-    r2, l2, c2 = fit_series(freq, v_input, "stage 2 input")
+    r2, l2, c2 = _series_start(freq, v_input)
     c_pad, c_out, g, c, l, r = fit_output(freq, 1 / z_output - 1 / SOURCE_OHMS, "stage 2 output")
     unit = (max(l2, 1e-12), r2, c2, 1e-16, 1.0, g, c, l, r, c_out, max(c_pad, 1e-15))
     _, unit_output, _, _ = stage2_response(freq, unit, termination)
     gm = fit_gain(v_output / unit_output, "stage 2 transconductance")
-    start = unit[:4] + (gm,) + unit[5:]
 
     def residual(logs):
         predicted = stage2_response(freq, np.exp(logs), termination)
         return np.concatenate([weight * _relative(p, m) for p, m, weight
                                in zip(predicted[:3], (v_input, v_output, z_output), (1, 2, 1))])
 
-    return _fit_logs(residual, start, "stage 2")
+    # fit first with the collector-base cap held small, then free it from
+    # small to large starts and keep the best
+    held = 1e-16
+
+    def residual_held(logs):
+        return residual(np.insert(logs, 3, math.log(held)))
+
+    first, _ = _fit_logs(residual_held, unit[:3] + (gm,) + unit[5:], "stage 2")
+    starts = [unit[:3] + (c_f, gm) + unit[5:] for c_f in (1e-15, 1e-14, 3e-14, 1e-13)]
+    starts += [first[:3] + (c_f,) + first[3:] for c_f in (1e-15, 1e-14, 3e-14, 1e-13)]
+    # also start the tank at the output's peak, from small to large caps
+    peak = 2 * np.pi * freq[int(np.argmax(np.abs(z_output)))]
+    for c_tank in (100e-15, 300e-15, 1e-12):
+        l_tank = 1 / (peak ** 2 * c_tank)
+        tank = (1 / SOURCE_OHMS, c_tank, l_tank, peak * l_tank / 10, 3e-12, 20e-15)
+        starts += [unit[:3] + (c_f, gm) + tank for c_f in (1e-15, 3e-14)]
+    fits = [_fit_logs(residual, start, "stage 2") for start in starts]
+    return min(fits, key=lambda fit: fit[1])
