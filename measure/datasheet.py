@@ -146,3 +146,38 @@ def load_gain_sweep(path):
     if not table[0, 0] <= p1db <= table[-1, 0]:
         raise MeasurementError(f"{path}: P1dB {p1db:g} dBm lies outside the sweep, {table[0, 0]:g} to {table[-1, 0]:g} dBm")
     return table[:, 0], table[:, 1], p1db
+
+
+# Figure of merit
+def bandwidth_3db(frequency, gain_db):
+    """Edges of the contiguous band around the peak where the gain stays within 3 dB of it."""
+    frequency = np.asarray(frequency, dtype=float)
+    gain_db = np.asarray(gain_db, dtype=float)
+    peak = int(np.argmax(gain_db))
+    below = gain_db < gain_db[peak] - 3
+    lower = np.nonzero(below[:peak])[0]
+    upper = np.nonzero(below[peak:])[0]
+    if lower.size == 0 or upper.size == 0:
+        raise MeasurementError("the gain does not fall 3 dB below its peak on both sides within the sweep")
+    low, high = lower[-1], peak + upper[0]
+    target = gain_db[peak] - 3
+    low_edge = np.interp(target, [gain_db[low], gain_db[low + 1]], [frequency[low], frequency[low + 1]])
+    high_edge = np.interp(target, [gain_db[high], gain_db[high - 1]], [frequency[high], frequency[high - 1]])
+    return float(low_edge), float(high_edge)
+
+
+def figure_of_merit(frequency, gain_db, nf_db, power_mw):
+    """Peak power gain times 3 dB bandwidth in GHz over (F - 1) times supply power in mW.
+
+    nf_db is the noise figure across the band, whose mean F takes part.
+    Returns the figure and its inputs.
+    """
+    if power_mw <= 0:
+        raise MeasurementError(f"supply power {power_mw} mW is not positive")
+    low, high = bandwidth_3db(frequency, gain_db)
+    gain = 10 ** (float(np.max(gain_db)) / 10)
+    factor = 10 ** (float(np.mean(nf_db)) / 10)
+    merit = gain * (high - low) / 1e9 / ((factor - 1) * power_mw)
+    return merit, {"gain_db": float(np.max(gain_db)), "bandwidth_ghz": (high - low) / 1e9,
+                   "low_ghz": low / 1e9, "high_ghz": high / 1e9, "mean_nf_db": float(np.mean(nf_db)),
+                   "power_mw": power_mw}

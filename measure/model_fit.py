@@ -173,16 +173,25 @@ def tanh_compression(drive):
 def fit_limit(amplitudes, compression, what="limit voltage"):
     """Limit voltage of a tanh stage from its gain compression against its peak drive.
 
-    Points from 0.05 to 2 dB of compression take part, because the model is
-    meant to hold up to P1dB and the transistors compress more softly beyond.
+    The tanh is fitted to the onset of compression, from the first point
+    past 0.05 dB up to the first point at 1 dB or more, because the model
+    must hold up to P1dB and the transistors flatten beyond it (stage 2's
+    gain at fast_cold stays near -1.5 dB over 9 dB of drive).
     """
     amplitudes = np.asarray(amplitudes, dtype=float)
     compression = np.asarray(compression, dtype=float)
     if amplitudes.shape != compression.shape or not np.all(np.isfinite(compression)):
         raise FitError(f"{what}: amplitudes and compression do not match")
-    used = (compression <= 10 ** (-0.05 / 20)) & (compression >= 10 ** (-2 / 20))
-    if used.sum() < 2:
-        raise FitError(f"{what}: fewer than two compressed points")
+    order = np.argsort(amplitudes)
+    amplitudes, compression = amplitudes[order], compression[order]
+    loss_db = -20 * np.log10(compression)
+    onset = np.nonzero(loss_db >= 0.05)[0]
+    reached = np.nonzero(loss_db >= 1)[0]
+    if onset.size == 0 or reached.size == 0:
+        raise FitError(f"{what}: the sweep does not reach 1 dB of compression")
+    used = slice(onset[0], reached[0] + 1)
+    if reached[0] + 1 - onset[0] < 2:
+        raise FitError(f"{what}: fewer than two points between 0.05 and 1 dB of compression")
 
     def residual(log_limit):
         limit = math.exp(log_limit[0])
@@ -250,10 +259,6 @@ STAGE2 = ("l2", "r2", "c2", "c_f2", "gm2", "g3", "c3", "l3", "r3", "c_out", "c_p
 SOURCE_OHMS = 50.0
 
 
-def _solve(matrix, drive):
-    return np.linalg.solve(matrix, drive)
-
-
 def stage1_response(freq, parameters, load):
     """Stage 1 as the model has it, with its measured load at the tank node.
 
@@ -261,25 +266,22 @@ def stage1_response(freq, parameters, load):
     node's impedance with the source at rest, and v(base1) for the source.
     """
     c_pad, l_in, r_in, c_in, gm, g, c, l, r, r_f = parameters
-    v_rfin, v_tank, z_tank, v_base = [], [], [], []
-    for f, y_load in zip(freq, load):
-        s = 2j * np.pi * f
-        y_l, y_r, y_f = 1 / (s * l_in), 1 / r_in, 1 / r_f
-        y_tank = g + s * c + 1 / (r + s * l) + y_load
-        # nodes rfin, series, base1, tank1
-        matrix = np.array([
-            [1 / SOURCE_OHMS + s * c_pad + y_l, -y_l, 0, 0],
-            [-y_l, y_l + y_r, -y_r, 0],
-            [0, -y_r, y_r + s * c_in + y_f, -y_f],
-            [0, 0, gm - y_f, y_tank + y_f],
-        ], dtype=complex)
-        driven = _solve(matrix, np.array([1 / SOURCE_OHMS, 0, 0, 0], dtype=complex))
-        injected = _solve(matrix, np.array([0, 0, 0, 1], dtype=complex))
-        v_rfin.append(driven[0])
-        v_tank.append(driven[3])
-        z_tank.append(injected[3])
-        v_base.append(driven[2])
-    return np.array(v_rfin), np.array(v_tank), np.array(z_tank), np.array(v_base)
+    s = 2j * np.pi * np.asarray(freq, dtype=float)
+    zero = np.zeros_like(s)
+    y_l, y_r, y_f = 1 / (s * l_in), 1 / r_in + zero, 1 / r_f + zero
+    y_tank = g + s * c + 1 / (r + s * l) + load
+    # nodes rfin, series, base1, tank1
+    matrix = np.stack([
+        np.stack([1 / SOURCE_OHMS + s * c_pad + y_l, -y_l, zero, zero], axis=-1),
+        np.stack([-y_l, y_l + y_r, -y_r, zero], axis=-1),
+        np.stack([zero, -y_r, y_r + s * c_in + y_f, -y_f], axis=-1),
+        np.stack([zero, zero, gm - y_f, y_tank + y_f], axis=-1),
+    ], axis=-2)
+    drives = np.zeros(s.shape + (4, 2), dtype=complex)
+    drives[..., 0, 0] = 1 / SOURCE_OHMS
+    drives[..., 3, 1] = 1
+    nodes = np.linalg.solve(matrix, drives)
+    return nodes[:, 0, 0], nodes[:, 3, 0], nodes[:, 3, 1], nodes[:, 2, 0]
 
 
 def stage2_response(freq, parameters, termination):
@@ -290,28 +292,28 @@ def stage2_response(freq, parameters, termination):
     and v(base2) for 1 A into its input.
     """
     l2, r2, c2, c_f, gm, g, c, l, r, c_out, c_pad = parameters
-    v_input, v_output, z_output, v_base = [], [], [], []
-    for f, y_term in zip(freq, termination):
-        s = 2j * np.pi * f
-        y_input = 1 / (s * l2 + r2)
-        y_tank = g + s * c + 1 / (r + s * l)
-        y_out = s * c_out
-        y_f = s * c_f
-        # nodes input2, base2, tank2, rfout
-        matrix = np.array([
-            [y_input, -y_input, 0, 0],
-            [-y_input, y_input + s * c2 + y_f, -y_f, 0],
-            [0, gm - y_f, y_tank + y_out + y_f, -y_out],
-            [0, 0, -y_out, y_out + s * c_pad + 1 / SOURCE_OHMS],
-        ], dtype=complex)
-        driven = _solve(matrix, np.array([1, 0, 0, 0], dtype=complex))
-        matrix[0, 0] += y_term
-        injected = _solve(matrix, np.array([0, 0, 0, 1], dtype=complex))
-        v_input.append(driven[0])
-        v_output.append(driven[3])
-        z_output.append(injected[3])
-        v_base.append(driven[1])
-    return np.array(v_input), np.array(v_output), np.array(z_output), np.array(v_base)
+    s = 2j * np.pi * np.asarray(freq, dtype=float)
+    zero = np.zeros_like(s)
+    y_input = 1 / (s * l2 + r2)
+    y_tank = g + s * c + 1 / (r + s * l)
+    y_out = s * c_out
+    y_f = s * c_f
+    # nodes input2, base2, tank2, rfout
+    matrix = np.stack([
+        np.stack([y_input, -y_input, zero, zero], axis=-1),
+        np.stack([-y_input, y_input + s * c2 + y_f, -y_f, zero], axis=-1),
+        np.stack([zero, gm - y_f, y_tank + y_out + y_f, -y_out], axis=-1),
+        np.stack([zero, zero, -y_out, y_out + s * c_pad + 1 / SOURCE_OHMS], axis=-1),
+    ], axis=-2)
+    drive = np.zeros(s.shape + (4, 1), dtype=complex)
+    drive[..., 0, 0] = 1
+    driven = np.linalg.solve(matrix, drive)[..., 0]
+    terminated = matrix.copy()
+    terminated[..., 0, 0] += termination
+    injection = np.zeros(s.shape + (4, 1), dtype=complex)
+    injection[..., 3, 0] = 1
+    injected = np.linalg.solve(terminated, injection)[..., 0]
+    return driven[:, 0], driven[:, 3], injected[:, 3], driven[:, 1]
 
 
 def _relative(predicted, measured):

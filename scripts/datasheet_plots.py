@@ -192,6 +192,14 @@ def main():
     if rows["testmode_mismatch"]["max"] != limit:
         return "plots: the testmode and testmode_mismatch rows have different limits, and the plot draws one"
 
+    # Work out the figure of merit at tt
+    power = datasheet.corner_values(table, "power", ["tt"])["tt"]
+    typical = networks["tt"]
+    merit, inputs = datasheet.figure_of_merit(typical.f, sparams.db(typical.s[:, 1, 0]), curves["tt"][1], power)
+    print(f"plots: figure of merit at tt {merit:.1f}, from a peak gain of {inputs['gain_db']:.2f} dB, "
+          f"a 3 dB band of {inputs['low_ghz']:.2f} to {inputs['high_ghz']:.2f} GHz ({inputs['bandwidth_ghz']:.2f} GHz), "
+          f"a mean noise figure of {inputs['mean_nf_db']:.2f} dB from 6 to 16 GHz and {power:.2f} mW", flush=True)
+
     # Read the model sweep
     if not options.skip_model:
         pin, gain, p1db = datasheet.load_gain_sweep(ROOT / options.model)

@@ -23,9 +23,9 @@ from measure.model_fit import FitError  # noqa: E402
 DECKS = ROOT / "benches/model"
 SOURCE_OHMS = 50.0
 TONE_HZ = 10e9
-BLOCK_DBM = (-30, -22, -18, -15, -12, -9, -6, -3)
+BLOCK_DBM = (-30, -24, -21, -18, -15, -12, -8, -4)
 MODEL_DBM = tuple(range(-40, 1))
-DETECTOR_START = 4e-9
+DETECTOR_START = 3e-9
 TIME_LIMIT = 900
 
 
@@ -34,13 +34,13 @@ def amplitude(dbm):
     return math.sqrt(8 * SOURCE_OHMS * 1e-3 * 10 ** (dbm / 10))
 
 
-def sweep_lines(powers, frequency, names, prefix):
-    """Control lines that step the source and keep each run's waveforms."""
+def sweep_lines(powers, frequency, names, prefix, points=100):
+    """Control lines that step the source and keep each run's waveforms, with points steps a period."""
     lines = []
     period = 1 / frequency
     for dbm in powers:
         lines += [f"alter @Vsource[sin] = [ 0 {amplitude(dbm):.6g} {frequency:.6g} ]",
-                  f"tran {period / 100:.4g} {30 * period:.4g} 0 {period / 100:.4g}",
+                  f"tran {period / points:.4g} {30 * period:.4g} 0 {period / points:.4g}",
                   f"wrdata {prefix}_{dbm}.txt {' '.join(names)}"]
     return "\n".join(lines)
 
@@ -149,7 +149,8 @@ def fit_limits(folder, parameters, freq, drive):
 
     Stage 1 is judged from the source to out1 and stage 2 from out1 to rfout,
     so that stage 2's compression holds that of its own input, and each is
-    referred to its small-signal gain at 10 GHz.
+    referred to its small-signal gain at 10 GHz. Also returns the input P1dB
+    of the transistors from the same sweep, for comparison.
     """
     index = int(np.argmin(abs(freq - TONE_HZ)))
     small1 = abs(drive["v(out1)"][index])
@@ -166,10 +167,13 @@ def fit_limits(folder, parameters, freq, drive):
     gain2 = np.array([abs(tone["v(rfout)"] / tone["v(out1)"]) for tone in tones]) / small2
     drive1 = np.array([abs(tone["v(source)"] * base1) for tone in tones])
     drive2 = np.array([abs(tone["v(out1)"] * branch * base2[0]) for tone in tones])
+    # the transistors' own P1dB, with the AC gain standing for -40 dBm
+    chain = [20 * math.log10(abs(2 * tone["v(rfout)"] / tone["v(source)"])) for tone in tones]
+    circuit_p1db = model_fit.p1db([-40, *BLOCK_DBM], [20 * math.log10(abs(2 * drive["v(rfout)"][index])), *chain])
     vlim1 = model_fit.fit_limit(drive1, gain1, "stage 1 limit")
     vlim2 = model_fit.fit_limit(drive2, gain2, "stage 2 limit")
     print(f"model: limit voltages {vlim1 * 1e3:.1f} mV and {vlim2 * 1e3:.1f} mV", flush=True)
-    return vlim1, vlim2
+    return vlim1, vlim2, circuit_p1db
 
 
 def fit_detectors(folder):
@@ -240,14 +244,14 @@ def main():
         # simulate the blocks
         runner.ngspice("blocks_ac.sp")
         names = ["v(source)", "v(rfin)", "v(out1)", "v(in2)", "v(rfout)", "i(Vinterstage)"]
-        runner.ngspice("blocks_tran.sp", sweep_lines(BLOCK_DBM, TONE_HZ, names, "blocks"))
+        runner.ngspice("blocks_tran.sp", sweep_lines(BLOCK_DBM, TONE_HZ, names, "blocks", points=50))
         runner.ngspice("detector.sp")
         runner.ngspice("whole_sp.sp")
 
         # fit the model
         freq, drive, tank, output = small_signal(folder)
         parameters, rms1, rms2 = fit_small_signal(freq, drive, tank, output)
-        parameters["vlim1"], parameters["vlim2"] = fit_limits(folder, parameters, freq, drive)
+        parameters["vlim1"], parameters["vlim2"], circuit_p1db = fit_limits(folder, parameters, freq, drive)
         parameters.update(fit_detectors(folder))
         write_parameters(folder, parameters)
 
@@ -269,6 +273,7 @@ def main():
     print(f"circuit_s21_db = {circuit_db:.4f}")
     print(f"s21_error_db = {abs(model_db - circuit_db):.4f}")
     print(f"p1db_dbm = {compression:.3f}")
+    print(f"circuit_p1db_dbm = {circuit_p1db:.3f}")
     print(f"stage1_fit_rms = {rms1:.4f}")
     print(f"stage2_fit_rms = {rms2:.4f}")
     return 0

@@ -209,3 +209,39 @@ def test_plots_fail_on_a_missing_view(case_views):
     (case_views / "alblna_slow_cold_nf.csv").unlink()
     result = run_plots("--views", case_views, "--values", CASES / "values_run.csv", "--out", case_views / "plots", "--skip-model")
     assert result.returncode != 0 and "alblna_slow_cold_nf.csv" in result.stderr
+
+
+# Figure of merit
+
+def test_figure_of_merit_of_a_known_band():
+    print("figure of merit of a 20 dB band from 5 to 15 GHz")
+    frequency = np.linspace(1e9, 21e9, 201)
+    gain_db = np.where((frequency >= 5e9) & (frequency <= 15e9), 20.0, 10.0)
+    low, high = datasheet.bandwidth_3db(frequency, gain_db)
+    assert (low, high) == pytest.approx((4.97e9, 15.03e9), abs=1e6)
+    merit, inputs = datasheet.figure_of_merit(frequency, gain_db, np.full(41, 10 * np.log10(2)), 10.0)
+    assert merit == pytest.approx(100 * 10.06 / (1 * 10), rel=1e-3)
+    assert inputs["mean_nf_db"] == pytest.approx(3.0103, abs=1e-3)
+    doubled, _ = datasheet.figure_of_merit(frequency, gain_db + 10 * np.log10(2), np.full(41, 3.0103), 10.0)
+    assert doubled == pytest.approx(2 * merit, rel=1e-3)
+    halved, _ = datasheet.figure_of_merit(frequency, gain_db, np.full(41, 3.0103), 20.0)
+    assert halved == pytest.approx(merit / 2, rel=1e-3)
+
+
+def test_figure_of_merit_of_the_reference_paper_inputs():
+    # 20.4 dB, a mean NF of 2.12 dB and 9.8 mW give 197.7 with about 11.1 GHz
+    frequency = np.linspace(1e9, 21e9, 2001)
+    gain_db = np.where((frequency >= 4.95e9) & (frequency <= 16.05e9), 20.4, 0.0)
+    merit, inputs = datasheet.figure_of_merit(frequency, gain_db, np.full(11, 2.12), 9.8)
+    assert inputs["bandwidth_ghz"] == pytest.approx(11.11, abs=0.02)
+    assert merit == pytest.approx(197.7, rel=0.01)
+
+
+def test_figure_of_merit_without_edges_or_power_fails():
+    frequency = np.linspace(1e9, 21e9, 201)
+    with pytest.raises(MeasurementError):
+        datasheet.bandwidth_3db(frequency, np.full(frequency.shape, 20.0))
+    with pytest.raises(MeasurementError):
+        datasheet.figure_of_merit(frequency, np.where(frequency > 5e9, 20.0, 10.0), np.full(5, 3.0), 10.0)
+    with pytest.raises(MeasurementError):
+        datasheet.figure_of_merit(frequency, np.where(abs(frequency - 10e9) < 5e9, 20.0, 10.0), np.full(5, 3.0), 0.0)

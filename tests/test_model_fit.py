@@ -136,6 +136,15 @@ def test_a_known_limit_voltage_is_found():
     assert model_fit.fit_limit(amplitudes, compression) == pytest.approx(0.12, rel=1e-4)
 
 
+def test_a_limit_is_fitted_to_the_onset_of_compression():
+    print("fitting a stage that follows a 150 mV tanh to 1.3 dB and then holds")
+    amplitudes = 0.15 * np.array([2.0, 0.2, 0.6, 1.0, 1.3, 3.0, 5.0])
+    compression = [model_fit.tanh_compression(a / 0.15) for a in amplitudes]
+    compression[-2:] = [compression[4]] * 2
+    compression[0] = compression[4]
+    assert model_fit.fit_limit(amplitudes, compression) == pytest.approx(0.15, rel=1e-4)
+
+
 def test_a_limit_with_no_compression_fails():
     with pytest.raises(FitError):
         model_fit.fit_limit([0.01, 0.02, 0.03], [1.0, 1.0, 0.9999])

@@ -7,7 +7,7 @@ alblna model blocks, detectors at the test tone
 
 * start the -25 dBm tone after the detectors have settled
 * The source's amplitude is sqrt(8 x 50 ohm x 3.16 uW).
-Vsource source 0 dc 0 sin(0 35.57m 10e9 4n)
+Vsource source 0 dc 0 sin(0 35.57m 10e9 3n)
 Rsource source rfin 50
 Rload rfout 0 50
 
@@ -15,7 +15,7 @@ Rload rfout 0 50
 set wr_singlescale
 set wr_vecnames
 save v(rfin) v(rfout) v(det_in) v(det_out)
-tran 2p 34n 0 2p
+tran 2p 22n 0 2p
 wrdata detector.txt v(rfin) v(rfout) v(det_in) v(det_out)
 .endc
 .end

@@ -106,6 +106,22 @@ The test caught the layout fault's patch the same way when the vdd spine's const
 The first LVS of the redrawn mirror found both legs split from their base resistors and pins: the Metal2 line at the top of each leg started at the leg's own wire, which used to lie outside the base resistor and the pin and now, with the narrower row, lies inside them.
 Fix: the line starts at whichever of the leg wire, the pin and the base resistor lies furthest out (layout/bias.py); LVS matches.
 
+## Model stages fitted one network at a time
+The first model fit took each network of a stage on its own (the input as a pad beside a series R, L and C, each tank from the admittance at its node, and each transconductance as the mean over the band), as the amplifier would be if it were unilateral. At tt on the extracted core the transconductance of stage 1 so defined ran from 0.17 to 0.42 S across the band, and the composed model's S21 ran from 14.7 to 21.1 dB where the transistors give 16.1 to 18.9 dB, because Rf1 feeds stage 1's output back into its input and the Miller admittance of Q2's Cbc moves with stage 2's gain.
+Fix: the model has the shunt feedback of stage 1 (r_f1, from its tank to its base) and a collector-base cap on stage 2 (c_f2), and each stage is fitted as a whole to its three block responses (its input, its transfer and its output impedance). Stage 2 is fitted first, and stage 1 is then fitted with the model's interstage and stage 2 as its load, so that the model's own cascade is what stage 1 is judged in. The model's S21 at 10 GHz then came within 0.3 dB of the whole circuit at tt (signoff sim of the model bench).
+
+## Stage 2 fit stuck in a local minimum
+A test of the fit code on a stage 2 made by the model itself (known parameters, Cbc of 30 fF) ended at 12% rms error with the tank's conductance driven to zero, because the start taken from the output impedance alone ignores the Miller term.
+Fix: the fit also starts with the collector-base cap held small and then freed, and from tanks placed at the output's peak with three sizes of cap, and keeps the best. The same case then fits to a rms error near 1e-15 and gives back gm2 within 0.4%.
+
+## Model P1dB optimistic by 4 dB
+The first limit fit took the compression of each stage from its gain at -30 dBm and fitted the tanh to every point from 0.05 to 6 dB of compression. The model's input P1dB at tt came out at -15.6 dBm, while the block runs of the transistors fall by 1 dB near -21.6 dBm (chain gain 18.37 dB at -30 dBm, 17.59 at -22 and 16.62 at -18 against 18.51 dB small-signal). The transistors compress more softly than a tanh beyond about 2 dB, which pulled the fitted limit up, the -30 dBm point was already 0.14 dB down, and stage 2's own input grows with drive, which the stage-by-stage gains left out.
+Fix: each stage's compression is taken against its small-signal gain at 10 GHz from the AC run, stage 2's from out1 to rfout so that its input's compression is its own, and the tanh is fitted to the points from 0.05 to 2 dB. The model's P1dB at tt is then -21.6 dBm, with the transistors' chain near -21.7 dBm.
+
+## Fit warnings read as figures
+The first run of the model bench under `signoff sim` printed figures named tank and error, because numpy's overflow warnings from trial steps of the optimiser quote source lines such as `tank = 1 / tank_admittance(...)`, and the sign-off reads every `name = value` line.
+Fix: the fits run under numpy's errstate with every warning off, since the optimiser steps back from such trials.
+
 ## Records
 
 ### Bias sweep
