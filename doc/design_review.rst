@@ -90,8 +90,12 @@ where the row says so, in the runs named, and each run is repeated by
        and a part with its detectors stuck on passed.
      - minor
      - Bit 3 (DET) enables the detectors on its own.
-     - ctrl_cosim bench: TEST with SEL 7 and DET clear reads det_en low. The
-       self-checking controller bench is not built yet.
+     - ctrl bench, the self-checking Icarus bench, checks every output after
+       each load with DET set and clear, with and without TEST: 0 failed
+       checks in the sign-off run at f7f2942, and the planted STEP fault is
+       caught with 262. The ctrl_cosim deck (TEST with SEL 7 and DET clear
+       reads det_en low) is kept but is not run by the sign-off, as no row
+       uses it.
    * - DR9
      - The noise bench counted the load's own noise.
      - minor

@@ -181,7 +181,7 @@ def test_model_plot_is_a_small_png(tmp_path):
 def case_views(tmp_path):
     frequency = np.linspace(6 * GHZ, 16 * GHZ, 41)
     for corner in CORNERS:
-        shutil.copy(CASES / "pad_3db.s2p", tmp_path / f"alblna_{corner}.s2p")
+        shutil.copy(CASES / "band_gain.s2p", tmp_path / f"alblna_{corner}.s2p")
         views.write_nf(frequency, np.full(41, 1e-18), tmp_path / f"alblna_{corner}_nf.csv", "Generated for a test")
     return tmp_path
 
@@ -235,6 +235,14 @@ def test_figure_of_merit_of_the_reference_paper_inputs():
     merit, inputs = datasheet.figure_of_merit(frequency, gain_db, np.full(11, 2.12), 9.8)
     assert inputs["bandwidth_ghz"] == pytest.approx(11.11, abs=0.02)
     assert merit == pytest.approx(197.7, rel=0.01)
+
+
+def test_figure_of_merit_of_the_band_case():
+    network = sparams.load(CASES / "band_gain.s2p")
+    low, high = datasheet.bandwidth_3db(network.f, sparams.db(network.s[:, 1, 0]))
+    assert (low / GHZ, high / GHZ) == pytest.approx((6.0, 16.0), abs=0.03)
+    merit, _ = datasheet.figure_of_merit(network.f, sparams.db(network.s[:, 1, 0]), np.full(5, 10 * np.log10(2)), 12.0)
+    assert merit == pytest.approx(10 ** 1.8 * 10 / 12, rel=0.005)
 
 
 def test_figure_of_merit_without_edges_or_power_fails():

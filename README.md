@@ -35,14 +35,14 @@ The core holds both gain stages with their reference transistors, the bias block
 
 ## Results
 
-Every binding row is judged on the extracted core (parasitics "c") at every corner by `signoff run signoff/alblna.toml`, which CI repeats. The figures below come from the run of this revision by `.ci/run` in a clean clone with an empty HOME (extracted core, SIGNOFF OPEN with only the rows of signoff/pending open). The corners are tt (1.2 V, 27 C), slow_hot (ss with wcs passives and HBT, 1.08 V, 105 C), slow_cold (the same at -40 C) and fast_cold (ff with bcs, 1.32 V, -40 C). In parentheses follow the schematic's figures where they differ by more than 0.3 dB; they come from `signoff sim` runs of the schematic before the mirror was redrawn with fewer, wider fingers, and were not run again since. No figure is from the behavioural model, which is not built.
+Every binding row is judged on the extracted core (parasitics "c") at every corner by `signoff run signoff/alblna.toml`, which CI repeats. The figures below come from that run at commit f7f2942 on this machine (SIGNOFF PASS, 8 cores), and the model's rows from `signoff sim signoff/alblna.toml model` at the four corners at commit 14bc2be, after the model's limit fit changed. The corners are tt (1.2 V, 27 C), slow_hot (ss with wcs passives and HBT, 1.08 V, 105 C), slow_cold (the same at -40 C) and fast_cold (ff with bcs, 1.32 V, -40 C). The datasheet (doc/datasheet.md) gives the same figures as min, typ and max with the off-core parts and the test-mode sequence.
 
 | Row | Limit | tt | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|---|
-| S21, least from 6 to 16 GHz (dB) | at least 12 | 16.12 (16.57) | 13.68 (14.17) | 16.26 (16.70) | 18.33 |
-| Gain ripple, 6.5 to 15.5 GHz (dB) | at most 3 | 2.32 (3.14) | 2.15 (2.73) | 2.04 (2.74) | 2.43 (3.53) |
-| S11, 7 to 14 GHz (dB) | at most -7 | -8.39 (-10.09) | -7.87 (-9.32) | -7.87 (-9.40) | -9.17 (-11.16) |
-| Noise figure, 7 to 15 GHz (dB) | at most 5 | 3.20 | 4.54 (4.26) | 2.79 (2.58) | 2.18 |
+| S21, least from 6 to 16 GHz (dB) | at least 12 | 16.12 | 13.68 | 16.26 | 18.33 |
+| Gain ripple, 6.5 to 15.5 GHz (dB) | at most 3 | 2.32 | 2.15 | 2.04 | 2.43 |
+| S11, 7 to 14 GHz (dB) | at most -7 | -8.39 | -7.87 | -7.87 | -9.17 |
+| Noise figure, 7 to 15 GHz (dB) | at most 5 | 3.20 | 4.54 | 2.79 | 2.18 |
 | Rollett k, 0.5 to 40 GHz, test mode off and on | above 1 | 1.92 | 2.34 | 2.00 | 1.41 |
 | Rollett delta, 0.5 to 40 GHz, test mode off and on | below 1 | 0.80 | 0.78 | 0.81 | 0.82 |
 | Bias loop overshoot at b1 (%) | at most 20 | 0.00 | 0.00 | 0.00 | 0.00 |
@@ -50,19 +50,19 @@ Every binding row is judged on the extracted core (parasitics "c") at every corn
 | Test-mode estimate, mismatch of the detector pair (dB) | within 1.5 | 0.33, worst of 10 samples at tt | | | |
 | Supply power at 1.2 V, 27 C, test mode off (mW) | at most 18 | 16.47 | | | |
 | Transient gain at 10 GHz, whole circuit, -30 dBm (dB) | at least 12 | 18.37 | 15.93 | 18.30 | 20.52 |
+| Model S21 at 10 GHz against the transistors (dB) | within 1 | 0.28 | 0.25 | 0.29 | 0.17 |
 | Noise figure at 10 GHz, stretch (dB) | at most 3.5 | 2.65 | | | |
-| Input P1dB at 10 GHz, from the model, stretch | at least -20 dBm | not measured | | | |
-| Model S21 at 10 GHz against the transistors | within 1 dB | not measured | | | |
-| Controller bench and reset test | no failed check, no unknown output | not measured | | | |
-| Controller slack and routing | no negative slack, no violation | not measured | | | |
+| Input P1dB at 10 GHz, from the model, stretch (dBm) | at least -20 | -21.75 | -20.81 | -23.80 | -21.65 |
+| Controller bench, failed checks, Icarus | 0 | 0 | | | |
+| Controller outputs unknown after reset, Icarus | 0 | 0 | | | |
+| Controller setup and hold slack, slow and fast Liberty, 5% derate (ns) | at least 0 | 9.12 and 0.19 | | | |
+| Controller routing and DRC violations | 0 | 0 | | | |
 
-The test-mode error at tt is zero by construction, because the calibration constant (16.92 dB) is fixed there by `make calibrate` on the extracted core. The schematic misses the ripple row at tt and fast_cold, because the inductors and load resistors are tuned on the extracted core, whose wiring adds 20 to 50 fF at each RF node. signoff/core.toml holds the drawn core to DRC, LVS and the s21 row of the core alone with its off-core parts, and it signs off with SIGNOFF PASS. The rows marked not measured wait for the behavioural model, the controller's own bench and its OpenROAD flow. The same clean-clone run took 18 minutes 18 seconds on 8 cores: 16 s for signoff/core.toml and 1049 s for signoff/alblna.toml, whose 14 testmode runs took 6.5 to 9.5 minutes each, eight at a time.
-
-The rows that stand open are listed, with their reasons, in signoff/pending, which CI prints.
+The test-mode error at tt is zero by construction, because the calibration constant (16.92 dB) is fixed there by `make calibrate` on the extracted core. The stretch row for P1dB is missed at every corner. The transistors' own P1dB, which the model bench reads from its block runs, is -21.9 dBm at tt, so the model does not cause the miss: stage 2 compresses first, near -4 dBm at its output. signoff/core.toml holds the drawn core to DRC, LVS and the s21 row of the core alone with its off-core parts, and it signs off with SIGNOFF PASS. The four planted faults (Ld2 and Lm values in the off-core parts and the level, a STEP that wraps to channel 0, and a cut vdd strap in the layout) are each caught by their rows.
 
 ## Running
 
-You need the tools that the machine provides: ngspice 45 with its XSPICE code models and vlnggen, Verilator, the IHP SG13G2 PDK under $PDK_ROOT, and `signoff`, the project's sign-off command. Only a last line of SIGNOFF PASS from `signoff run` is a sign-off. SIGNOFF OPEN means that everything that failed stands in signoff/pending.
+You need the tools that the machine provides: ngspice 45 with its XSPICE code models and vlnggen, Verilator, OpenVAF, Icarus Verilog, OpenROAD with Yosys and OpenROAD-flow-scripts ($FLOW_HOME, or /opt/orfs/flow), the IHP SG13G2 PDK under $PDK_ROOT, and `signoff`, the project's sign-off command. Only a last line of SIGNOFF PASS from `signoff run` is a sign-off. SIGNOFF OPEN means that everything that failed stands in signoff/pending.
 
 To set up and run the whole-circuit benches at the typical corner:
 
@@ -72,9 +72,9 @@ To set up and pass the tests, as CI does:
 
     .ci/run
 
-`.ci/run` builds build/venv with `make setup` and runs `make test`, which builds the controller and the core's GDS, runs the tests with pytest, runs `signoff run` on signoff/core.toml and signoff/alblna.toml with the time of each, and prints signoff/pending. The klayout module is taken from $PYTHON_EXE.
+`.ci/run` builds build/venv with `make setup` and runs `make test`, which builds the controller, the behavioural model and the core's GDS, runs the tests with pytest, runs `signoff run` on signoff/core.toml and signoff/alblna.toml with the time of each, and prints signoff/pending. The klayout module is taken from $PYTHON_EXE.
 
-Other targets are `make layout` (the core's GDS, build/layout/core.gds, and its strap report), `make bias-sweep` (the bias block from -40 to 105 C at the four corners), `make calibrate` (the test-mode calibration constant at tt on the extracted core, written to benches/testmode_calibration.spice), `make testmode-tolerance` (the test-mode estimate at reltol 1e-4 against 1e-5), `make crossings` (each block's shortest bench at the crossing corners of benches/crossings.toml), `make ctrl` (the controller's self-checking Icarus bench and reset test, which print failures and unknown_outputs) and `make flow` (the controller through the kit's stock OpenROAD flow into build/flow, about a minute on 2 cores, printing its worst slacks and routing violations).
+Other targets are `make layout` (the core's GDS, build/layout/core.gds, and its strap report), `make bias-sweep` (the bias block from -40 to 105 C at the four corners), `make calibrate` (the test-mode calibration constant at tt on the extracted core, written to benches/testmode_calibration.spice), `make testmode-tolerance` (the test-mode estimate at reltol 1e-4 against 1e-5), `make crossings` (each block's shortest bench at the crossing corners of benches/crossings.toml), `make model` (the behavioural model compiled by OpenVAF into build/model), `make linearity` (input P1dB and IIP3 of the fitted model from 6 to 16 GHz at the four corners), `make ctrl` (the controller's self-checking Icarus bench and reset test, which print failures and unknown_outputs) and `make flow` (the controller through the kit's stock OpenROAD flow into build/flow, about a minute on 2 cores, printing its worst slacks and routing violations).
 `make views` runs the sp and noise benches on the extracted core at the four corners, and writes the Touchstone file with test mode off (build/views/alblna_CORNER.s2p) and the noise figure against frequency (build/views/alblna_CORNER_nf.csv) of each corner for your own system simulation.
 `make plots` draws the datasheet plots in doc/plots from those views and from spec/values.csv of a whole `signoff run` (VALUES=path), and leaves out the model's gain plot unless you give its sweep as MODEL_SWEEP=path.
 Only `make layout` runs in CI as a target. The sign-off runs the scripts behind `make ctrl` and `make flow` as its ctrl and flow benches. The last results of the others are in doc/design_notes.md.
@@ -109,11 +109,13 @@ The tester applies a 10 GHz tone of -25 dBm at rfin with rfout on 50 ohm, and re
 | circuits | one SPICE subcircuit a block, and the levels core, alblna_analog and alblna |
 | layout | the klayout.db scripts that draw the core from the kit's PCells |
 | rtl | the test controller in SystemVerilog |
-| benches | ngspice decks, one for each row of the specification |
-| measure | the measurement code that reads the benches' output |
-| scripts | the calibration, tolerance, layout picture, view and datasheet plot scripts |
+| benches | ngspice decks, one for each row of the specification, the model's block decks (benches/model) and the controller's Icarus benches (benches/ctrl) |
+| model | the behavioural model in Verilog-A for OpenVAF |
+| flow | the controller's design configuration and SDC for the kit's stock OpenROAD flow |
+| measure | the measurement code that reads the benches' output, and the model fits |
+| scripts | the model, controller and flow benches, and the calibration, tolerance, layout picture, linearity, view and datasheet plot scripts |
 | signoff | the configurations, the locked limits and the pending list |
 | tests | measurement tests, their cases and the planted faults |
-| doc | design notes and the design review |
+| doc | the datasheet and its plots, design notes and the design review |
 
 The measurement scripts use numpy, scipy and scikit-rf, the plots use matplotlib and Pillow, and pytest runs their tests. All are installed from PyPI by `make setup` or `.ci/run`.

@@ -185,3 +185,38 @@ The sp bench gives tap_db, 20 log10 abs(1 + S11) at 10 GHz, of -2.15 dB at tt, -
 | fast (1.32 V, -40 C) | 9.638 | 0.187 |
 
 The worst setup path runs from channel[0] to the output chan0, and the worst hold path is det_en's own feedback at the fast corner. The detailed router ended with no DRC violation after four iterations, and no net breaks the antenna rule. On 2 cores (NUM_CORES=2), `make flow` and the flow bench under `signoff sim` each took 56 to 59 s of wall clock in four runs, with the same figures every time. Detailed routing took 9 s, the clock tree 5 s and global routing 4 s, and the rest went to the flow's other steps and the GDS merge.
+
+### Behavioural model
+The model bench fits model/alblna.va at each corner from block runs of the extracted core and compares its S21 at 10 GHz with the whole circuit. At commit 14bc2be (`signoff sim signoff/alblna.toml model` at the four corners, 2 minutes 44 seconds of wall clock for the four, four at a time) the differences were 0.28 dB at tt, 0.25 dB at slow_hot, 0.29 dB at slow_cold and 0.17 dB at fast_cold, and the stage fits' rms errors were 5.5% to 9.8%. The model's input P1dB at 10 GHz was -21.75, -20.81, -23.80 and -21.65 dBm, against -21.89, -20.68, -23.82 and -22.42 dBm read from the transistors' own power sweep in the same runs. The stretch row of -20 dBm is missed at every corner (signoff/pending). Swept from 6 to 16 GHz at tt, the model lies 1.43 dB below the transistors at 6 GHz and 1.16 dB below at 16 GHz.
+
+### Linearity
+`make linearity` at commit 14bc2be ran the model bench at the four corners and swept each corner's fitted model for input P1dB (one tone, -40 to 0 dBm) and IIP3 (two tones 100 MHz apart at -35 dBm each, from the lower third-order product). It took 3 minutes 27 seconds. The figures are the model's, not the transistors'.
+
+| Corner | Frequency (GHz) | Small-signal gain (dB) | Input P1dB (dBm) | IIP3 (dBm) |
+|---|---|---|---|---|
+| tt | 6 | 14.68 | -20.8 | -11.8 |
+| tt | 8 | 17.12 | -21.3 | -12.3 |
+| tt | 10 | 18.78 | -21.7 | -12.8 |
+| tt | 12 | 19.38 | -21.5 | -12.6 |
+| tt | 14 | 18.54 | -19.8 | -11.1 |
+| tt | 16 | 16.29 | -16.9 | -8.1 |
+| slow_hot | 6 | 13.22 | -20.7 | -11.6 |
+| slow_hot | 8 | 15.21 | -20.9 | -11.8 |
+| slow_hot | 10 | 16.28 | -20.8 | -11.9 |
+| slow_hot | 12 | 16.36 | -20.1 | -11.2 |
+| slow_hot | 14 | 15.32 | -18.5 | -9.6 |
+| slow_hot | 16 | 13.21 | -15.9 | -7.0 |
+| slow_cold | 6 | 15.12 | -23.3 | -14.2 |
+| slow_cold | 8 | 17.44 | -23.6 | -14.6 |
+| slow_cold | 10 | 18.82 | -23.8 | -14.8 |
+| slow_cold | 12 | 18.95 | -23.0 | -14.2 |
+| slow_cold | 14 | 17.61 | -21.0 | -12.2 |
+| slow_cold | 16 | 15.05 | -17.9 | -9.1 |
+| fast_cold | 6 | 15.98 | -20.2 | -11.2 |
+| fast_cold | 8 | 18.67 | -20.9 | -11.9 |
+| fast_cold | 10 | 20.83 | -21.7 | -12.7 |
+| fast_cold | 12 | 22.12 | -21.9 | -13.0 |
+| fast_cold | 14 | 21.77 | -20.5 | -11.8 |
+| fast_cold | 16 | 19.61 | -17.4 | -8.7 |
+
+IIP3 lies about 9 dB above P1dB at every point, as a tanh stage gives. P1dB rises towards 16 GHz, where less gain lies ahead of stage 2, which compresses first.
