@@ -61,11 +61,16 @@ def input_admittance(freq, c_pad, r, l, c):
     return 1j * 2 * np.pi * freq * c_pad + 1 / series_rlc(freq, r, l, c)
 
 
-def output_admittance(freq, c_pad, c_out, g, c, l, r):
-    """Output pad beside the series output cap into the stage 2 tank."""
+def output_admittance(freq, c_out, g, c, l, r):
+    """Series output cap into the stage 2 tank.
+
+    The output pad is left to the tank's cap. With a cap on both sides of
+    c_out the network could scale the tank's voltage, and the stage's
+    transconductance would not be unique.
+    """
     omega = 2 * np.pi * freq
     tank = 1 / tank_admittance(freq, g, c, l, r)
-    return 1j * omega * c_pad + 1 / (1 / (1j * omega * c_out) + tank)
+    return 1 / (1 / (1j * omega * c_out) + tank)
 
 
 def _check(freq, values, what):
@@ -141,14 +146,14 @@ def fit_tank(freq, admittance, what="tank"):
 
 
 def fit_output(freq, admittance, what="output"):
-    """Output pad, series output C and the stage 2 tank: (c_pad, c_out, g, c, l, r)."""
+    """Series output C and the stage 2 tank: (c_out, g, c, l, r)."""
     freq, admittance = _check(freq, admittance, what)
     omega = 2 * np.pi * freq
     # start from a large output cap in front of the tank seen directly
     c_out = 3e-12
     tank = 1 / (1 / admittance - 1 / (1j * omega * c_out))
     g, c, l, r = fit_tank(freq, tank, what)
-    return _refine(output_admittance, (10e-15, c_out, g, c, l, r), freq, admittance, what)
+    return _refine(output_admittance, (c_out, g, c, l, r), freq, admittance, what)
 
 
 def fit_gain(values, what="transconductance"):
@@ -255,7 +260,7 @@ def p1db(input_dbm, gain_db):
 # Block fits
 
 STAGE1 = ("c_pad_in", "l_in", "r_in", "c_in", "gm1", "g1", "c1", "l1", "r1", "r_f1")
-STAGE2 = ("l2", "r2", "c2", "c_f2", "gm2", "g3", "c3", "l3", "r3", "c_out", "c_pad_out")
+STAGE2 = ("l2", "r2", "c2", "c_f2", "gm2", "g3", "c3", "l3", "r3", "c_out")
 SOURCE_OHMS = 50.0
 
 
@@ -291,7 +296,7 @@ def stage2_response(freq, parameters, termination):
     v(rfout) for 1 A into rfout with the input on its measured termination,
     and v(base2) for 1 A into its input.
     """
-    l2, r2, c2, c_f, gm, g, c, l, r, c_out, c_pad = parameters
+    l2, r2, c2, c_f, gm, g, c, l, r, c_out = parameters
     s = 2j * np.pi * np.asarray(freq, dtype=float)
     zero = np.zeros_like(s)
     y_input = 1 / (s * l2 + r2)
@@ -303,7 +308,7 @@ def stage2_response(freq, parameters, termination):
         np.stack([y_input, -y_input, zero, zero], axis=-1),
         np.stack([-y_input, y_input + s * c2 + y_f, -y_f, zero], axis=-1),
         np.stack([zero, gm - y_f, y_tank + y_out + y_f, -y_out], axis=-1),
-        np.stack([zero, zero, -y_out, y_out + s * c_pad + 1 / SOURCE_OHMS], axis=-1),
+        np.stack([zero, zero, -y_out, y_out + 1 / SOURCE_OHMS], axis=-1),
     ], axis=-2)
     drive = np.zeros(s.shape + (4, 1), dtype=complex)
     drive[..., 0, 0] = 1
@@ -322,8 +327,13 @@ def _relative(predicted, measured):
 
 
 def _fit_logs(residual, start, what):
+    # Keep every parameter within six decades of its start. A parameter that
+    # the runs do not pin down otherwise drifts towards zero and underflows,
+    # which the model's parameter bounds refuse.
+    logs = np.log(np.asarray(start, dtype=float))
+    reach = 6 * math.log(10)
     with np.errstate(all="ignore"):
-        result = least_squares(residual, np.log(np.asarray(start, dtype=float)), method="trf", x_scale=1.0,
+        result = least_squares(residual, logs, method="trf", x_scale=1.0, bounds=(logs - reach, logs + reach),
                                xtol=1e-12, ftol=1e-12, max_nfev=4000)
     if not result.success:
         raise FitError(f"{what}: the fit did not converge ({result.message})")
@@ -363,8 +373,8 @@ def fit_stage2(freq, v_input, v_output, z_output, termination):
                          (termination, "stage 2 termination")):
         _check(freq, values, what)
     r2, l2, c2 = _series_start(freq, v_input)
-    c_pad, c_out, g, c, l, r = fit_output(freq, 1 / z_output - 1 / SOURCE_OHMS, "stage 2 output")
-    unit = (max(l2, 1e-12), r2, c2, 1e-16, 1.0, g, c, l, r, c_out, max(c_pad, 1e-15))
+    c_out, g, c, l, r = fit_output(freq, 1 / z_output - 1 / SOURCE_OHMS, "stage 2 output")
+    unit = (max(l2, 1e-12), r2, c2, 1e-16, 1.0, g, c, l, r, c_out)
     _, unit_output, _, _ = stage2_response(freq, unit, termination)
     gm = fit_gain(v_output / unit_output, "stage 2 transconductance")
 
@@ -387,7 +397,7 @@ def fit_stage2(freq, v_input, v_output, z_output, termination):
     peak = 2 * np.pi * freq[int(np.argmax(np.abs(z_output)))]
     for c_tank in (100e-15, 300e-15, 1e-12):
         l_tank = 1 / (peak ** 2 * c_tank)
-        tank = (1 / SOURCE_OHMS, c_tank, l_tank, peak * l_tank / 10, 3e-12, 20e-15)
+        tank = (1 / SOURCE_OHMS, c_tank, l_tank, peak * l_tank / 10, 3e-12)
         starts += [unit[:3] + (c_f, gm) + tank for c_f in (1e-15, 3e-14)]
     fits = [_fit_logs(residual, start, "stage 2") for start in starts]
     return min(fits, key=lambda fit: fit[1])

@@ -42,7 +42,6 @@ module alblna(rfin, rfout, det_in, det_out);
     parameter real l3 = 0.5n from (0:inf);
     parameter real r3 = 1 from [0:inf);
     parameter real c_out = 3p from (0:inf);
-    parameter real c_pad_out = 60f from [0:inf);
 
     // detectors
     parameter real k_in = 1 from [0:inf);
@@ -74,13 +73,13 @@ module alblna(rfin, rfout, det_in, det_out);
         I(base2) <+ c2 * ddt(V(base2));
 
         // stage 2 into its tank and the output cap, with its collector-base C
+        // The output pad is counted in the tank's cap.
         I(tank2) <+ gm2 * vlim2 * tanh(V(base2) / vlim2);
         I(base2, tank2) <+ c_f2 * ddt(V(base2, tank2));
         I(tank2) <+ g3 * V(tank2) + c3 * ddt(V(tank2));
         V(tank2, tank2_loss) <+ l3 * ddt(I(tank2, tank2_loss));
         V(tank2_loss) <+ r3 * I(tank2_loss);
         I(tank2, rfout) <+ c_out * ddt(V(tank2, rfout));
-        I(rfout) <+ c_pad_out * ddt(V(rfout));
 
         // detectors, square law into a first-order hold
         // Each hold node carries its state as a voltage on a unit conductance.

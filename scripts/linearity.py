@@ -1,8 +1,4 @@
-"""Model linearity across the band
-
-Runs the model bench at the four corners, then sweeps each corner's fitted
-model for input P1dB and IIP3 from 6 to 16 GHz and prints the table.
-"""
+"""Model linearity across the band"""
 
 import math
 import subprocess

@@ -1,8 +1,4 @@
-"""Behavioural model bench
-
-Simulates the blocks of the extracted core at one corner, fits the
-behavioural model to them, and compares the model with the whole circuit.
-"""
+"""Behavioural model bench"""
 
 import math
 import os
@@ -12,7 +8,11 @@ import sys
 import tempfile
 from pathlib import Path
 
-import numpy as np
+# keep the fits' linear algebra on one thread, so that every run repeats
+for variable in ("OPENBLAS_NUM_THREADS", "OMP_NUM_THREADS", "MKL_NUM_THREADS"):
+    os.environ.setdefault(variable, "1")
+
+import numpy as np  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
@@ -200,6 +200,9 @@ def fit_detectors(folder):
 
 
 def write_parameters(folder, parameters):
+    bad = [name for name, value in parameters.items() if not math.isfinite(value)]
+    if bad:
+        raise FitError(f"fitted parameters not finite: {', '.join(bad)}")
     lines = [f"+ {name}={value:.8g}" for name, value in sorted(parameters.items())]
     (folder / "model_parameters.spice").write_text(
         "* Behavioural model parameters, fitted by scripts/model_bench.py\n.model alblna_fit alblna\n"

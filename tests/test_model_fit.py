@@ -61,14 +61,9 @@ def test_a_known_tank_gives_back_its_values():
 
 
 def test_a_known_output_network_gives_back_its_values():
-    truth = (60e-15, 3e-12, 1 / 80, 300e-15, 0.5e-9, 2.6)
-    admittance = model_fit.output_admittance(FREQ, *truth)
-    fitted = model_fit.fit_output(FREQ, admittance)
-    # The series cap trades a little against the tank's inductor and loss, so
-    # the admittance and the caps are held tight and the rest loosely.
-    assert model_fit.output_admittance(FREQ, *fitted) == pytest.approx(admittance, rel=1e-3)
-    assert (fitted[0], fitted[3]) == pytest.approx((truth[0], truth[3]), rel=0.02)
-    assert fitted == pytest.approx(truth, rel=0.1)
+    truth = (3e-12, 1 / 80, 300e-15, 0.5e-9, 2.6)
+    fitted = model_fit.fit_output(FREQ, model_fit.output_admittance(FREQ, *truth))
+    assert fitted == pytest.approx(truth, rel=1e-3)
 
 
 def test_a_network_with_no_resonance_fails():
@@ -81,7 +76,7 @@ def test_a_network_with_no_resonance_fails():
 # Stages
 
 STAGE1 = (100e-15, 0.55e-9, 18.0, 0.55e-12, 0.16, 1 / 35, 150e-15, 3e-9, 5.0, 600.0)
-STAGE2 = (10e-12, 8.0, 60e-15, 30e-15, 0.08, 1 / 45, 300e-15, 0.4e-9, 3.0, 3e-12, 20e-15)
+STAGE2 = (10e-12, 8.0, 60e-15, 30e-15, 0.08, 1 / 45, 300e-15, 0.4e-9, 3.0, 3e-12)
 
 
 def test_stage1_is_inverting_and_gives_back_its_gain():

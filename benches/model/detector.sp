@@ -15,7 +15,7 @@ Rload rfout 0 50
 set wr_singlescale
 set wr_vecnames
 save v(rfin) v(rfout) v(det_in) v(det_out)
-tran 2p 22n 0 2p
+tran 2p 18n 0 2p
 wrdata detector.txt v(rfin) v(rfout) v(det_in) v(det_out)
 .endc
 .end
