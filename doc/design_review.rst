@@ -82,9 +82,10 @@ where the row says so, in the runs named, and each run is repeated by
      - Faults aim at short rows. The testmode deck was timed; the mirror is
        drawn with 20 um fingers, the tone is on for 209 ns and the deck
        keeps trtol at 7 (design notes).
-     - The circuit fault aims at the ripple row. The testmode deck takes 7
-       minutes at tt alone on the extracted core, and .ci/run in a clean
-       clone took 18 minutes 18 seconds on 8 cores.
+     - The circuit faults aim at the ripple and model_agreement rows. The
+       testmode deck takes 7 minutes at tt alone on the extracted core, and
+       .ci/run in a clean clone at da1467d took 23 minutes 40 seconds on 8
+       cores, with the model, controller and flow benches and four faults.
    * - DR8
      - TEST drove both det_en and the mux, so dbias could never be read low
        and a part with its detectors stuck on passed.
