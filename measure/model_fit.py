@@ -99,14 +99,23 @@ def _refine(model, start, freq, target, what):
     return tuple(np.exp(result.x))
 
 
+def _reactive_fit(freq, reactive):
+    """Least squares of a reactive part as a omega - b / omega: (a, b).
+
+    The columns are scaled to the band's middle, so that omega and 1 / omega
+    do not differ by twenty decades in one matrix.
+    """
+    centre = 2 * np.pi * np.median(freq)
+    ratio = freq / np.median(freq)
+    rising, falling = np.linalg.lstsq(np.column_stack([ratio, -1 / ratio]), reactive, rcond=None)[0]
+    return float(rising / centre), float(falling * centre)
+
+
 def fit_series(freq, impedance, what="series network"):
     """Series R, L and C from an impedance, by linear least squares: (r, l, c)."""
     freq, impedance = _check(freq, impedance, what)
-    centre = 2 * np.pi * np.median(freq)
-    ratio = freq / np.median(freq)
     r = float(np.mean(impedance.real))
-    reactance_l, reactance_c = np.linalg.lstsq(np.column_stack([ratio, -1 / ratio]), impedance.imag, rcond=None)[0]
-    l, elastance = reactance_l / centre, reactance_c * centre
+    l, elastance = _reactive_fit(freq, impedance.imag)
     if elastance <= 0 or r <= 0:
         raise FitError(f"{what}: no series resonance (r {r:.3g}, 1/C {elastance:.3g})")
     return r, max(float(l), 0.0), float(1 / elastance)
@@ -114,11 +123,9 @@ def fit_series(freq, impedance, what="series network"):
 
 def _series_start(freq, impedance):
     """A starting series R, L and C that is positive even where feedback makes the real part negative."""
-    ratio = freq / np.median(freq)
-    centre = 2 * np.pi * np.median(freq)
-    reactance_l, reactance_c = np.linalg.lstsq(np.column_stack([ratio, -1 / ratio]), impedance.imag, rcond=None)[0]
+    l, elastance = _reactive_fit(freq, impedance.imag)
     r = max(float(np.mean(impedance.real)), 1.0)
-    return r, max(reactance_l / centre, 1e-12), 1 / (reactance_c * centre) if reactance_c > 0 else 100e-15
+    return r, max(l, 1e-12), 1 / elastance if elastance > 0 else 100e-15
 
 
 def fit_input(freq, admittance, what="input"):
@@ -132,11 +139,8 @@ def fit_input(freq, admittance, what="input"):
 def fit_tank(freq, admittance, what="tank"):
     """Parallel G, C and L with the inductor's series loss: (g, c, l, r)."""
     freq, admittance = _check(freq, admittance, what)
-    centre = 2 * np.pi * np.median(freq)
-    ratio = freq / np.median(freq)
     g = float(np.mean(admittance.real))
-    susceptance_c, susceptance_l = np.linalg.lstsq(np.column_stack([ratio, -1 / ratio]), admittance.imag, rcond=None)[0]
-    c, reciprocal_l = susceptance_c / centre, susceptance_l * centre
+    c, reciprocal_l = _reactive_fit(freq, admittance.imag)
     if c <= 0 or reciprocal_l <= 0 or g <= 0:
         raise FitError(f"{what}: no parallel resonance (G {g:.3g}, C {c:.3g}, 1/L {reciprocal_l:.3g})")
     l = 1 / reciprocal_l
