@@ -36,21 +36,27 @@ def content_lines(path):
             if line.strip() and not line.lstrip().startswith("#")]
 
 
-# Noise figure view
-def load_nf(path):
-    """Frequency and noise figure from a view written by make views."""
-    lines = content_lines(path)
-    if not lines or lines[0][1].split(",") != NF_HEADER:
-        raise MeasurementError(f"{path}: the first line after the comments is not {','.join(NF_HEADER)}")
+def rising_pairs(path, lines, what):
+    """Rows of two numbers, at least three, whose first column rises."""
     table = []
-    for index, line in lines[1:]:
+    for index, line in lines:
         fields = line.split(",")
         if len(fields) != 2:
             raise MeasurementError(f"{path}:{index}: expected two fields, got {line!r}")
         table.append([number(field, f"{path}:{index}") for field in fields])
     table = np.array(table).reshape(-1, 2)
     if len(table) < 3 or np.any(np.diff(table[:, 0]) <= 0):
-        raise MeasurementError(f"{path}: expected at least three rising frequencies, got {len(table)} rows")
+        raise MeasurementError(f"{path}: expected at least three rising {what}, got {len(table)} rows")
+    return table
+
+
+# Noise figure view
+def load_nf(path):
+    """Frequency and noise figure from a view written by make views."""
+    lines = content_lines(path)
+    if not lines or lines[0][1].split(",") != NF_HEADER:
+        raise MeasurementError(f"{path}: the first line after the comments is not {','.join(NF_HEADER)}")
+    table = rising_pairs(path, lines[1:], "frequencies")
     return table[:, 0], table[:, 1]
 
 
@@ -134,15 +140,7 @@ def load_gain_sweep(path):
     p1db = number(match["value"], f"{path}:{lines[0][0]}")
     if lines[1][1].split(",") != MODEL_HEADER:
         raise MeasurementError(f"{path}:{lines[1][0]}: the header is not {','.join(MODEL_HEADER)}")
-    table = []
-    for index, line in lines[2:]:
-        fields = line.split(",")
-        if len(fields) != 2:
-            raise MeasurementError(f"{path}:{index}: expected two fields, got {line!r}")
-        table.append([number(field, f"{path}:{index}") for field in fields])
-    table = np.array(table).reshape(-1, 2)
-    if len(table) < 3 or np.any(np.diff(table[:, 0]) <= 0):
-        raise MeasurementError(f"{path}: expected at least three rising input powers, got {len(table)} rows")
+    table = rising_pairs(path, lines[2:], "input powers")
     if not table[0, 0] <= p1db <= table[-1, 0]:
         raise MeasurementError(f"{path}: P1dB {p1db:g} dBm lies outside the sweep, {table[0, 0]:g} to {table[-1, 0]:g} dBm")
     return table[:, 0], table[:, 1], p1db
