@@ -7,6 +7,9 @@ import numpy as np
 from scipy.integrate import quad
 from scipy.optimize import brentq, least_squares
 
+from . import tone
+from .sparams import MeasurementError
+
 
 class FitError(ValueError):
     """A run that can't be read, or a fit that can't stand."""
@@ -215,13 +218,10 @@ def fit_limit(amplitudes, compression, what="limit voltage"):
 def fundamental(time, values, frequency, periods):
     """Complex amplitude of a tone over the last whole periods of a waveform."""
     time = np.asarray(time, dtype=float)
-    values = np.asarray(values, dtype=float)
-    start = time[-1] - periods / frequency
-    if time.size < 2 or start < time[0]:
-        raise FitError("waveform shorter than the periods asked for")
-    grid = np.linspace(start, time[-1], int(periods * 64), endpoint=False)
-    samples = np.interp(grid, time, values)
-    return 2 * np.mean(samples * np.exp(-2j * np.pi * frequency * grid))
+    try:
+        return tone.phasor(time, np.asarray(values, dtype=float), frequency, time[-1] - periods / frequency, periods)
+    except MeasurementError as error:
+        raise FitError(str(error)) from None
 
 
 def fit_first_order(time, values, start):

@@ -19,6 +19,7 @@ sys.path.insert(0, str(ROOT))
 
 from measure import model_fit  # noqa: E402
 from measure.model_fit import FitError  # noqa: E402
+from measure.tone import transducer_gain_db  # noqa: E402
 
 DECKS = ROOT / "benches/model"
 SOURCE_OHMS = 50.0
@@ -168,8 +169,8 @@ def fit_limits(folder, parameters, freq, drive):
     drive1 = np.array([abs(tone["v(source)"] * base1) for tone in tones])
     drive2 = np.array([abs(tone["v(out1)"] * branch * base2[0]) for tone in tones])
     # the transistors' own P1dB, with the AC gain standing for -40 dBm
-    chain = [20 * math.log10(abs(2 * tone["v(rfout)"] / tone["v(source)"])) for tone in tones]
-    circuit_p1db = model_fit.p1db([-40, *BLOCK_DBM], [20 * math.log10(abs(2 * drive["v(rfout)"][index])), *chain])
+    chain = [transducer_gain_db(tone["v(source)"], tone["v(rfout)"]) for tone in tones]
+    circuit_p1db = model_fit.p1db([-40, *BLOCK_DBM], [transducer_gain_db(1, drive["v(rfout)"][index]), *chain])
     vlim1 = model_fit.fit_limit(drive1, gain1, "stage 1 limit")
     vlim2 = model_fit.fit_limit(drive2, gain2, "stage 2 limit")
     print(f"model: limit voltages {vlim1 * 1e3:.1f} mV and {vlim2 * 1e3:.1f} mV", flush=True)
@@ -225,8 +226,7 @@ def power_sweep(runner, frequency=TONE_HZ, prefix="model"):
     gains = []
     for dbm in MODEL_DBM:
         tone = fundamentals(runner.folder / f"{prefix}_{dbm}.txt", names, frequency)
-        output_w = abs(tone["v(rfout)"]) ** 2 / (2 * SOURCE_OHMS)
-        gains.append(10 * math.log10(output_w / (1e-3 * 10 ** (dbm / 10))))
+        gains.append(transducer_gain_db(tone["v(source)"], tone["v(rfout)"]))
     return np.array(MODEL_DBM, dtype=float), np.array(gains)
 
 
