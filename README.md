@@ -35,7 +35,7 @@ The core holds both gain stages with their reference transistors, the bias block
 
 ## Results
 
-Every binding row is judged on the extracted core (parasitics "c") at every corner by `signoff run signoff/alblna.toml`, which CI repeats. The figures below come from that run at commit f7f2942 on this machine (SIGNOFF PASS, 8 cores), and the model's rows from `signoff sim signoff/alblna.toml model` at the four corners at commit 5cd3b0e, after the model's limit fit changed. The corners are tt (1.2 V, 27 C), slow_hot (ss with wcs passives and HBT, 1.08 V, 105 C), slow_cold (the same at -40 C) and fast_cold (ff with bcs, 1.32 V, -40 C). The datasheet (doc/datasheet.md) gives the same figures as min, typ and max with the off-core parts and the test-mode sequence.
+Every binding row is judged on the extracted core (parasitics "c") at every corner by `signoff run signoff/alblna.toml`, which CI repeats. The figures below come from that run at commit f7f2942 on this machine (SIGNOFF PASS, 8 cores), and the model's rows from `signoff sim signoff/alblna.toml model` at the four corners at commit 0d8a842, after the model's limit fit and tone reader changed. The corners are tt (1.2 V, 27 C), slow_hot (ss with wcs passives and HBT, 1.08 V, 105 C), slow_cold (the same at -40 C) and fast_cold (ff with bcs, 1.32 V, -40 C). The datasheet (doc/datasheet.md) gives the same figures as min, typ and max with the off-core parts and the test-mode sequence.
 
 | Row | Limit | tt | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|---|
@@ -52,7 +52,7 @@ Every binding row is judged on the extracted core (parasitics "c") at every corn
 | Transient gain at 10 GHz, whole circuit, -30 dBm (dB) | at least 12 | 18.37 | 15.93 | 18.30 | 20.52 |
 | Model S21 at 10 GHz against the transistors (dB) | within 1 | 0.28 | 0.25 | 0.29 | 0.17 |
 | Noise figure at 10 GHz, stretch (dB) | at most 3.5 | 2.65 | | | |
-| Input P1dB at 10 GHz, from the model, stretch (dBm) | at least -20 | -21.75 | -20.81 | -23.80 | -21.65 |
+| Input P1dB at 10 GHz, from the model, stretch (dBm) | at least -20 | -21.74 | -20.80 | -23.79 | -21.64 |
 | Controller bench, failed checks, Icarus | 0 | 0 | | | |
 | Controller outputs unknown after reset, Icarus | 0 | 0 | | | |
 | Controller setup and hold slack, slow and fast Liberty, 5% derate (ns) | at least 0 | 9.12 and 0.19 | | | |

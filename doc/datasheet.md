@@ -86,13 +86,13 @@ The figures below come from the extracted core (parasitics c) in the levels with
 | Rollett k | 0.5 to 40 GHz, test mode off and on | 1.41 | 1.92 | | | above 1 |
 | Rollett delta | 0.5 to 40 GHz, test mode off and on | | 0.80 | 0.82 | | below 1 |
 | Transient gain, whole circuit with its controller | 10 GHz, -30 dBm | 15.93 | 18.37 | 20.52 | dB | at least 12 |
-| Input P1dB, behavioural model | 10 GHz | -23.80 | -21.75 | -20.81 | dBm | at least -20 (stretch) |
+| Input P1dB, behavioural model | 10 GHz | -23.79 | -21.74 | -20.80 | dBm | at least -20 (stretch) |
 | Supply power, test mode off | 1.2 V, 27 C | | 16.47 | | mW | at most 18 |
 | Bias loop overshoot at b1 | small current step, each sign | | 0.00 | 0.00 | % | at most 20 |
 | Test-mode estimate against S21 | 10 GHz, -25 dBm tone | | 0.00 | 0.98 | dB | within 1.5 |
 | Test-mode estimate, mismatch of the detector pair | tt, 10 samples | | | 0.33 | dB | within 1.5 |
 
-The input P1dB is from the model bench at commit 5cd3b0e (`signoff sim signoff/alblna.toml model` at the four corners), which also reads the transistors' own P1dB from its block runs: -21.89 dBm at tt, -20.68 at slow_hot, -23.82 at slow_cold and -22.42 at fast_cold. The stretch row of -20 dBm is missed at every corner, and the stage 2 output, near -4 dBm at its 1 dB point, sets it. The test-mode error at tt is zero by construction, because the calibration constant is fixed there. The output match is poorest at the bottom of the band, where the high-pass output network of Cout and Ld2 reflects. A load that needs a better S22 below 8 GHz needs its own match.
+The input P1dB is from the model bench at commit 0d8a842 (`signoff sim signoff/alblna.toml model` at the four corners), which also reads the transistors' own P1dB from its block runs: -21.89 dBm at tt, -20.68 at slow_hot, -23.82 at slow_cold and -22.42 at fast_cold. The stretch row of -20 dBm is missed at every corner, and the stage 2 output, near -4 dBm at its 1 dB point, sets it. The test-mode error at tt is zero by construction, because the calibration constant is fixed there. The output match is poorest at the bottom of the band, where the high-pass output network of Cout and Ld2 reflects. A load that needs a better S22 below 8 GHz needs its own match.
 
 ## Test mode
 
@@ -151,14 +151,14 @@ The output detector is read on and then off, so the mux never steps from vdd to 
 
 model/alblna.va is a Verilog-A model for OpenVAF (`make model` compiles it). Each stage is a transconductance with tanh compression into a resonant tank with its loss, with the input network, the interstage inductor and the output cap as the amplifier has them, and each detector is a square law into a first-order hold. The model bench fits every parameter at each corner from block runs of the extracted core (the stages with their next stage as load, and the detectors at the test tone), so the model follows the corner it is used at. It is meant for system simulation and for records too long for transistor runs, such as `make linearity`.
 
-The model bench compares the model's S21 at 10 GHz with the whole transistor circuit at each corner (extracted core, commit 5cd3b0e, `signoff sim signoff/alblna.toml model`).
+The model bench compares the model's S21 at 10 GHz with the whole transistor circuit at each corner (extracted core, commit 0d8a842, `signoff sim signoff/alblna.toml model`).
 
 | Corner | Model S21 (dB) | Transistors' S21 (dB) | Difference (dB) | Model P1dB (dBm) | Transistors' P1dB (dBm) |
 |---|---|---|---|---|---|
-| tt | 18.80 | 18.51 | 0.28 | -21.75 | -21.89 |
-| slow_hot | 16.29 | 16.04 | 0.25 | -20.81 | -20.68 |
-| slow_cold | 18.85 | 18.56 | 0.29 | -23.80 | -23.82 |
-| fast_cold | 20.85 | 20.68 | 0.17 | -21.65 | -22.42 |
+| tt | 18.80 | 18.51 | 0.28 | -21.74 | -21.89 |
+| slow_hot | 16.29 | 16.04 | 0.25 | -20.80 | -20.68 |
+| slow_cold | 18.85 | 18.56 | 0.29 | -23.79 | -23.82 |
+| fast_cold | 20.85 | 20.68 | 0.17 | -21.64 | -22.42 |
 
 The specification allows 1 dB of difference. Away from 10 GHz the model departs further. Swept from 6 to 16 GHz at tt with the parameters fitted at commit 14bc2be, whose responses are the same, it lies 1.43 dB below the transistors at 6 GHz, 0.48 dB above near 11 GHz and 1.16 dB below at 16 GHz, because each stage is fitted with one tank, one feedback element and a constant transconductance.
 

@@ -191,7 +191,7 @@ The sp bench gives tap_db, 20 log10 abs(1 + S11) at 10 GHz, of -2.15 dB at tt, -
 The worst setup path runs from channel[0] to the output chan0, and the worst hold path is det_en's own feedback at the fast corner. The detailed router ended with no DRC violation after four iterations, and no net breaks the antenna rule. On 2 cores (NUM_CORES=2), `make flow` and the flow bench under `signoff sim` each took 56 to 59 s of wall clock in four runs, with the same figures every time. Detailed routing took 9 s, the clock tree 5 s and global routing 4 s, and the rest went to the flow's other steps and the GDS merge.
 
 ### Behavioural model
-The model bench fits model/alblna.va at each corner from block runs of the extracted core and compares its S21 at 10 GHz with the whole circuit. At commit 5cd3b0e (`signoff sim signoff/alblna.toml model` at the four corners, 2 minutes 27 seconds of wall clock for the four, four at a time) the differences were 0.28 dB at tt, 0.25 dB at slow_hot, 0.29 dB at slow_cold and 0.17 dB at fast_cold, and the stage fits' rms errors were 5.5% to 9.8%. The model's input P1dB at 10 GHz was -21.75, -20.81, -23.80 and -21.65 dBm, against -21.89, -20.68, -23.82 and -22.42 dBm read from the transistors' own power sweep in the same runs. The stretch row of -20 dBm is missed at every corner (signoff/pending). Swept from 6 to 16 GHz at tt with the parameters fitted at commit 14bc2be, the model lies 1.43 dB below the transistors at 6 GHz and 1.16 dB below at 16 GHz.
+The model bench fits model/alblna.va at each corner from block runs of the extracted core and compares its S21 at 10 GHz with the whole circuit. At commit 5cd3b0e (`signoff sim signoff/alblna.toml model` at the four corners, 2 minutes 27 seconds of wall clock for the four, four at a time) the differences were 0.28 dB at tt, 0.25 dB at slow_hot, 0.29 dB at slow_cold and 0.17 dB at fast_cold, and the stage fits' rms errors were 5.5% to 9.8%. The model's input P1dB at 10 GHz was -21.75, -20.81, -23.80 and -21.65 dBm, against -21.89, -20.68, -23.82 and -22.42 dBm read from the transistors' own power sweep in the same runs. At commit 0d8a842, where the tone amplitudes are taken with measure.tone's spline instead of a second, linear reader, the same command (2 minutes 13 seconds) gave the same differences and the same transistors' P1dB, and the model's P1dB 0.01 dB higher: -21.74, -20.80, -23.79 and -21.64 dBm. The stretch row of -20 dBm is missed at every corner (signoff/pending). Swept from 6 to 16 GHz at tt with the parameters fitted at commit 14bc2be, the model lies 1.43 dB below the transistors at 6 GHz and 1.16 dB below at 16 GHz.
 
 ### Linearity
 `make linearity` at commit 14bc2be, whose model still had the output pad as its own parameter (the responses are the same), ran the model bench at the four corners and swept each corner's fitted model for input P1dB (one tone, -40 to 0 dBm) and IIP3 (two tones 100 MHz apart at -35 dBm each, from the lower third-order product). It took 3 minutes 27 seconds. The figures are the model's, not the transistors'.
