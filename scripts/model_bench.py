@@ -117,6 +117,14 @@ def small_signal(folder):
     return freq, drive, tank, output
 
 
+def interstage_load(parameters, freq):
+    """The load that the model's interstage and stage 2 put on stage 1's tank, and v(base2) per ampere into stage 2."""
+    stage2 = [parameters[name] for name in model_fit.STAGE2]
+    # stage 2's input and base do not depend on what its output sees
+    input2, _, _, base2 = model_fit.stage2_response(freq, stage2, np.zeros(len(freq)))
+    return 1 / (parameters["r_m"] + 2j * np.pi * freq * parameters["l_m"] + input2), base2
+
+
 def fit_small_signal(freq, drive, tank, output):
     """Fit stage 2 first, then stage 1 loaded by the interstage and stage 2 as the model has them."""
     omega = 2 * np.pi * freq
@@ -129,12 +137,10 @@ def fit_small_signal(freq, drive, tank, output):
     l_m = float(np.mean(series.imag / omega))
     if r_m <= 0 or l_m <= 0:
         raise FitError(f"interstage: not a lossy inductor (r {r_m:.3g}, l {l_m:.3g})")
-    input2 = model_fit.stage2_response(freq, stage2, termination)[0]
-    load = 1 / (r_m + 1j * omega * l_m + input2)
+    parameters = dict(zip(model_fit.STAGE2, stage2), l_m=l_m, r_m=r_m)
+    load, _ = interstage_load(parameters, freq)
     stage1, rms1 = model_fit.fit_stage1(freq, drive["v(rfin)"], drive["v(out1)"], tank["v(out1)"], load)
-    parameters = dict(zip(model_fit.STAGE1, stage1))
-    parameters.update(zip(model_fit.STAGE2, stage2))
-    parameters.update(l_m=l_m, r_m=r_m)
+    parameters.update(zip(model_fit.STAGE1, stage1))
     print(f"model: stage 1 fit rms error {rms1:.3f}, stage 2 {rms2:.3f}, interstage {l_m * 1e9:.3f} nH "
           f"{r_m:.2f} ohm", flush=True)
     return parameters, rms1, rms2
@@ -159,15 +165,13 @@ def fit_limits(folder, parameters, freq, drive):
     names = ["v(source)", "v(out1)", "v(rfout)"]
     tones = [fundamentals(folder / f"blocks_{dbm}.txt", names) for dbm in BLOCK_DBM]
     stage1 = [parameters[name] for name in model_fit.STAGE1]
-    stage2 = [parameters[name] for name in model_fit.STAGE2]
-    tone = np.array([TONE_HZ])
-    input2, _, _, base2 = model_fit.stage2_response(tone, stage2, np.zeros(1))
-    branch = 1 / (parameters["r_m"] + 2j * np.pi * TONE_HZ * parameters["l_m"] + input2[0])
-    base1 = model_fit.stage1_response(tone, stage1, np.array([branch]))[3][0]
+    loads, bases = interstage_load(parameters, np.array([TONE_HZ]))
+    branch, base2 = loads[0], bases[0]
+    base1 = model_fit.stage1_response(np.array([TONE_HZ]), stage1, loads)[3][0]
     gain1 = np.array([abs(tone["v(out1)"] / tone["v(source)"]) for tone in tones]) / small1
     gain2 = np.array([abs(tone["v(rfout)"] / tone["v(out1)"]) for tone in tones]) / small2
     drive1 = np.array([abs(tone["v(source)"] * base1) for tone in tones])
-    drive2 = np.array([abs(tone["v(out1)"] * branch * base2[0]) for tone in tones])
+    drive2 = np.array([abs(tone["v(out1)"] * branch * base2) for tone in tones])
     # the transistors' own P1dB, with the AC gain standing for -40 dBm
     chain = [transducer_gain_db(tone["v(source)"], tone["v(rfout)"]) for tone in tones]
     circuit_p1db = model_fit.p1db([-40, *BLOCK_DBM], [transducer_gain_db(1, drive["v(rfout)"][index]), *chain])
