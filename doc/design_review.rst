@@ -84,7 +84,7 @@ where the row says so, in the runs named, and each run is repeated by
        keeps trtol at 7 (design notes).
      - The circuit faults aim at the ripple and model_agreement rows. The
        testmode deck takes 7 minutes at tt alone on the extracted core, and
-       .ci/run in a clean clone at da1467d took 23 minutes 40 seconds on 8
+       .ci/run in a clean clone at 3d8e249 took 24 minutes 56 seconds on 8
        cores, with the model, controller and flow benches and four faults.
    * - DR8
      - TEST drove both det_en and the mux, so dbias could never be read low

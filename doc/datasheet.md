@@ -71,7 +71,7 @@ The corners are tt (typical process, 1.2 V, 27 C), slow_hot (ss with wcs passive
 
 ## Electrical characteristics
 
-The figures below come from the extracted core (parasitics c) in the levels with the off-core parts and the leads above. The rows judged by the specification are from `signoff run signoff/alblna.toml` of commit f7f2942 (SIGNOFF PASS, build/signoff/alblna/spec/values.csv). S22, S12, the noise figure at 10 GHz and its mean are read from the Touchstone and noise views of `make views` at commit 14bc2be, which runs the same sp and noise benches. Min and max are taken over the four corners and over the frequency range given, and typ is tt. `.ci/run` in a clean clone at commit da1467d gave the same figures for every row, the model's included.
+The figures below come from the extracted core (parasitics c) in the levels with the off-core parts and the leads above. The rows judged by the specification are from `signoff run signoff/alblna.toml` of commit f7f2942 (SIGNOFF PASS, build/signoff/alblna/spec/values.csv). S22, S12, the noise figure at 10 GHz and its mean are read from the Touchstone and noise views of `make views` at commit 14bc2be, which runs the same sp and noise benches. Min and max are taken over the four corners and over the frequency range given, and typ is tt. `.ci/run` in a clean clone at commit 3d8e249 gave the same figures for every row, the model's included.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Specification |
 |---|---|---|---|---|---|---|
