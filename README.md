@@ -58,7 +58,7 @@ Every binding row is judged on the extracted core (parasitics "c") at every corn
 | Controller setup and hold slack, slow and fast Liberty, 5% derate (ns) | at least 0 | 9.12 and 0.19 | | | |
 | Controller routing and DRC violations | 0 | 0 | | | |
 
-The test-mode error at tt is zero by construction, because the calibration constant (16.92 dB) is fixed there by `make calibrate` on the extracted core. The stretch row for P1dB is missed at every corner. The transistors' own P1dB, which the model bench reads from its block runs, is -21.9 dBm at tt, so the model does not cause the miss: stage 2 compresses first, near -4 dBm at its output. signoff/core.toml holds the drawn core to DRC, LVS and the s21 row of the core alone with its off-core parts, and it signs off with SIGNOFF PASS. `.ci/run` in a clean clone with an empty HOME at commit 3d8e249 gave every figure above again, SIGNOFF PASS for both configurations, and took 24 minutes 56 seconds on 8 cores: 13 s for signoff/core.toml and 1432 s for signoff/alblna.toml (1151 s for the rows and 280 s for the faults). The four planted faults (Ld2 and Lm values in the off-core parts and the level, a STEP that wraps to channel 0, and a cut vdd strap in the layout) are each caught by their rows.
+The test-mode error at tt is zero by construction, because the calibration constant (16.92 dB) is fixed there by `make calibrate` on the extracted core. The stretch row for P1dB is missed at every corner. The transistors' own P1dB, which the model bench reads from its block runs, is -21.9 dBm at tt, so the model does not cause the miss: stage 2 compresses first, near -4 dBm at its output. signoff/core.toml holds the drawn core to DRC, LVS and the s21 row of the core alone with its off-core parts, and it signs off with SIGNOFF PASS. `.ci/run` in a clean clone with an empty HOME at commit 3d8e249 gave every figure above again, SIGNOFF PASS for both configurations, and took 24 minutes 56 seconds on 8 cores: 16 s for signoff/core.toml and 1432 s for signoff/alblna.toml (1151 s for the rows and 280 s for the faults). The four planted faults (Ld2 and Lm values in the off-core parts and the level, a STEP that wraps to channel 0, and a cut vdd strap in the layout) are each caught by their rows.
 
 ## Running
 
