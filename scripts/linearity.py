@@ -14,6 +14,7 @@ sys.path.insert(0, str(ROOT / "scripts"))
 import model_bench  # noqa: E402
 from measure import model_fit  # noqa: E402
 from measure.model_fit import FitError  # noqa: E402
+from measure.runner import SimulationError  # noqa: E402
 
 CORNERS = ("tt", "slow_hot", "slow_cold", "fast_cold")
 FREQUENCIES = (6e9, 8e9, 10e9, 12e9, 14e9, 16e9)
@@ -70,7 +71,7 @@ def main():
             for frequency, gain, compression, intercept in corner_table(corner):
                 print(f"| {corner} | {frequency / 1e9:.0f} | {gain:.2f} | {compression:.1f} | {intercept:.1f} |",
                       flush=True)
-    except (FitError, OSError) as error:
+    except (FitError, SimulationError, OSError) as error:
         print(f"linearity: {error}", file=sys.stderr)
         return 1
     return 0
