@@ -11,7 +11,7 @@ RTL := build/rtl/test_ctrl.so
 GDS := build/layout/core.gds
 CORNERS := tt slow_hot slow_cold fast_cold
 VALUES ?= build/signoff/alblna/spec/values.csv
-MODEL_SWEEP ?=
+MODEL_SWEEP ?= build/signoff/alblna/spec/model/tt/p1db_sweep.csv
 comma := ,
 space := $(subst ,, )
 
@@ -107,9 +107,8 @@ views: all setup
 	$(PYTHON) scripts/views.py
 
 # Draw the datasheet plots from the views and a whole sign-off run
-# Without MODEL_SWEEP the model plot is left out, and the script says so.
 plots: setup
-	$(PYTHON) scripts/datasheet_plots.py --values $(VALUES) $(if $(MODEL_SWEEP),--model $(MODEL_SWEEP),--skip-model)
+	$(PYTHON) scripts/datasheet_plots.py --values $(VALUES) --model $(MODEL_SWEEP)
 
 # Place and route the controller with the stock OpenROAD flow
 flow:

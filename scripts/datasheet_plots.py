@@ -142,8 +142,8 @@ def arguments():
     parser = argparse.ArgumentParser(description="Draw the datasheet plots from the views and a whole sign-off run.")
     parser.add_argument("--views", default="build/views", help="folder that make views wrote")
     parser.add_argument("--values", default="build/signoff/alblna/spec/values.csv", help="spec/values.csv of a whole signoff run")
-    parser.add_argument("--model", help="gain sweep CSV of the behavioural model bench")
-    parser.add_argument("--skip-model", action="store_true", help="draw no model plot")
+    parser.add_argument("--model", default="build/signoff/alblna/spec/model/tt/p1db_sweep.csv",
+                        help="p1db_sweep.csv of the model bench at tt")
     parser.add_argument("--out", default="doc/plots", help="folder for the PNG files")
     return parser.parse_args()
 
@@ -153,13 +153,13 @@ def main():
     corners, rows = specification()
     views = ROOT / options.views
     values = ROOT / options.values
+    model = ROOT / options.model
     out = ROOT / options.out
 
     # Check that every input is there
-    if not options.skip_model and not options.model:
-        return "plots: no model gain sweep given; pass --model PATH, or --skip-model to leave the model plot out"
-    if not options.skip_model and not (ROOT / options.model).is_file():
-        return f"plots: the model gain sweep {options.model} is missing; pass --skip-model to leave the model plot out"
+    if not model.is_file():
+        return (f"plots: the model's power sweep {shown(model)} is missing; it comes from the model bench at tt "
+                "in a whole signoff run of signoff/alblna.toml")
     if not values.is_file():
         return f"plots: {shown(values)} is missing; it comes from a whole signoff run of signoff/alblna.toml"
     missing = [name for corner in corners for name in (f"alblna_{corner}.s2p", f"alblna_{corner}_nf.csv")
@@ -201,19 +201,15 @@ def main():
           f"a mean noise figure of {inputs['mean_nf_db']:.2f} dB from 6 to 16 GHz and {power:.2f} mW", flush=True)
 
     # Read the model sweep
-    if not options.skip_model:
-        pin, gain, p1db = datasheet.load_gain_sweep(ROOT / options.model)
-        print(f"plots: read {options.model}, {len(pin)} input powers, P1dB {p1db:.2f} dBm", flush=True)
+    pin, gain, p1db = datasheet.load_gain_sweep(model)
+    print(f"plots: read {shown(model)}, {len(pin)} input powers, P1dB {p1db:.2f} dBm", flush=True)
 
     # Draw the plots
     plot_sparams(networks, rows, out / "sparams.png", f"{shown(views)}/alblna_CORNER.s2p (make views)")
     plot_noise(curves, rows, out / "noise_figure.png", f"{shown(views)}/alblna_CORNER_nf.csv (make views)")
     plot_testmode(corner_errors, sample_corner, sample_errors, limit, out / "testmode_error.png",
                   shown(values))
-    if options.skip_model:
-        print("plots: the model plot was not made (--skip-model)")
-    else:
-        plot_model_gain(pin, gain, p1db, out / "model_gain.png", options.model)
+    plot_model_gain(pin, gain, p1db, out / "model_gain.png", shown(model))
     return 0
 
 

@@ -191,23 +191,23 @@ def run_plots(*arguments):
     return subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
 
 
-def test_plots_fail_without_the_model_sweep_unless_told(case_views):
+def test_plots_fail_without_the_model_sweep(case_views):
     common = ["--views", case_views, "--values", CASES / "values_run.csv", "--out", case_views / "plots"]
-    result = run_plots(*common)
-    assert result.returncode != 0 and "--skip-model" in result.stderr
     result = run_plots(*common, "--model", case_views / "absent.csv")
     assert result.returncode != 0 and "absent.csv is missing" in result.stderr
     assert not (case_views / "plots").exists()
-    result = run_plots(*common, "--skip-model")
+    result = run_plots(*common, "--model", CASES / "model_gain.csv")
     assert result.returncode == 0, result.stderr
-    assert "model plot was not made" in result.stdout
     assert "worst 0.44 dB at sample 6" in result.stdout
-    assert sorted(path.name for path in (case_views / "plots").iterdir()) == ["noise_figure.png", "sparams.png", "testmode_error.png"]
+    assert "P1dB -18.00 dBm" in result.stdout
+    assert sorted(path.name for path in (case_views / "plots").iterdir()) == [
+        "model_gain.png", "noise_figure.png", "sparams.png", "testmode_error.png"]
 
 
 def test_plots_fail_on_a_missing_view(case_views):
     (case_views / "alblna_slow_cold_nf.csv").unlink()
-    result = run_plots("--views", case_views, "--values", CASES / "values_run.csv", "--out", case_views / "plots", "--skip-model")
+    result = run_plots("--views", case_views, "--values", CASES / "values_run.csv", "--out", case_views / "plots",
+                       "--model", CASES / "model_gain.csv")
     assert result.returncode != 0 and "alblna_slow_cold_nf.csv" in result.stderr
 
 
