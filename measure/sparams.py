@@ -52,19 +52,16 @@ def db(values):
     return 20 * np.log10(np.abs(values))
 
 
-def rollett(s):
-    """Rollett k and abs(delta) at each point, from S with shape (points, 2, 2)."""
-    s11, s12, s21, s22 = s[:, 0, 0], s[:, 0, 1], s[:, 1, 0], s[:, 1, 1]
-    delta = s11 * s22 - s12 * s21
-    k = (1 - abs(s11) ** 2 - abs(s22) ** 2 + abs(delta) ** 2) / (2 * abs(s12 * s21))
-    return k, abs(delta)
+def two_port(frequency, s):
+    """A two-port on 50 ohm from a sweep in Hz and S with shape (points, 2, 2)."""
+    return skrf.Network(f=np.asarray(frequency, float), s=np.asarray(s, complex), z0=Z0, f_unit="Hz")
 
 
-def figures(frequency, s):
-    """The sp bench's figures from a sweep and its S-parameters."""
+def network_figures(network):
+    """The sp bench's figures from a two-port."""
+    frequency, s = network.f, network.s
     s11, s21 = s[:, 0, 0], s[:, 1, 0]
     gain = db(s21)
-    k, delta = rollett(s)
     stable = window(frequency, STABILITY_BAND)
     reflection = at(frequency, s11, TONE)
     return {
@@ -72,8 +69,8 @@ def figures(frequency, s):
         "s21_max_db": gain[window(frequency, GAIN_BAND)].max(),
         "ripple_db": np.ptp(gain[window(frequency, RIPPLE_BAND)]),
         "s11_max_db": db(s11)[window(frequency, MATCH_BAND)].max(),
-        "k_min": k[stable].min(),
-        "delta_max": delta[stable].max(),
+        "k_min": network.stability[stable].min(),
+        "delta_max": abs(np.linalg.det(s))[stable].max(),
         "s21_10g_db": db(at(frequency, s21, TONE)),
         "tap_db": db(1 + reflection),
         "zin_re_10g": (Z0 * (1 + reflection) / (1 - reflection)).real,
@@ -81,5 +78,5 @@ def figures(frequency, s):
     }
 
 
-def network_figures(network):
-    return figures(network.f, network.s)
+def figures(frequency, s):
+    return network_figures(two_port(frequency, s))

@@ -56,16 +56,33 @@ def test_worst_gain_and_match_are_found_at_either_end(low_end_first):
     assert found["s11_max_db"] == pytest.approx(20 * np.log10(0.5))
 
 
-@pytest.mark.parametrize("low_end_first", [True, False])
-def test_least_k_is_found_at_either_end(low_end_first):
+def rollett_by_hand(s11, s12, s21, s22):
+    delta = s11 * s22 - s12 * s21
+    return (1 - abs(s11) ** 2 - abs(s22) ** 2 + abs(delta) ** 2) / (2 * abs(s12 * s21)), abs(delta)
+
+
+def test_known_active_two_port_reads_its_k_and_delta():
     frequency = sweep()
-    s12 = np.where((frequency < 2 * GHZ) == low_end_first, 0.2, 0.01)
-    s = flat(frequency, 12.0, s11=0.5, s12=s12, s22=0.5)
-    found = sparams.figures(frequency, s)
-    k, delta = sparams.rollett(s)
-    assert found["k_min"] == pytest.approx(k.min())
-    assert found["k_min"] < 1 < k.max()
-    assert found["delta_max"] == pytest.approx(delta.max())
+    found = sparams.figures(frequency, flat(frequency, 20 * np.log10(4), s11=0.5, s12=0.1, s22=0.5))
+    assert found["k_min"] == pytest.approx(0.653125, rel=1e-9)
+    assert found["delta_max"] == pytest.approx(0.15, rel=1e-9)
+
+
+@pytest.mark.parametrize("low_end_first", [True, False])
+def test_least_k_and_largest_delta_are_found_at_either_end(low_end_first):
+    frequency = sweep()
+    low = frequency < 2 * GHZ
+    first = low == low_end_first
+    s11 = np.where(first, 0.5, 0.9)
+    s12 = np.where(first, 0.2, 0.01)
+    s22 = np.where(first, 0.5, -0.9)
+    found = sparams.figures(frequency, flat(frequency, 12.0, s11=s11, s12=s12, s22=s22))
+    gain = 10 ** (12 / 20)
+    k_first, delta_first = rollett_by_hand(0.5, 0.2, gain, 0.5)
+    k_second, delta_second = rollett_by_hand(0.9, 0.01, gain, -0.9)
+    assert k_first < 1 < k_second and delta_first < delta_second < 1
+    assert found["k_min"] == pytest.approx(k_first, rel=1e-9)
+    assert found["delta_max"] == pytest.approx(delta_second, rel=1e-9)
 
 
 def test_gain_sign_is_kept():
