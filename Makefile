@@ -12,10 +12,14 @@ GDS := build/layout/core.gds
 CORNERS := tt slow_hot slow_cold fast_cold
 VALUES ?= build/signoff/alblna/spec/values.csv
 MODEL_SWEEP ?= build/signoff/alblna/spec/model/tt/p1db_sweep.csv
+SEARCH_ROUNDS ?= 8
+SEARCH_CORNERS ?= $(CORNERS)
+SEARCH_JOBS ?= 4
+SEARCH_FLAGS ?=
 comma := ,
 space := $(subst ,, )
 
-.PHONY: all setup layout layout-picture model linearity test pytest signoff main ctrl flow bias-sweep calibrate testmode-tolerance crossings views plots clean
+.PHONY: all setup layout layout-picture model linearity test pytest signoff main ctrl flow bias-sweep calibrate testmode-tolerance crossings views plots search clean
 
 all: $(RTL) $(GDS) build/model/alblna.osdi
 
@@ -109,6 +113,10 @@ views: all setup
 # Draw the datasheet plots from the views and a whole sign-off run
 plots: setup
 	$(PYTHON) scripts/datasheet_plots.py --values $(VALUES) --model $(MODEL_SWEEP)
+
+# Search the off-core parts on the extracted core
+search: all setup
+	$(PYTHON) scripts/search.py --rounds $(SEARCH_ROUNDS) --corners $(subst $(space),$(comma),$(SEARCH_CORNERS)) --jobs $(SEARCH_JOBS) $(SEARCH_FLAGS)
 
 # Place and route the controller with the stock OpenROAD flow
 flow:
