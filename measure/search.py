@@ -244,3 +244,17 @@ def compass(centre, step, names):
         for factor in (1 + step, 1 / (1 + step)):
             points.append(centre | {name: centre[name] * factor})
     return points
+
+
+def combined(centre, points, margins, centre_margin):
+    """The centre moved along every variable whose better compass point beat it, or None for fewer than two."""
+    moves = {}
+    for point, margin in zip(points, margins):
+        changed = [name for name in point if point[name] != centre[name]]
+        if len(changed) != 1 or margin <= centre_margin:
+            continue
+        if changed[0] not in moves or margin > moves[changed[0]][1]:
+            moves[changed[0]] = (point[changed[0]], margin)
+    if len(moves) < 2:
+        return None
+    return centre | {name: value for name, (value, _) in moves.items()}

@@ -1,6 +1,7 @@
 """Off-core search"""
 
 import argparse
+import math
 import re
 import subprocess
 import sys
@@ -89,31 +90,31 @@ def main():
           f"rows {', '.join(row['name'] for row in rows)}", flush=True)
 
     start = search.committed_values()
-    centre, centre_score, pattern = start, None, None
+    centre, centre_score, joint = start, None, None
     step = options.step
     history = []
     for round_number in range(1, options.rounds + 1):
         # propose around the best point
-        candidates = search.compass(centre, step, names)
-        if centre_score is None:
-            candidates.insert(0, centre)
-        if pattern:
-            candidates.append(pattern)
+        points = search.compass(centre, step, names)
+        if joint and any(all(math.isclose(joint[name], point[name]) for name in point) for point in points):
+            joint = None
+        offset = 1 if centre_score is None else 0
+        candidates = [centre] * offset + points + ([joint] if joint else [])
 
         # simulate and score
         scores = [search.score(figures, rows) for figures in evaluate(round_number, candidates, corners, options.jobs)]
         if centre_score is None:
             centre_score = start_score = scores[0]
         best = max(range(len(scores)), key=lambda index: scores[index][0])
+        point_scores = [found[0] for found in scores[offset:offset + len(points)]]
+        joint = search.combined(centre, points, point_scores, centre_score[0])
 
         # move, or shrink the step
         if scores[best][0] > centre_score[0]:
-            previous, centre, centre_score = centre, candidates[best], scores[best]
-            pattern = {name: centre[name] * centre[name] / previous[name] for name in centre}
+            centre, centre_score = candidates[best], scores[best]
             moved = "moved"
         else:
             step /= 2
-            pattern = None
             moved = "kept, step halved"
         history.append(f"round {round_number}: {len(candidates)} candidates, best {describe(scores[best])}, "
                        f"centre {moved}, margin {describe(centre_score)}")

@@ -164,6 +164,15 @@ def test_compass_moves_one_variable_a_step_each_way():
     assert points == [{"a": 2.5, "b": 5.0}, {"a": 1.6, "b": 5.0}, {"a": 2.0, "b": 6.25}, {"a": 2.0, "b": 4.0}]
 
 
+def test_combined_point_takes_every_improving_direction():
+    centre = {"a": 2.0, "b": 5.0, "c": 1.0}
+    points = search.compass(centre, 0.25, ["a", "b", "c"])
+    margins = [0.10, 0.30, 0.25, 0.05, 0.20, 0.18]
+    assert search.combined(centre, points, margins, 0.2) == {"a": 1.6, "b": 6.25, "c": 1.0}
+    assert search.combined(centre, points, margins[::-1], 0.2) == {"a": 2.0, "b": 4.0, "c": 1.25}
+    assert search.combined(centre, points, margins, 0.26) is None
+
+
 # Bench
 def test_core_resistors_get_scaled_lengths():
     text, found = search_bench.scale_resistors((CASES / "search_core.spice").read_text(), TARGETS)
