@@ -137,26 +137,33 @@ def margin(value, row):
     return min(margins)
 
 
-def score(figures, rows):
-    """The worst relative margin over rows and corners, and the row, corner and value that set it.
+def margins(figures, rows):
+    """Each row's worst margin at each corner, as (margin, row, corner, value).
 
     figures maps each corner to its figures by column name.
     """
-    worst = None
+    found = []
     for row in rows:
         for corner in row["corners"]:
             if corner not in figures:
                 raise SearchError(f"no figures at {corner}, where row {row['name']} applies")
+            worst = None
             for column in row_keys(row):
                 if column not in figures[corner]:
                     raise SearchError(f"{corner}: no figure {column} for row {row['name']}")
                 value = figures[corner][column]
                 if not math.isfinite(value):
                     raise SearchError(f"{corner}: {column} is not finite")
-                found = (margin(value, row), row["name"], corner, value)
-                if worst is None or found[0] < worst[0]:
-                    worst = found
-    return worst
+                item = (margin(value, row), row["name"], corner, value)
+                if worst is None or item[0] < worst[0]:
+                    worst = item
+            found.append(worst)
+    return found
+
+
+def score(figures, rows):
+    """The worst margin over rows and corners, with the row, corner and value that set it."""
+    return min(margins(figures, rows), key=lambda item: item[0])
 
 
 # Batch and result files

@@ -22,7 +22,7 @@ RESULTS = "search_results.csv"
 def arguments():
     parser = argparse.ArgumentParser(description="Search the off-core parts on the extracted core.")
     parser.add_argument("--rounds", type=int, default=8, help="rounds of candidates, each one signoff sim")
-    parser.add_argument("--corners", default="tt,slow_hot,slow_cold,fast_cold", help="corners, comma separated")
+    parser.add_argument("--corners", help="corners, comma separated; every corner of the rows if not given")
     parser.add_argument("--jobs", type=int, default=4, help="corners simulated at once")
     parser.add_argument("--step", type=float, default=0.08, help="first relative step of every variable")
     parser.add_argument("--inductors-only", action="store_true", help="keep the core's resistors as drawn")
@@ -56,8 +56,13 @@ def describe(found):
     return f"{margin:+.4f} (row {row} at {corner}, {value:.4g})"
 
 
-def result_lines(start, start_score, best, best_score, names):
-    lines = [f"start margin {describe(start_score)}", f"end margin {describe(best_score)}", ""]
+def result_lines(start, start_figures, best, best_figures, rows, names):
+    start_score, best_score = search.score(start_figures, rows), search.score(best_figures, rows)
+    lines = [f"start margin {describe(start_score)}", f"end margin {describe(best_score)}", "",
+             "| Row | Corner | Start | End | Start margin | End margin |", "|---|---|---|---|---|---|"]
+    for before, after in zip(search.margins(start_figures, rows), search.margins(best_figures, rows)):
+        lines.append(f"| {before[1]} | {before[2]} | {before[3]:.4g} | {after[3]:.4g} | {before[0]:+.4f} | {after[0]:+.4f} |")
+    lines.append("")
     lines += [f"{name}: {start[name] * 1e9:.4g}n to {best[name] * 1e9:.4g}n" for name in search.INDUCTORS]
     lines += ["", "off-core values, ready for circuits/offcore_values.spice:"]
     lines += [f".param {name}={best[name] * 1e9:.4g}n" for name in search.INDUCTORS]
@@ -74,14 +79,15 @@ def result_lines(start, start_score, best, best_score, names):
 
 def main():
     options = arguments()
-    corners = options.corners.split(",")
     names = search.INDUCTORS if options.inductors_only else search.VARIABLES
     if options.rounds < 1 or options.jobs < 1 or not 0 < options.step < 1:
         return "search: rounds and jobs must be at least 1, and the step between 0 and 1"
 
     # keep the rows at the searched corners
     rows = search.scored_rows()
-    unknown = set(corners) - {corner for row in rows for corner in row["corners"]}
+    every = list(dict.fromkeys(corner for row in rows for corner in row["corners"]))
+    corners = options.corners.split(",") if options.corners else every
+    unknown = set(corners) - set(every)
     if unknown:
         return f"search: {', '.join(sorted(unknown))} is not a corner of the specification"
     rows = [row | {"corners": [corner for corner in row["corners"] if corner in corners]} for row in rows]
@@ -90,7 +96,7 @@ def main():
           f"rows {', '.join(row['name'] for row in rows)}", flush=True)
 
     start = search.committed_values()
-    centre, centre_score, joint = start, None, None
+    centre, centre_score, centre_figures, joint = start, None, None, None
     step = options.step
     history = []
     for round_number in range(1, options.rounds + 1):
@@ -102,16 +108,17 @@ def main():
         candidates = [centre] * offset + points + ([joint] if joint else [])
 
         # simulate and score
-        scores = [search.score(figures, rows) for figures in evaluate(round_number, candidates, corners, options.jobs)]
+        figures = evaluate(round_number, candidates, corners, options.jobs)
+        scores = [search.score(found, rows) for found in figures]
         if centre_score is None:
-            centre_score = start_score = scores[0]
+            centre_score, centre_figures, start_figures = scores[0], figures[0], figures[0]
         best = max(range(len(scores)), key=lambda index: scores[index][0])
         point_scores = [found[0] for found in scores[offset:offset + len(points)]]
         joint = search.combined(centre, points, point_scores, centre_score[0])
 
         # move, or shrink the step
         if scores[best][0] > centre_score[0]:
-            centre, centre_score = candidates[best], scores[best]
+            centre, centre_score, centre_figures = candidates[best], scores[best], figures[best]
             moved = "moved"
         else:
             step /= 2
@@ -121,7 +128,7 @@ def main():
         print(f"search: {history[-1]}", flush=True)
 
     # report the result
-    lines = result_lines(start, start_score, centre, centre_score, names)
+    lines = result_lines(start, start_figures, centre, centre_figures, rows, names)
     RECORD.write_text("\n".join([f"corners {', '.join(corners)}, first step {options.step}", *history, "", *lines]) + "\n")
     print("\n".join(["", *lines]))
     print(f"\nsearch: record in {RECORD.relative_to(ROOT)}")

@@ -55,10 +55,10 @@ def scale_resistors(text, targets, cell="core"):
     inside = False
     for index, line in enumerate(lines):
         fields = line.split()
-        if fields[:2] and fields[0].lower() == ".subckt":
+        if len(fields) > 1 and fields[0].lower() == ".subckt":
             inside = fields[1] == cell
             continue
-        if fields[:1] and fields[0].lower() == ".ends":
+        if fields and fields[0].lower() == ".ends":
             inside = False
             continue
         parsed = instance_fields(line) if inside else None
@@ -112,15 +112,15 @@ def split_deck(text, folder):
     return circuit, control
 
 
-def candidate_control(body, values, condition, prefix):
-    """Control lines that set one candidate, run the deck's own analysis and write its files under prefix."""
-    lines = [f"* {prefix}"]
+def candidate_control(body, values, condition, label):
+    """Control lines that set one candidate, run the deck's own analysis and write its files under label."""
+    lines = [f"* {label}"]
     lines += [f"alterparam {name}={value:.9g}" for name, value in {**values, **condition}.items()]
     lines.append("reset")
     for line in body:
         fields = line.split()
         if fields and fields[0].lower() in ("wrs2p", "wrdata", "write") and len(fields) > 1:
-            line = line.replace(fields[1], f"{prefix}_{fields[1]}", 1)
+            line = line.replace(fields[1], f"{label}_{fields[1]}", 1)
         lines.append(line)
     # drop every plot, so the deck's own setplot names hold for the next run
     lines.append("destroy all")

@@ -10,6 +10,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "scripts"))
 
+import search as search_script  # noqa: E402
 import search_bench  # noqa: E402
 from measure import noise, search  # noqa: E402
 from measure.search import SearchError  # noqa: E402
@@ -99,6 +100,9 @@ def test_score_takes_the_worse_test_mode(testmode):
     margin, row, _, value = search.score(figures, search.scored_rows())
     assert margin == pytest.approx(0.05)
     assert (row, value) == ("stability_k", 1.05)
+    table = search.margins(figures, search.scored_rows())
+    assert len(table) == 6 * 4
+    assert [item[3] for item in table if item[1] == "stability_delta"] == [0.85] * 4
 
 
 def test_score_fails_on_a_missing_figure_or_corner():
@@ -233,3 +237,16 @@ def test_figures_are_read_back_by_candidate_and_condition(tmp_path):
     (tmp_path / "candidate_1_testmode_1_alblna.s2p").unlink()
     with pytest.raises(search.MeasurementError):
         search_bench.figures(tmp_path, [{}, {}])
+
+
+def test_result_gives_parameter_lines_and_the_rows_at_start_and_end():
+    start = search.committed_values(CASES / "search_values.spice")
+    best = start | {"lb_henry": 0.6e-9, "rd1_scale": 1.25}
+    rows = search.scored_rows()
+    before = {corner: corner_figures(nf=4.6) for corner in ("tt", "slow_hot", "slow_cold", "fast_cold")}
+    after = {corner: corner_figures(nf=4.3) for corner in ("tt", "slow_hot", "slow_cold", "fast_cold")}
+    lines = search_script.result_lines(start, before, best, after, rows, search.VARIABLES)
+    assert lines[:2] == ["start margin +0.0800 (row nf at tt, 4.6)", "end margin +0.1400 (row nf at tt, 4.3)"]
+    assert "| nf | slow_hot | 4.6 | 4.3 | +0.0800 | +0.1400 |" in lines
+    assert ".param lb_henry=0.6n" in lines and ".param lm_henry=0.643n" in lines
+    assert any(line.startswith("Rd1: ") and line.endswith("(scale 1.2500)") for line in lines)
