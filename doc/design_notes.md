@@ -227,3 +227,38 @@ IIP3 lies about 9 dB above P1dB at every point, as a tanh stage gives. P1dB rise
 
 ### CI time
 `.ci/run` in a clean clone with an empty HOME at commit da1467d passed in 23 minutes 40 seconds on 8 cores: 13 s for signoff/core.toml, and 1370 s for signoff/alblna.toml, of which the rows took 1092 s and the three faults 276 s. The first clean-clone run at 51ebd9e failed model_agreement at slow_cold (see the model fit above) after 1396 s. The last run, in a clean clone at commit 3d8e249, passed in 24 minutes 56 seconds: 16 s for signoff/core.toml and 1432 s for signoff/alblna.toml (rows 1151 s, faults 280 s).
+
+### Off-core search
+The off-core search sets the five off-core inductors (lb_henry, le_henry, ld1_henry, lm_henry and ld2_henry) on the extracted core, and can also scale the lengths of Rd1, Rd2 and Rf1. You run it with `make search`, outside CI. Each round writes a batch of candidates to build/search/batch.csv and runs `signoff sim signoff/alblna.toml search` at the chosen corners. The command bench search (scripts/search_bench.py) runs the sp deck with test mode off and on and the noise deck for every candidate of the batch, one ngspice session a deck, setting each candidate with alterparam and reset. It writes the figures of every candidate in its run folder, one folder a corner. No row uses the bench, so the sign-off does not run it.
+
+A candidate is scored by its worst margin over the binding rows of the sp and noise benches (s21, ripple, s11, nf, stability_k and stability_delta), over the corners and over both test-mode states for the stability rows. The limits are read from the specification's limits file. Each margin is relative to its limit, (value - limit) / |limit| for a lower bound and the reverse for an upper bound, so a score of 0.15 means that every row holds with 15% to spare (NF at most 4.25 dB, S11 at most -8.05 dB).
+
+The search starts from the committed values in circuits/offcore_values.spice, with every resistor at its drawn length. Each round moves every variable one step up and one step down (a factor of 1 + step and its inverse, with a first step of 8%), and adds the point that takes every improving direction of the round before. The best point becomes the new centre if it raises the score, and otherwise the step is halved. The count of rounds is fixed. At the end the values are printed as .param lines for circuits/offcore_values.spice, with the score at the start and at the end and the rows at each corner, and the same is written to build/search/record.txt.
+
+Rd1, Rd2 and Rf1 are scaled by editing their lengths in a copy of the extracted netlist, where each is found by its width and the core port of its stage output. Their parasitic capacitance stays as drawn, so a result that moves them must be drawn again in the core and run through the rows. Give `SEARCH_FLAGS=--inductors-only` to keep them as drawn.
+
+| Make variable | Default | Meaning |
+|---|---|---|
+| SEARCH_ROUNDS | 8 | rounds, each one `signoff sim` of the batch |
+| SEARCH_CORNERS | tt slow_hot slow_cold fast_cold | corners scored |
+| SEARCH_JOBS | 4 | corners simulated at once |
+| SEARCH_FLAGS | none | `--inductors-only`, or `--step` for another first step |
+
+A short trial, `make search SEARCH_ROUNDS=3 SEARCH_CORNERS="slow_hot fast_cold" SEARCH_JOBS=2` at commit 8f8c38b on the extracted core, took 7 minutes 12 seconds with 17 candidates a round. The same command at commit efca998, before the round's combined point and the row table were added, gave the same rounds. Every round moved Rd1 up by one step, and the inductors stayed at their committed values. The worst margin rose from +0.0917 to +0.1347, set both times by the noise figure at slow_hot. Rd1's length went from 1 um to 1.26 um. The figures at the start are those of the signed-off core.
+
+| Row | Corner | Start | End | Start margin | End margin |
+|---|---|---|---|---|---|
+| s21 (dB) | slow_hot | 13.68 | 14.70 | +0.1397 | +0.2247 |
+| s21 (dB) | fast_cold | 18.33 | 19.38 | +0.5273 | +0.6147 |
+| ripple (dB) | slow_hot | 2.148 | 1.897 | +0.2841 | +0.3677 |
+| ripple (dB) | fast_cold | 2.433 | 2.117 | +0.1889 | +0.2943 |
+| s11 (dB) | slow_hot | -7.866 | -8.162 | +0.1237 | +0.1660 |
+| s11 (dB) | fast_cold | -9.166 | -9.442 | +0.3094 | +0.3489 |
+| nf (dB) | slow_hot | 4.541 | 4.326 | +0.0917 | +0.1347 |
+| nf (dB) | fast_cold | 2.180 | 2.055 | +0.5640 | +0.5890 |
+| stability_k | slow_hot | 2.340 | 2.265 | +1.3395 | +1.2653 |
+| stability_k | fast_cold | 1.414 | 1.360 | +0.4139 | +0.3604 |
+| stability_delta | slow_hot | 0.7769 | 0.7760 | +0.2231 | +0.2240 |
+| stability_delta | fast_cold | 0.8162 | 0.8171 | +0.1838 | +0.1829 |
+
+The trial shows that the bench and the target work. It is not a retune: it scored two corners only, and its Rd1 was changed in a copy of the extracted netlist, not in the drawn core. The committed values and the core are unchanged.
