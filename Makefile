@@ -12,10 +12,11 @@ GDS := build/layout/core.gds
 CORNERS := tt slow_hot slow_cold fast_cold
 VALUES ?= build/signoff/alblna/spec/values.csv
 MODEL_SWEEP ?=
+CARDS_RUN ?= build/signoff/alblna
 comma := ,
 space := $(subst ,, )
 
-.PHONY: all setup layout layout-picture model linearity test pytest signoff main ctrl flow bias-sweep calibrate testmode-tolerance crossings views plots clean
+.PHONY: all setup layout layout-picture model cards linearity test pytest signoff main ctrl flow bias-sweep calibrate testmode-tolerance crossings views plots clean
 
 all: $(RTL) $(GDS) build/model/alblna.osdi
 
@@ -51,6 +52,12 @@ model: build/model/alblna.osdi
 build/model/alblna.osdi: model/alblna.va
 	@mkdir -p $(dir $@)
 	openvaf $< -o $@
+
+# Copy the model cards of every corner from a run of the model bench
+# CARDS_RUN is the run's output folder, that of signoff run by default or the
+# --out of a signoff sim. The tt card also sets the defaults of model/alblna.va.
+cards: setup
+	$(PYTHON) -m model.cards $(CARDS_RUN) $(CORNERS)
 
 # Sweep P1dB and IIP3 of the fitted model across the band at every corner
 linearity: all setup

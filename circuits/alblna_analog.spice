@@ -17,7 +17,9 @@ Xpad_atest atest vss pad c={pad_other}
 Xlb rfin lb_core vss inductor_q12 henry={lb_henry}
 Xle le_top vss vss inductor_q12 henry={le_henry}
 Xld1 vdd out1 vss inductor_q12 henry={ld1_henry}
-Xlm out1 in2 vss inductor_q12 henry={lm_henry}
+* The model's block runs sense the interstage current in Vinterstage.
+Vinterstage out1 lm_in 0
+Xlm lm_in in2 vss inductor_q12 henry={lm_henry}
 Xld2 vdd out2 vss inductor_q12 henry={ld2_henry}
 
 * add the core straps

@@ -9,12 +9,10 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-sys.path.insert(0, str(ROOT / "scripts"))
 
-import model_bench  # noqa: E402
-from measure import model_fit  # noqa: E402
-from measure.model_fit import FitError  # noqa: E402
 from measure.runner import SimulationError  # noqa: E402
+from model import bench, fit  # noqa: E402
+from model.fit import FitError  # noqa: E402
 
 CORNERS = ("tt", "slow_hot", "slow_cold", "fast_cold")
 FREQUENCIES = (6e9, 8e9, 10e9, 12e9, 14e9, 16e9)
@@ -25,7 +23,7 @@ OUT = ROOT / "build/signoff/alblna.linearity"
 
 def two_tone_lines(frequencies):
     lines = []
-    tone = model_bench.amplitude(TONE_DBM)
+    tone = bench.amplitude(TONE_DBM)
     for frequency in frequencies:
         lines += [f"alter @Vtone1[sin] = [ 0 {tone:.6g} {frequency:.6g} ]",
                   f"alter @Vtone2[sin] = [ 0 {tone:.6g} {frequency + SPACING:.6g} ]",
@@ -36,22 +34,22 @@ def two_tone_lines(frequencies):
 
 def iip3_dbm(path, frequency):
     """IIP3 from the lower third-order product over the last beat period."""
-    time, vectors = model_fit.read_wrdata(path, ["v(rfout)"])
+    time, vectors = fit.read_wrdata(path, ["v(rfout)"])
     window = 1 / SPACING
-    wanted = model_fit.fundamental(time, vectors["v(rfout)"], frequency, round(frequency * window))
-    product = model_fit.fundamental(time, vectors["v(rfout)"], frequency - SPACING,
-                                    round((frequency - SPACING) * window))
+    wanted = fit.fundamental(time, vectors["v(rfout)"], frequency, round(frequency * window))
+    product = fit.fundamental(time, vectors["v(rfout)"], frequency - SPACING,
+                              round((frequency - SPACING) * window))
     rejection_db = 20 * math.log10(abs(wanted) / abs(product))
     return TONE_DBM + rejection_db / 2
 
 
 def corner_table(corner):
     folder = OUT / "spec/model" / corner
-    runner = model_bench.Runner(folder)
+    runner = bench.Runner(folder)
     rows = []
     for frequency in FREQUENCIES:
-        pin, gain = model_bench.power_sweep(runner, frequency, f"sweep_{frequency / 1e9:.0f}")
-        rows.append([frequency, gain[0], model_fit.p1db(pin, gain)])
+        pin, gain = bench.power_sweep(runner, frequency, f"sweep_{frequency / 1e9:.0f}")
+        rows.append([frequency, gain[0], fit.p1db(pin, gain)])
     runner.ngspice("model_two_tone.sp", two_tone_lines(FREQUENCIES), kit=False)
     for row in rows:
         row.append(iip3_dbm(folder / f"two_tone_{row[0] / 1e9:.0f}.txt", row[0]))
@@ -60,13 +58,21 @@ def corner_table(corner):
 
 def main():
     print("linearity: running the model bench at the four corners", flush=True)
-    subprocess.run(["signoff", "sim", "signoff/alblna.toml", "model", "--corner", ",".join(CORNERS),
-                    "-j", "4", "--out", str(OUT.relative_to(ROOT))], cwd=ROOT, check=False)
+    command = ["signoff", "sim", "signoff/alblna.toml", "model", "--corner", ",".join(CORNERS),
+               "-j", "4", "--out", str(OUT.relative_to(ROOT))]
+    try:
+        result = subprocess.run(command, cwd=ROOT, check=False)
+    except OSError as error:
+        print(f"linearity: {error}", file=sys.stderr)
+        return 1
+    if result.returncode != 0:
+        print(f"linearity: {' '.join(command)} failed with exit status {result.returncode}", file=sys.stderr)
+        return 1
     print("| Corner | Frequency (GHz) | Small-signal gain (dB) | Input P1dB (dBm) | IIP3 (dBm) |")
     print("|---|---|---|---|---|")
     try:
         for corner in CORNERS:
-            if not (OUT / "spec/model" / corner / "model_parameters.spice").exists():
+            if not (OUT / "spec/model" / corner / bench.FITTED).exists():
                 raise FitError(f"{corner}: the model bench left no fitted parameters")
             for frequency, gain, compression, intercept in corner_table(corner):
                 print(f"| {corner} | {frequency / 1e9:.0f} | {gain:.2f} | {compression:.1f} | {intercept:.1f} |",

@@ -1,7 +1,7 @@
 alblna model blocks, small signal
 
 .param detectors=0
-.include $ROOT/circuits/offcore_values.spice
+.include level.spice
 .include $ROOT/benches/model/blocks.spice
 .include $ROOT/benches/leads.spice
 
@@ -15,22 +15,22 @@ Irfout 0 rfout dc 0 ac 0
 .control
 set wr_singlescale
 set wr_vecnames
-save v(rfin) v(out1) v(in2) v(rfout) i(Vinterstage)
+save v(rfin) v(out1) v(in2) v(rfout) i(v.xoffcore.vinterstage)
 
 * drive from the source
 ac lin 41 6e9 16e9
-wrdata input.txt v(rfin) v(out1) v(in2) v(rfout) i(Vinterstage)
+wrdata input.txt v(rfin) v(out1) v(in2) v(rfout) i(v.xoffcore.vinterstage)
 
 * inject into the stage 1 tank
 alter @Vsource[acmag] = 0
 alter @Iout1[acmag] = 1
 ac lin 41 6e9 16e9
-wrdata out1.txt v(out1) i(Vinterstage)
+wrdata out1.txt v(out1) i(v.xoffcore.vinterstage)
 
 * inject into the output
 alter @Iout1[acmag] = 0
 alter @Irfout[acmag] = 1
 ac lin 41 6e9 16e9
-wrdata output.txt v(rfout) v(in2) i(Vinterstage)
+wrdata output.txt v(rfout) v(in2) i(v.xoffcore.vinterstage)
 .endc
 .end

@@ -1,7 +1,7 @@
 alblna model blocks, large signal at 10 GHz
 
 .param detectors=0
-.include $ROOT/circuits/offcore_values.spice
+.include level.spice
 .include $ROOT/benches/model/blocks.spice
 .include $ROOT/benches/leads.spice
 
@@ -13,7 +13,7 @@ Rload rfout 0 50
 .control
 set wr_singlescale
 set wr_vecnames
-save v(source) v(rfin) v(out1) v(in2) v(rfout) i(Vinterstage)
+save v(source) v(rfin) v(out1) v(in2) v(rfout) i(v.xoffcore.vinterstage)
 
 * step the tone's power
 * SWEEP

@@ -1,7 +1,7 @@
 alblna model blocks, detectors at the test tone
 
 .param detectors=1
-.include $ROOT/circuits/offcore_values.spice
+.include level.spice
 .include $ROOT/benches/model/blocks.spice
 .include $ROOT/benches/leads.spice
 

@@ -1,7 +1,7 @@
 alblna model power sweep
 
-.include model_parameters.spice
-Nmodel rfin rfout det_in det_out alblna_fit
+.include fitted.spice
+Nmodel rfin rfout det_in det_out alblna_fitted
 Rdet_in det_in 0 10meg
 Rdet_out det_out 0 10meg
 

@@ -7,8 +7,9 @@ import numpy as np
 from scipy.integrate import quad
 from scipy.optimize import brentq, least_squares
 
-from . import tone
-from .sparams import MeasurementError
+from measure import tone
+from measure.sparams import MeasurementError
+from measure.tone import transducer_gain_db
 
 
 class FitError(ValueError):
@@ -37,7 +38,7 @@ def read_wrdata(path, names):
         raise FitError(f"{path}: rows do not match the header {header}")
     vectors = {}
     for name in names:
-        columns = [index for index, column in enumerate(header) if column == name]
+        columns = [index for index, column in enumerate(header) if column.lower() == name.lower()]
         if len(columns) == 1:
             vectors[name] = data[:, columns[0]]
         elif len(columns) == 2:
@@ -182,28 +183,29 @@ def tanh_compression(drive):
     return 2 * integral / (math.pi * drive)
 
 
-def fit_limit(amplitudes, compression, what="limit voltage"):
-    """Limit voltage of a tanh stage from its gain compression against its peak drive.
+def fit_limit(amplitudes, compression, last, what="limit voltage"):
+    """Limit voltage of a tanh stage from its gain compression against its peak drive, up to the drive last.
 
-    The tanh is fitted to the onset of compression, from the first point
-    past 0.05 dB up to the first point at 1 dB or more, because the model
-    must hold up to P1dB and the transistors flatten beyond it (stage 2's
-    gain at fast_cold stays near -1.5 dB over 9 dB of drive).
+    The transistors' compression grows more slowly with drive than a tanh's,
+    so no one limit follows them across the whole sweep. The bench passes the
+    stage's drive where the whole chain has fallen 1 dB as last, so that
+    the fit holds where the model's P1dB is decided.
     """
     amplitudes = np.asarray(amplitudes, dtype=float)
     compression = np.asarray(compression, dtype=float)
     if amplitudes.shape != compression.shape or not np.all(np.isfinite(compression)):
         raise FitError(f"{what}: amplitudes and compression do not match")
+    if not np.all(compression > 0) or not np.all(amplitudes > 0):
+        raise FitError(f"{what}: amplitudes and compression must be positive")
     order = np.argsort(amplitudes)
     amplitudes, compression = amplitudes[order], compression[order]
-    loss_db = -20 * np.log10(compression)
-    onset = np.nonzero(loss_db >= 0.05)[0]
-    reached = np.nonzero(loss_db >= 1)[0]
-    if onset.size == 0 or reached.size == 0:
-        raise FitError(f"{what}: the sweep does not reach 1 dB of compression")
-    used = slice(onset[0], reached[0] + 1)
-    if reached[0] + 1 - onset[0] < 2:
-        raise FitError(f"{what}: fewer than two points between 0.05 and 1 dB of compression")
+    reached = np.nonzero(-20 * np.log10(compression) >= 0.05)[0]
+    if amplitudes.size < 2 or reached.size == 0:
+        raise FitError(f"{what}: the sweep never compresses by 0.05 dB")
+
+    # reach at least the first point past 0.05 dB, which a stage that
+    # compresses late needs to show its limit at all
+    used = slice(0, max(int(np.count_nonzero(amplitudes <= last * (1 + 1e-9))), reached[0] + 1, 2))
 
     def residual(log_limit):
         limit = math.exp(log_limit[0])
@@ -212,6 +214,8 @@ def fit_limit(amplitudes, compression, what="limit voltage"):
 
     start = math.log(float(np.median(amplitudes[used])))
     result = least_squares(residual, [start])
+    if not result.success:
+        raise FitError(f"{what}: the fit did not converge ({result.message})")
     return float(math.exp(result.x[0]))
 
 
@@ -241,6 +245,8 @@ def fit_first_order(time, values, start):
     guess_step = float(np.mean(values[after][-max(2, after.sum() // 10):]) - v0)
     duration = time[-1] - start
     result = least_squares(residual, [guess_step, math.log(duration / 5)])
+    if not result.success:
+        raise FitError(f"detector step: the fit did not converge ({result.message})")
     step, log_tau = result.x
     return v0, float(step), float(math.exp(log_tau))
 
@@ -405,3 +411,128 @@ def fit_stage2(freq, v_input, v_output, z_output, termination):
         starts += [unit[:3] + (c_f, gm) + tank for c_f in (1e-15, 3e-14)]
     fits = [_fit_logs(residual, start, "stage 2") for start in starts]
     return min(fits, key=lambda fit: fit[1])
+
+
+# Block runs
+
+TONE_HZ = 10e9
+BLOCK_DBM = (-30, -24, -21, -18, -15, -12, -8, -4)
+DETECTOR_START = 3e-9
+INTERSTAGE = "i(v.xoffcore.vinterstage)"
+
+
+def read_small_signal(folder):
+    """The AC runs of the blocks: frequency, then the vectors with the source driving, with 1 A into out1 and with 1 A into rfout."""
+    folder = Path(folder)
+    freq, drive = read_wrdata(folder / "input.txt", ["v(rfin)", "v(out1)", "v(in2)", "v(rfout)", INTERSTAGE])
+    _, tank = read_wrdata(folder / "out1.txt", ["v(out1)", INTERSTAGE])
+    _, output = read_wrdata(folder / "output.txt", ["v(rfout)", "v(in2)", INTERSTAGE])
+    return freq, drive, tank, output
+
+
+def tones(path, names, frequency=TONE_HZ, periods=10):
+    """Complex amplitude of the tone in each named vector of a transient run."""
+    time, vectors = read_wrdata(path, names)
+    return {name: fundamental(time, vectors[name], frequency, periods) for name in names}
+
+
+def interstage_load(parameters, freq):
+    """The load that the model's interstage and stage 2 put on stage 1's tank, and v(base2) per ampere into stage 2."""
+    stage2 = [parameters[name] for name in STAGE2]
+
+    # stage 2's input and base do not depend on what its output sees
+    input2, _, _, base2 = stage2_response(freq, stage2, np.zeros(len(freq)))
+    return 1 / (parameters["r_m"] + 2j * np.pi * freq * parameters["l_m"] + input2), base2
+
+
+def fit_small_signal(freq, drive, tank, output):
+    """Fit stage 2 first, then stage 1 loaded by the interstage and stage 2 as the model has them.
+
+    Returns the parameters by name and the rms errors of the two stage fits.
+    """
+    omega = 2 * np.pi * freq
+    interstage = drive[INTERSTAGE]
+
+    # The sensed current flows from out1 towards in2, so what in2 sees
+    # behind it draws the negative of that current.
+    termination = -output[INTERSTAGE] / output["v(in2)"]
+    stage2, rms2 = fit_stage2(freq, drive["v(in2)"] / interstage, drive["v(rfout)"] / interstage,
+                              output["v(rfout)"], termination)
+
+    # read the interstage inductor from the drop across it
+    series = (drive["v(out1)"] - drive["v(in2)"]) / interstage
+    r_m = float(np.mean(series.real))
+    l_m = float(np.mean(series.imag / omega))
+    if r_m <= 0 or l_m <= 0:
+        raise FitError(f"interstage: not a lossy inductor (r {r_m:.3g}, l {l_m:.3g})")
+    parameters = dict(zip(STAGE2, stage2), l_m=l_m, r_m=r_m)
+
+    load, _ = interstage_load(parameters, freq)
+    stage1, rms1 = fit_stage1(freq, drive["v(rfin)"], drive["v(out1)"], tank["v(out1)"], load)
+    parameters.update(zip(STAGE1, stage1))
+    print(f"model: stage 1 fit rms error {rms1:.3f}, stage 2 {rms2:.3f}, interstage {l_m * 1e9:.3f} nH "
+          f"{r_m:.2f} ohm", flush=True)
+    return parameters, rms1, rms2
+
+
+def fit_limits(folder, parameters, freq, drive):
+    """Limit voltages of both stages from the power sweep of the blocks: (vlim1, vlim2, circuit_p1db).
+
+    Stage 1 is judged from the source to out1 and stage 2 from out1 to rfout,
+    so that stage 2's compression holds that of its own input, and each is
+    referred to its small-signal gain at 10 GHz. The input P1dB of the
+    transistors comes from the same sweep, with the AC gain standing for
+    -40 dBm, and bounds the points of both limit fits.
+    """
+    index = int(np.argmin(abs(freq - TONE_HZ)))
+    if abs(freq[index] - TONE_HZ) > 1e6:
+        raise FitError("the AC runs have no point at 10 GHz")
+    small1 = abs(drive["v(out1)"][index])
+    small2 = abs(drive["v(rfout)"][index] / drive["v(out1)"][index])
+    names = ["v(source)", "v(out1)", "v(rfout)"]
+    runs = [tones(Path(folder) / f"blocks_{dbm}.txt", names) for dbm in BLOCK_DBM]
+
+    # refer each stage's drive to its base, as the model has it
+    stage1 = [parameters[name] for name in STAGE1]
+    loads, bases = interstage_load(parameters, np.array([TONE_HZ]))
+    branch, base2 = loads[0], bases[0]
+    base1 = stage1_response(np.array([TONE_HZ]), stage1, loads)[3][0]
+    gain1 = np.array([abs(run["v(out1)"] / run["v(source)"]) for run in runs]) / small1
+    gain2 = np.array([abs(run["v(rfout)"] / run["v(out1)"]) for run in runs]) / small2
+    drive1 = np.array([abs(run["v(source)"] * base1) for run in runs])
+    drive2 = np.array([abs(run["v(out1)"] * branch * base2) for run in runs])
+
+    chain = [transducer_gain_db(run["v(source)"], run["v(rfout)"]) for run in runs]
+    circuit_p1db = p1db([-40, *BLOCK_DBM], [transducer_gain_db(1, drive["v(rfout)"][index]), *chain])
+
+    # fit each stage up to the first step at or past the chain's P1dB
+    last = int(np.nonzero(np.array(BLOCK_DBM) >= circuit_p1db)[0][0])
+    vlim1 = fit_limit(drive1, gain1, drive1[last], "stage 1 limit")
+    vlim2 = fit_limit(drive2, gain2, drive2[last], "stage 2 limit")
+    print(f"model: limit voltages {vlim1 * 1e3:.1f} mV and {vlim2 * 1e3:.1f} mV", flush=True)
+    return vlim1, vlim2, circuit_p1db
+
+
+def fit_detectors(folder):
+    """Square-law gain, time constant and rest voltage of each detector from its run at the test tone."""
+    names = ["v(rfin)", "v(rfout)", "v(det_in)", "v(det_out)"]
+    time, vectors = read_wrdata(Path(folder) / "detector.txt", names)
+    period = 1 / TONE_HZ
+
+    # average each detector over whole tone periods
+    edges = np.arange(time[0], time[-1], period)
+    centres = edges[:-1] + period / 2
+    grid = np.linspace(time[0], edges[-1], (len(edges) - 1) * 32, endpoint=False)
+    fitted = {}
+    for side, tap in (("in", "v(rfin)"), ("out", "v(rfout)")):
+        samples = np.interp(grid, time, vectors[f"v(det_{side})"]).reshape(len(edges) - 1, 32).mean(axis=1)
+        v0, step, tau = fit_first_order(centres, samples, DETECTOR_START)
+        amplitude = abs(fundamental(time, vectors[tap], TONE_HZ, 10))
+        if step <= 0:
+            raise FitError(f"detector {side}: falls with the tone ({step * 1e6:.1f} uV)")
+        fitted[f"k_{side}"] = 2 * step / amplitude ** 2
+        fitted[f"tau_{side}"] = tau
+        fitted[f"v0_{side}"] = v0
+        print(f"model: detector {side}: rise {step * 1e6:.1f} uV for {amplitude * 1e3:.2f} mV, "
+              f"tau {tau * 1e9:.2f} ns", flush=True)
+    return fitted

@@ -1,0 +1,1 @@
+"""alblna behavioural model, its fit, its bench and its cards"""
