@@ -350,24 +350,41 @@ def _fit_logs(residual, start, what):
     return tuple(float(value) for value in np.exp(result.x)), float(np.sqrt(np.mean(result.fun ** 2)))
 
 
-def fit_stage1(freq, v_rfin, v_tank, z_tank, load):
-    """Fit stage 1 and its input network to its runs: parameters in STAGE1 order, and the rms error."""
+def fit_stage1(freq, v_rfin, v_tank, z_tank, load, measured_load=None):
+    """Fit stage 1 and its input network to its runs: parameters in STAGE1 order, and the rms error.
+
+    load is what the model's interstage and stage 2 put on the tank, and
+    measured_load, where given, what the circuit's own put there. Both give
+    starts for the tank, while the fit itself holds stage 1 in the model's load.
+    """
     freq, v_rfin = _check(freq, v_rfin, "stage 1 input")
     for values, what in ((v_tank, "stage 1 output"), (z_tank, "stage 1 tank"), (load, "stage 1 load")):
         _check(freq, values, what)
     omega = 2 * np.pi * freq
     c_pad, r_in, l_in, c_in = fit_input(freq, (1 - v_rfin) / SOURCE_OHMS / v_rfin, "stage 1 input")
-    g, c, l, r = fit_tank(freq, 1 / z_tank - load, "stage 1 tank")
-    base = v_rfin / series_rlc(freq, r_in, l_in, c_in) / (1j * omega * c_in)
-    gm = fit_gain(v_tank / (base * z_tank), "stage 1 transconductance")
+
+    # start the tank with each load that leaves a resonance
+    tanks, failures = [], []
+    for each in (load,) if measured_load is None else (load, _check(freq, measured_load, "stage 1 load")[1]):
+        try:
+            tanks.append(fit_tank(freq, 1 / z_tank - each, "stage 1 tank"))
+        except FitError as error:
+            failures.append(str(error))
+    if not tanks:
+        raise FitError("; ".join(failures))
+
     def residual(logs):
         predicted = stage1_response(freq, np.exp(logs), load)
         return np.concatenate([weight * _relative(p, m) for p, m, weight
                                in zip(predicted[:3], (v_rfin, v_tank, z_tank), (1, 2, 1))])
 
     # start the feedback from weak to strong and keep the best
-    fits = [_fit_logs(residual, (max(c_pad, 1e-15), l_in, r_in, c_in, gm, g, c, l, r, r_f), "stage 1")
-            for r_f in (1e5, 2e3, 500)]
+    base = v_rfin / series_rlc(freq, r_in, l_in, c_in) / (1j * omega * c_in)
+    gm = fit_gain(v_tank / (base * z_tank), "stage 1 transconductance")
+    fits = []
+    for g, c, l, r in tanks:
+        fits += [_fit_logs(residual, (max(c_pad, 1e-15), l_in, r_in, c_in, gm, g, c, l, r, r_f), "stage 1")
+                 for r_f in (1e5, 2e3, 500)]
     return min(fits, key=lambda fit: fit[1])
 
 
@@ -468,7 +485,8 @@ def fit_small_signal(freq, drive, tank, output):
     parameters = dict(zip(STAGE2, stage2), l_m=l_m, r_m=r_m)
 
     load, _ = interstage_load(parameters, freq)
-    stage1, rms1 = fit_stage1(freq, drive["v(rfin)"], drive["v(out1)"], tank["v(out1)"], load)
+    stage1, rms1 = fit_stage1(freq, drive["v(rfin)"], drive["v(out1)"], tank["v(out1)"], load,
+                              interstage / drive["v(out1)"])
     parameters.update(zip(STAGE1, stage1))
     print(f"model: stage 1 fit rms error {rms1:.3f}, stage 2 {rms2:.3f}, interstage {l_m * 1e9:.3f} nH "
           f"{r_m:.2f} ohm", flush=True)

@@ -96,6 +96,19 @@ def test_stage1_is_inverting_and_gives_back_its_gain():
     assert fitted[4] == pytest.approx(STAGE1[4], rel=0.05)
 
 
+def test_stage1_starts_its_tank_from_the_measured_load_too():
+    print("a model load with 200 fF too much leaves no tank to start from, unless the measured load is given")
+    load = 1 / (3 + 2j * np.pi * FREQ * 0.6e-9 + 1 / (2j * np.pi * FREQ * 130e-15))
+    v_rfin, v_tank, z_tank, _ = fit.stage1_response(FREQ, STAGE1, load)
+    heavy = load + 2j * np.pi * FREQ * 200e-15
+    with pytest.raises(FitError):
+        fit.fit_stage1(FREQ, v_rfin, v_tank, z_tank, heavy)
+    fitted, rms = fit.fit_stage1(FREQ, v_rfin, v_tank, z_tank, heavy, load)
+    assert len(fitted) == len(fit.STAGE1) and np.isfinite(rms)
+    fitted, rms = fit.fit_stage1(FREQ, v_rfin, v_tank, z_tank, load, heavy)
+    assert rms < 1e-3
+
+
 def test_stage2_gives_back_its_gain():
     print("fitting stage 2 to its own response")
     termination = 1 / (5 + 2j * np.pi * FREQ * 0.6e-9)
