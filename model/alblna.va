@@ -11,45 +11,47 @@ module alblna(rfin, rfout, det_in, det_out);
     electrical tank2, tank2_loss;
     electrical hold_in, hold_out;
 
+    // The defaults are the tt card's values, which make cards writes here.
+
     // input network
-    parameter real c_pad_in = 60f from [0:inf);
-    parameter real l_in = 1n from (0:inf);
-    parameter real r_in = 20 from (0:inf);
-    parameter real c_in = 300f from (0:inf);
+    parameter real c_pad_in = 1.5895008e-13 from [0:inf);
+    parameter real l_in = 5.5339437e-10 from (0:inf);
+    parameter real r_in = 25.035574 from (0:inf);
+    parameter real c_in = 5.6107167e-13 from (0:inf);
 
     // stage 1
-    parameter real gm1 = 0.1 from [0:inf);
-    parameter real vlim1 = 0.05 from (0:inf);
-    parameter real g1 = 10m from [0:inf);
-    parameter real c1 = 300f from (0:inf);
-    parameter real l1 = 1n from (0:inf);
-    parameter real r1 = 1 from [0:inf);
-    parameter real r_f1 = 500 from (0:inf);
+    parameter real gm1 = 0.18223975 from [0:inf);
+    parameter real vlim1 = 0.062860155 from (0:inf);
+    parameter real g1 = 0.032438092 from [0:inf);
+    parameter real c1 = 1.5384438e-13 from (0:inf);
+    parameter real l1 = 2.0971936e-09 from (0:inf);
+    parameter real r1 = 15.690794 from [0:inf);
+    parameter real r_f1 = 954.13223 from (0:inf);
 
     // interstage and stage 2 input
-    parameter real l_m = 0.6n from (0:inf);
-    parameter real r_m = 3 from (0:inf);
-    parameter real l2 = 10p from [0:inf);
-    parameter real r2 = 20 from (0:inf);
-    parameter real c2 = 200f from (0:inf);
-    parameter real c_f2 = 30f from [0:inf);
+    parameter real l_m = 6.3065798e-10 from (0:inf);
+    parameter real r_m = 3.3381693 from (0:inf);
+    parameter real l2 = 5.5025878e-17 from [0:inf);
+    parameter real r2 = 3.982502 from (0:inf);
+    parameter real c2 = 9.2274149e-14 from (0:inf);
+    parameter real c_f2 = 1.7772514e-14 from [0:inf);
 
     // stage 2
-    parameter real gm2 = 0.1 from [0:inf);
-    parameter real vlim2 = 0.05 from (0:inf);
-    parameter real g3 = 10m from [0:inf);
-    parameter real c3 = 300f from (0:inf);
-    parameter real l3 = 0.5n from (0:inf);
-    parameter real r3 = 1 from [0:inf);
-    parameter real c_out = 3p from (0:inf);
+    parameter real gm2 = 0.092981326 from [0:inf);
+    parameter real vlim2 = 0.21422929 from (0:inf);
+    parameter real g3 = 0.033330148 from [0:inf);
+    parameter real c3 = 2.3456086e-13 from (0:inf);
+    parameter real l3 = 4.2894016e-10 from (0:inf);
+    parameter real r3 = 3.4298171 from [0:inf);
+    parameter real c_out = 4.2004653e-12 from (0:inf);
 
     // detectors
-    parameter real k_in = 1 from [0:inf);
-    parameter real k_out = 1 from [0:inf);
-    parameter real tau_in = 20n from (0:inf);
-    parameter real tau_out = 20n from (0:inf);
-    parameter real v0_in = 0.4;
-    parameter real v0_out = 0.4;
+    parameter real k_in = 4.6969822 from [0:inf);
+    parameter real k_out = 0.080589293 from [0:inf);
+    parameter real tau_in = 2.4425615e-09 from (0:inf);
+    parameter real tau_out = 1.803335e-09 from (0:inf);
+    parameter real v0_in = 0.42344808;
+    parameter real v0_out = 0.42344808;
 
     analog begin
         // input: pad, then a series L, R and the base-emitter C
