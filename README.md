@@ -35,7 +35,7 @@ The core holds both gain stages with their reference transistors, the bias block
 
 ## Results
 
-Every binding row is judged on the extracted core (parasitics "c") at every corner by `signoff run signoff/alblna.toml`, which CI repeats. The figures below come from that run at commit f7f2942 on this machine (SIGNOFF PASS, 8 cores), and the model's rows from `signoff sim signoff/alblna.toml model` at the four corners at commit 0d8a842, after the model's limit fit and tone reader changed. The corners are tt (1.2 V, 27 C), slow_hot (ss with wcs passives and HBT, 1.08 V, 105 C), slow_cold (the same at -40 C) and fast_cold (ff with bcs, 1.32 V, -40 C). The datasheet (doc/datasheet.md) gives the same figures as min, typ and max with the off-core parts and the test-mode sequence.
+Every binding row is judged on the extracted core (parasitics "c") at every corner by `signoff run signoff/alblna.toml`, which CI repeats. The figures below come from that run at commit f7f2942 on this machine (SIGNOFF PASS, 8 cores), and the model's rows from `signoff sim signoff/alblna.toml model` at the four corners at commit 08c6f5b, after the model's fit changed. The corners are tt (1.2 V, 27 C), slow_hot (ss with wcs passives and HBT, 1.08 V, 105 C), slow_cold (the same at -40 C) and fast_cold (ff with bcs, 1.32 V, -40 C). The datasheet (doc/datasheet.md) gives the same figures as min, typ and max with the off-core parts and the test-mode sequence.
 
 | Row | Limit | tt | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|---|
@@ -50,15 +50,17 @@ Every binding row is judged on the extracted core (parasitics "c") at every corn
 | Test-mode estimate, mismatch of the detector pair (dB) | within 1.5 | 0.33, worst of 10 samples at tt | | | |
 | Supply power at 1.2 V, 27 C, test mode off (mW) | at most 18 | 16.47 | | | |
 | Transient gain at 10 GHz, whole circuit, -30 dBm (dB) | at least 12 | 18.37 | 15.93 | 18.30 | 20.52 |
-| Model S21 at 10 GHz against the transistors (dB) | within 1 | 0.28 | 0.25 | 0.29 | 0.17 |
+| Model S21 at 10 GHz against the transistors (dB) | within 1 | 0.18 | 0.09 | 0.25 | 0.27 |
+| Model card S21 against a fresh fit, 6 to 16 GHz (dB) | within 0.1 | 0.00 | 0.00 | 0.00 | 0.00 |
+| Model input P1dB at 10 GHz against the transistors (dB) | within 1 | 0.14 | 0.15 | 0.04 | 0.13 |
 | Noise figure at 10 GHz, stretch (dB) | at most 3.5 | 2.65 | | | |
-| Input P1dB at 10 GHz, from the model, stretch (dBm) | at least -20 | -21.74 | -20.80 | -23.79 | -21.64 |
+| Input P1dB at 10 GHz, from the model, stretch (dBm) | at least -20 | -22.04 | -20.83 | -23.78 | -22.55 |
 | Controller bench, failed checks, Icarus | 0 | 0 | | | |
 | Controller outputs unknown after reset, Icarus | 0 | 0 | | | |
 | Controller setup and hold slack, slow and fast Liberty, 5% derate (ns) | at least 0 | 9.12 and 0.19 | | | |
 | Controller routing and DRC violations | 0 | 0 | | | |
 
-The test-mode error at tt is zero by construction, because the calibration constant (16.92 dB) is fixed there by `make calibrate` on the extracted core. The stretch row for P1dB is missed at every corner. The transistors' own P1dB, which the model bench reads from its block runs, is -21.9 dBm at tt, so the model does not cause the miss: stage 2 compresses first, near -4 dBm at its output. signoff/core.toml holds the drawn core to DRC, LVS and the s21 row of the core alone with its off-core parts, and it signs off with SIGNOFF PASS. `.ci/run` in a clean clone with an empty HOME at commit 3d8e249 gave every figure above again, SIGNOFF PASS for both configurations, and took 24 minutes 56 seconds on 8 cores: 16 s for signoff/core.toml and 1432 s for signoff/alblna.toml (1151 s for the rows and 280 s for the faults). The four planted faults (Ld2 and Lm values in the off-core parts and the level, a STEP that wraps to channel 0, and a cut vdd strap in the layout) are each caught by their rows.
+The test-mode error at tt is zero by construction, because the calibration constant (16.92 dB) is fixed there by `make calibrate` on the extracted core. The stretch row for P1dB is missed at every corner. The transistors' own P1dB, which the model bench reads from its block runs, is -21.9 dBm at tt, so the model does not cause the miss: stage 2 compresses first, near -4 dBm at its output. signoff/core.toml holds the drawn core to DRC, LVS and the s21 row of the core alone with its off-core parts, and it signs off with SIGNOFF PASS. `.ci/run` in a clean clone with an empty HOME at commit 3d8e249 gave every figure above again but the model's rows, whose fit has changed since, SIGNOFF PASS for both configurations, and took 24 minutes 56 seconds on 8 cores: 16 s for signoff/core.toml and 1432 s for signoff/alblna.toml (1151 s for the rows and 280 s for the faults). The four planted faults (Ld2 and Lm values in the off-core parts and the level, a STEP that wraps to channel 0, and a cut vdd strap in the layout) were each caught by their rows in that run. The Lm fault has since become a slip in the off-core values, aimed at model_card, and was caught at tt in a copy of commit 08c6f5b (design notes).
 
 ## Running
 
@@ -74,10 +76,22 @@ To set up and pass the tests, as CI does:
 
 `.ci/run` builds build/venv with `make setup` and runs `make test`, which builds the controller, the behavioural model and the core's GDS, runs the tests with pytest, runs `signoff run` on signoff/core.toml and signoff/alblna.toml with the time of each, and prints signoff/pending. The klayout module is taken from $PYTHON_EXE.
 
-Other targets are `make layout` (the core's GDS, build/layout/core.gds, and its strap report), `make bias-sweep` (the bias block from -40 to 105 C at the four corners), `make calibrate` (the test-mode calibration constant at tt on the extracted core, written to benches/testmode_calibration.spice), `make testmode-tolerance` (the test-mode estimate at reltol 1e-4 against 1e-5), `make crossings` (each block's shortest bench at the crossing corners of benches/crossings.toml), `make model` (the behavioural model compiled by OpenVAF into build/model), `make linearity` (input P1dB and IIP3 of the fitted model from 6 to 16 GHz at the four corners), `make ctrl` (the controller's self-checking Icarus bench and reset test, which print failures and unknown_outputs) and `make flow` (the controller through the kit's stock OpenROAD flow into build/flow, about a minute on 2 cores, printing its worst slacks and routing violations).
+Other targets are `make layout` (the core's GDS, build/layout/core.gds, and its strap report), `make bias-sweep` (the bias block from -40 to 105 C at the four corners), `make calibrate` (the test-mode calibration constant at tt on the extracted core, written to benches/testmode_calibration.spice), `make testmode-tolerance` (the test-mode estimate at reltol 1e-4 against 1e-5), `make crossings` (each block's shortest bench at the crossing corners of benches/crossings.toml), `make model` (the behavioural model compiled by OpenVAF into build/model), `make cards` (the model's cards copied from the last `signoff run`, or from a `signoff sim` output folder given as CARDS_RUN), `make linearity` (input P1dB and IIP3 of the fitted model from 6 to 16 GHz at the four corners), `make ctrl` (the controller's self-checking Icarus bench and reset test, which print failures and unknown_outputs) and `make flow` (the controller through the kit's stock OpenROAD flow into build/flow, about a minute on 2 cores, printing its worst slacks and routing violations).
 `make views` runs the sp and noise benches on the extracted core at the four corners, and writes the Touchstone file with test mode off (build/views/alblna_CORNER.s2p) and the noise figure against frequency (build/views/alblna_CORNER_nf.csv) of each corner for your own system simulation.
 `make plots` draws the datasheet plots in doc/plots from those views and from spec/values.csv of a whole `signoff run` (VALUES=path), and leaves out the model's gain plot unless you give its sweep as MODEL_SWEEP=path.
 Only `make layout` runs in CI as a target. The sign-off runs the scripts behind `make ctrl` and `make flow` as its ctrl and flow benches. The last results of the others are in doc/design_notes.md.
+
+## Behavioural model
+
+model/alblna.va is a Verilog-A model of the amplifier and its detectors for OpenVAF, for system simulation. Its parameters at each corner are in a card beside it (model/alblna_CORNER.spice, with one .model named alblna_CORNER), fitted by the model bench from block runs of the extracted core. To use it, you compile it with `make model`, include the card of your corner and place an N instance on the ports rfin, rfout, det_in and det_out:
+
+    .include model/alblna_tt.spice
+    Nlna rfin rfout det_in det_out alblna_tt
+    .control
+    pre_osdi build/model/alblna.osdi
+    .endc
+
+The model's own defaults are those of the tt card. The row model_card fails CI when a committed card no longer matches a fresh fit, so after a change to the circuit you run `make cards` after `signoff run` and commit the cards and model/alblna.va. The datasheet gives the model's agreement with the transistors.
 
 ## Ports
 
@@ -110,10 +124,10 @@ The tester applies a 10 GHz tone of -25 dBm at rfin with rfout on 50 ohm, and re
 | layout | the klayout.db scripts that draw the core from the kit's PCells |
 | rtl | the test controller in SystemVerilog |
 | benches | ngspice decks, one for each row of the specification, the model's block decks (benches/model) and the controller's Icarus benches (benches/ctrl) |
-| model | the behavioural model in Verilog-A for OpenVAF |
+| model | the behavioural model in Verilog-A for OpenVAF, its card for each corner, its fit, its bench and the card installer |
 | flow | the controller's design configuration and SDC for the kit's stock OpenROAD flow |
-| measure | the measurement code that reads the benches' output, and the model fits |
-| scripts | the model, controller and flow benches, and the calibration, tolerance, layout picture, linearity, view and datasheet plot scripts |
+| measure | the measurement code that reads the benches' output |
+| scripts | the controller and flow benches, and the calibration, tolerance, layout picture, linearity, view and datasheet plot scripts |
 | signoff | the configurations, the locked limits and the pending list |
 | tests | measurement tests, their cases and the planted faults |
 | doc | the datasheet and its plots, design notes and the design review |

@@ -71,7 +71,7 @@ The corners are tt (typical process, 1.2 V, 27 C), slow_hot (ss with wcs passive
 
 ## Electrical characteristics
 
-The figures below come from the extracted core (parasitics c) in the levels with the off-core parts and the leads above. The rows judged by the specification are from `signoff run signoff/alblna.toml` of commit f7f2942 (SIGNOFF PASS, build/signoff/alblna/spec/values.csv). S22, S12, the noise figure at 10 GHz and its mean are read from the Touchstone and noise views of `make views` at commit 14bc2be, which runs the same sp and noise benches. Min and max are taken over the four corners and over the frequency range given, and typ is tt. `.ci/run` in a clean clone at commit 3d8e249 gave the same figures for every row, the model's included.
+The figures below come from the extracted core (parasitics c) in the levels with the off-core parts and the leads above. The rows judged by the specification are from `signoff run signoff/alblna.toml` of commit f7f2942 (SIGNOFF PASS, build/signoff/alblna/spec/values.csv). S22, S12, the noise figure at 10 GHz and its mean are read from the Touchstone and noise views of `make views` at commit 14bc2be, which runs the same sp and noise benches. Min and max are taken over the four corners and over the frequency range given, and typ is tt. `.ci/run` in a clean clone at commit 3d8e249 gave the same figures for every row but the model's, whose fit has changed since.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Specification |
 |---|---|---|---|---|---|---|
@@ -86,13 +86,13 @@ The figures below come from the extracted core (parasitics c) in the levels with
 | Rollett k | 0.5 to 40 GHz, test mode off and on | 1.41 | 1.92 | | | above 1 |
 | Rollett delta | 0.5 to 40 GHz, test mode off and on | | 0.80 | 0.82 | | below 1 |
 | Transient gain, whole circuit with its controller | 10 GHz, -30 dBm | 15.93 | 18.37 | 20.52 | dB | at least 12 |
-| Input P1dB, behavioural model | 10 GHz | -23.79 | -21.74 | -20.80 | dBm | at least -20 (stretch) |
+| Input P1dB, behavioural model | 10 GHz | -23.78 | -22.04 | -20.83 | dBm | at least -20 (stretch) |
 | Supply power, test mode off | 1.2 V, 27 C | | 16.47 | | mW | at most 18 |
 | Bias loop overshoot at b1 | small current step, each sign | | 0.00 | 0.00 | % | at most 20 |
 | Test-mode estimate against S21 | 10 GHz, -25 dBm tone | | 0.00 | 0.98 | dB | within 1.5 |
 | Test-mode estimate, mismatch of the detector pair | tt, 10 samples | | | 0.33 | dB | within 1.5 |
 
-The input P1dB is from the model bench at commit 0d8a842 (`signoff sim signoff/alblna.toml model` at the four corners), which also reads the transistors' own P1dB from its block runs: -21.89 dBm at tt, -20.68 at slow_hot, -23.82 at slow_cold and -22.42 at fast_cold. The stretch row of -20 dBm is missed at every corner, and the stage 2 output, near -4 dBm at its 1 dB point, sets it. The test-mode error at tt is zero by construction, because the calibration constant is fixed there. The output match is poorest at the bottom of the band, where the high-pass output network of Cout and Ld2 reflects. A load that needs a better S22 below 8 GHz needs its own match.
+The input P1dB is from the model bench at commit 08c6f5b (`signoff sim signoff/alblna.toml model` at the four corners), which also reads the transistors' own P1dB from its block runs: -21.89 dBm at tt, -20.68 at slow_hot, -23.82 at slow_cold and -22.42 at fast_cold. The stretch row of -20 dBm is missed at every corner, and the stage 2 output, near -4 dBm at its 1 dB point, sets it. The test-mode error at tt is zero by construction, because the calibration constant is fixed there. The output match is poorest at the bottom of the band, where the high-pass output network of Cout and Ld2 reflects. A load that needs a better S22 below 8 GHz needs its own match.
 
 ## Test mode
 
@@ -149,18 +149,31 @@ The output detector is read on and then off, so the mux never steps from vdd to 
 
 ## Behavioural model
 
-model/alblna.va is a Verilog-A model for OpenVAF (`make model` compiles it). Each stage is a transconductance with tanh compression into a resonant tank with its loss, with the input network, the interstage inductor and the output cap as the amplifier has them, and each detector is a square law into a first-order hold. The model bench fits every parameter at each corner from block runs of the extracted core (the stages with their next stage as load, and the detectors at the test tone), so the model follows the corner it is used at. It is meant for system simulation and for records too long for transistor runs, such as `make linearity`.
+model/alblna.va is a Verilog-A model for OpenVAF (`make model` compiles it into build/model/alblna.osdi). Each stage is a transconductance with tanh compression into a resonant tank with its loss, with the input network, the interstage inductor and the output cap as the amplifier has them, and each detector is a square law into a first-order hold. Its ports are rfin, rfout, det_in and det_out, and the model drives the detector outputs itself, so they need no load.
 
-The model bench compares the model's S21 at 10 GHz with the whole transistor circuit at each corner (extracted core, commit 0d8a842, `signoff sim signoff/alblna.toml model`).
+The parameters of each corner are in a card beside the model (model/alblna_tt.spice, alblna_slow_hot.spice, alblna_slow_cold.spice and alblna_fast_cold.spice), each holding one .model named after its corner. The model's own defaults are those of the tt card. To use the model at a corner, you include its card, load the compiled model and place an N instance:
 
-| Corner | Model S21 (dB) | Transistors' S21 (dB) | Difference (dB) | Model P1dB (dBm) | Transistors' P1dB (dBm) |
-|---|---|---|---|---|---|
-| tt | 18.80 | 18.51 | 0.28 | -21.74 | -21.89 |
-| slow_hot | 16.29 | 16.04 | 0.25 | -20.80 | -20.68 |
-| slow_cold | 18.85 | 18.56 | 0.29 | -23.79 | -23.82 |
-| fast_cold | 20.85 | 20.68 | 0.17 | -21.64 | -22.42 |
+```
+.include model/alblna_slow_hot.spice
+Nlna rfin rfout det_in det_out alblna_slow_hot
 
-The specification allows 1 dB of difference. Away from 10 GHz the model departs further. Swept from 6 to 16 GHz at tt with the parameters fitted at commit 14bc2be, whose responses are the same, it lies 1.43 dB below the transistors at 6 GHz, 0.48 dB above near 11 GHz and 1.16 dB below at 16 GHz, because each stage is fitted with one tank, one feedback element and a constant transconductance.
+.control
+pre_osdi build/model/alblna.osdi
+.endc
+```
+
+The cards are written by the model bench, which fits every parameter at each corner from block runs of the extracted core (the stages with their next stage as load, and the detectors at the test tone). The sign-off holds each committed card to the circuit: its S21 must lie within 0.1 dB of a fresh fit from 6 to 16 GHz (row model_card), so a card that no longer describes the amplifier fails CI. After a change to the circuit, `make cards` copies the new cards from the last sign-off run. The model is meant for system simulation and for records too long for transistor runs, such as `make linearity`.
+
+The model bench compares the model's S21 at 10 GHz and its input P1dB with the whole transistor circuit at each corner (extracted core, commit 08c6f5b, `signoff sim signoff/alblna.toml model`).
+
+| Corner | Model S21 (dB) | Transistors' S21 (dB) | Difference (dB) | Model P1dB (dBm) | Transistors' P1dB (dBm) | Difference (dB) |
+|---|---|---|---|---|---|---|
+| tt | 18.33 | 18.51 | 0.18 | -22.04 | -21.89 | 0.14 |
+| slow_hot | 15.95 | 16.04 | 0.09 | -20.83 | -20.68 | 0.15 |
+| slow_cold | 18.31 | 18.56 | 0.25 | -23.78 | -23.82 | 0.04 |
+| fast_cold | 20.41 | 20.68 | 0.27 | -22.55 | -22.42 | 0.13 |
+
+The specification allows 1 dB of difference in S21, and the project holds the P1dB within 1 dB too. Away from 10 GHz the model departs further, because each stage is fitted with one tank, one feedback element and a constant transconductance. Beyond its P1dB the model compresses harder than the transistors, whose gain falls more slowly with drive than a tanh's.
 
 ## Figure of merit
 

@@ -227,3 +227,34 @@ IIP3 lies about 9 dB above P1dB at every point, as a tanh stage gives. P1dB rise
 
 ### CI time
 `.ci/run` in a clean clone with an empty HOME at commit da1467d passed in 23 minutes 40 seconds on 8 cores: 13 s for signoff/core.toml, and 1370 s for signoff/alblna.toml, of which the rows took 1092 s and the three faults 276 s. The first clean-clone run at 51ebd9e failed model_agreement at slow_cold (see the model fit above) after 1396 s. The last run, in a clean clone at commit 3d8e249, passed in 24 minutes 56 seconds: 16 s for signoff/core.toml and 1432 s for signoff/alblna.toml (rows 1151 s, faults 280 s).
+
+## Model cards and their checks
+
+The model bench (model/bench.py, the model bench of signoff/alblna.toml) fits model/alblna.va at each corner, writes the card of that corner (model/alblna_CORNER.spice) and simulates the committed card beside the fresh fit. Its block runs instantiate the offcore subcircuit of circuits/alblna_analog.spice, which senses the interstage current in its own zero-volt source (Vinterstage), so a value in the off-core parts reaches the block runs and the whole circuit alike. Two rows of the project judge the cards: model_card holds the committed card's S21 within 0.1 dB of the fresh fit's from 6 to 16 GHz, and model_p1db holds the model's input P1dB at 10 GHz within 1 dB of the transistors' own, read from the same block runs.
+
+After a change to the circuit you regenerate the cards with one command, `make cards`, which copies them from the folders of the last `signoff run signoff/alblna.toml` (or from the output folder of a `signoff sim` given as CARDS_RUN) and sets the defaults of model/alblna.va to the tt card. The installer checks all four cards before it writes any of them.
+
+### Stage 2 termination of the wrong sign
+Known-answer tests that fit the model to block runs made by its own equations left stage 2 at 12% rms error, with every other part exact. The small-signal fit took the admittance behind in2 as the sensed current over v(in2), while that current flows from out1 towards in2, so the admittance is its negative. With the sign mended the same tests give every stage parameter back to within 1e-12, and on the block runs of the extracted core at tt the stage 2 fit's rms error fell from 0.069 (model bench at commit e459473) to 0.052.
+
+### Limit fit bounded by the chain's P1dB
+With the mended stage 2 the limit fit of commit e459473 (each stage from its first point past 0.05 dB to its own 1 dB point) gave the model an input P1dB 1.14 dB above the transistors' at fast_cold (-21.29 against -22.42 dBm, a run of the working copy on top of e459473 with only the sign mended). The transistors' compression grows more slowly with drive than a tanh's, so a limit fitted out to each stage's own 1 dB point leaves the model under-compressed where the chain reaches 1 dB. At fast_cold stage 1 is only 0.27 dB and stage 2 0.73 dB down at the chain's P1dB. Each limit is now fitted to the sweep up to the first step at or past the chain's P1dB, and at least to the stage's first point past 0.05 dB. The model's P1dB then lies within 0.15 dB of the transistors' at every corner (table below).
+
+### Stage 1 tank start at slow_cold
+At commit 38640f2 the model bench stopped at slow_cold with "stage 1 tank: no parallel resonance", because the model's stage 2 input departs from the circuit's near 16 GHz and the tank left after taking the model's load away had no capacitance. The tank now also starts from the interstage load measured in the block runs, and the best fit in the model's own load is kept (commit 2cecb7e). The extra start moved the fits at tt and fast_cold slightly, and model_card caught both stale cards (0.140 dB at tt and 0.114 dB at fast_cold) before they were renewed.
+
+### Figures at commit 08c6f5b
+`signoff sim signoff/alblna.toml model --corner CORNER`, one corner a run with two runs at once, extracted core, with the committed cards of commit 08c6f5b. The slow_cold and fast_cold runs, side by side, took 2 minutes 22 seconds and 2 minutes 55 seconds of wall clock.
+
+| Corner | Model S21 (dB) | Transistors' S21 (dB) | model_agreement (dB) | model_card (dB) | Model P1dB (dBm) | Transistors' P1dB (dBm) | model_p1db (dB) | Stage 1 and 2 fit rms |
+|---|---|---|---|---|---|---|---|---|
+| tt | 18.332 | 18.514 | 0.183 | 0 | -22.035 | -21.893 | 0.143 | 0.061, 0.052 |
+| slow_hot | 15.945 | 16.040 | 0.095 | 0 | -20.829 | -20.683 | 0.146 | 0.061, 0.037 |
+| slow_cold | 18.307 | 18.559 | 0.252 | 0 | -23.782 | -23.824 | 0.042 | 0.077, 0.047 |
+| fast_cold | 20.411 | 20.681 | 0.270 | 0 | -22.549 | -22.420 | 0.129 | 0.061, 0.067 |
+
+The stretch row p1db (at least -20 dBm) is still missed at every corner, now by the model as by the transistors. `make cards` on these four runs wrote the committed cards again with no change.
+
+### Planted Lm slip
+tests/faults/lm_value.patch types Lm as 0.463 nH instead of 0.643 nH in circuits/offcore_values.spice, and the fault entry expects model_card to fail.
+Applied to a copy of commit 08c6f5b and run there with `signoff sim signoff/alblna.toml model --corner tt`, the slip moved S21 at 10 GHz from 18.51 to 17.22 dB in the whole circuit and the fit followed it (model_agreement 0.103 dB, met), while the committed tt card lay 2.117 dB from the fresh fit, so model_card was missed as intended. On the clean commit the same run gives model_card 0 dB (table above).
