@@ -3,8 +3,8 @@ alblna core S-parameters
 .include ../circuits/alblna_analog.spice
 
 * place the core with its off-core parts
-Xoffcore rfin rfout in1 emit1 out1 in2 out2 emit2 rfout_core iref atest vdd vss offcore
-Xcore rfin in1 emit1 out1 in2 out2 emit2 rfout_core iref det_en det_in det_out dbias s1 s2 b1 vdd vss core
+Xoffcore rfin rfout in1 emit1 out1 in2 out2 emit2 rfout_core iref atest vdd vss vdd1 vss1 vdd2 vss2 offcore
+Xcore rfin in1 emit1 out1 in2 out2 emit2 rfout_core iref det_en det_in det_out dbias s1 s2 b1 vdd vss vdd1 vss1 vdd2 vss2 core
 
 * supply and bias, detectors off
 Vsupply supply 0 {vdd}

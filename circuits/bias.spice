@@ -1,6 +1,6 @@
 * Bias block
 
-.subckt bias iref base1 base2 s1 s2 b1 vdd vss
+.subckt bias iref base1 base2 s1 s2 b1 vdd vss vss1 vss2
 
 * set the delta-VBE current
 XQdiode iref iref vss vss npn13G2 Nx=1 $ one emitter unit carries iref
@@ -24,23 +24,23 @@ XMleg2 leg2 gate s2 vdd sg13_lv_pmos w=800u l=0.5u ng=40 $ moderate inversion at
 * current as base current and drew 40 mA for 100 ns.
 
 * build the stage 1 reference leg
-XQref1 leg1 b1 vss vss npn13G2 Nx=1 $ one unit at 250 uA, the density of the stage's 24 units at 6 mA
+XQref1 leg1 b1 vss1 vss npn13G2 Nx=1 $ one unit at 250 uA, the density of the stage's 24 units at 6 mA
 XRbase1a leg1 filter1 vss rppd w=1u l=2.5u $ 0.7 kohm, delays the stage base by 14 ns with the filter cap, and with the 1.9 kohm makes one chain unit
 XCfilter1a filter1 vss cap_cmim w=66.6u l=66.6u $ a third of 20 pF, which shunts the leg's own noise and makes the stage base rise after the reference base
 XCfilter1b filter1 vss cap_cmim w=66.6u l=66.6u
 XCfilter1c filter1 vss cap_cmim w=66.6u l=66.6u
 XRbase1b filter1 base1 vss rppd w=1u l=7.08u $ 1.9 kohm at the stage base, whose noise current is 2.6% of the source's
-XCref1 b1 vss cap_cmim w=8.16u l=8.16u $ 0.1 pF holds the reference base, and more would let the stage base overtake it at power-up
+XCref1 b1 vss1 cap_cmim w=8.16u l=8.16u $ 0.1 pF holds the reference base, and more would let the stage base overtake it at power-up
 XClead1 leg1 b1 cap_cmim w=10u l=10u $ 0.15 pF lead
 
 * build the stage 2 reference leg
-XQref2 leg2 b2 vss vss npn13G2 Nx=1 $ one unit at 250 uA, the density of the stage's 24 units at 6 mA
+XQref2 leg2 b2 vss2 vss npn13G2 Nx=1 $ one unit at 250 uA, the density of the stage's 24 units at 6 mA
 XRbase2a leg2 filter2 vss rppd w=1u l=2.5u $ 0.7 kohm, delays the stage base by 14 ns with the filter cap, and with the 1.9 kohm makes one chain unit
 XCfilter2a filter2 vss cap_cmim w=66.6u l=66.6u $ a third of 20 pF, which shunts the leg's own noise and makes the stage base rise after the reference base
 XCfilter2b filter2 vss cap_cmim w=66.6u l=66.6u
 XCfilter2c filter2 vss cap_cmim w=66.6u l=66.6u
 XRbase2b filter2 base2 vss rppd w=1u l=7.08u $ 1.9 kohm at the stage base, whose noise current is 2.6% of the source's
-XCref2 b2 vss cap_cmim w=8.16u l=8.16u $ 0.1 pF holds the reference base, and more would let the stage base overtake it at power-up
+XCref2 b2 vss2 cap_cmim w=8.16u l=8.16u $ 0.1 pF holds the reference base, and more would let the stage base overtake it at power-up
 XClead2 leg2 b2 cap_cmim w=10u l=10u $ 0.15 pF lead
 
 * Build each chain from 25 units of Rbase, one more than the stage's emitter

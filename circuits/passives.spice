@@ -18,10 +18,12 @@ Xpad node vss cparasitic c={c}
 
 * model a straight metal strap
 * Partial self-inductance of a straight bar of rectangular section, with the
-* metal's own sheet resistance. Rparasitic carries aluminium's tc1.
-.subckt strap a b length=10u width=2u thick=3u sheet=0.011
-.param lstrap={2e-7*length*(ln(2*length/(width+thick)) + 0.5 + 0.2235*(width+thick)/length)}
-.param rstrap={sheet*length/width}
+* metal's own sheet resistance. Rparasitic carries aluminium's tc1. A bar that
+* collects its current evenly along its length, such as an emitter strip, stores
+* a third of the energy of one fed at its far end, so it takes share=1/3.
+.subckt strap a b length=10u width=2u thick=3u sheet=0.011 share=1
+.param lstrap={share*2e-7*length*(ln(2*length/(width+thick)) + 0.5 + 0.2235*(width+thick)/length)}
+.param rstrap={share*sheet*length/width}
 L1 a mid {lstrap}
 Xloss mid b Rparasitic r={rstrap}
 .ends strap

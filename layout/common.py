@@ -108,10 +108,10 @@ class Block:
         self.pins.setdefault(net, []).append((metal, db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))))
 
     def label_pins(self):
-        """Label every pin in this cell, for a block drawn alone as its own top cell."""
+        """Label every pad of every pin in this cell, as its own top cell."""
         for net, pads in self.pins.items():
-            metal, box = pads[0]
-            label(self.layout, self.cell, metal, net, box.center().x, box.center().y)
+            for metal, box in pads:
+                label(self.layout, self.cell, metal, net, box.center().x, box.center().y)
 
 
 def write_alone(draw, path):

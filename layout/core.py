@@ -59,29 +59,31 @@ def draw(layout):
     def box(metal, x1, y1, x2, y2):
         rect(layout, cell, metal, x1, y1, x2, y2)
 
-    def mirror(x):
-        return MARGIN + bias.WIDTH - (x - MARGIN)
-
     # draw the blocks
     detector_block = detector.draw(layout)
     bias_block = bias.draw(layout)
     stage_block = stages.draw(layout)
-    width = 2 * MARGIN + bias.WIDTH
+    width = 2 * MARGIN + stage_block.width
+    bias_x = (width - bias.WIDTH) / 2
+
+    def mirror(x):
+        return bias_x + bias.WIDTH - (x - bias_x)
 
     # stack bias, detector and stages, the detector between the other two so its taps are short
-    bia = place(core, bias_block, "bias_block", MARGIN, 0.0)
+    # The bias block and the detector are centred, so the two tap lines run alike.
+    bia = place(core, bias_block, "bias_block", bias_x, 0.0)
     bias_top = bias.HEIGHT
     detector_y = bias_top + LOWER
-    det = place(core, detector_block, "detector_pair", MARGIN + bias.CENTRE - detector.CENTRE, detector_y)
+    det = place(core, detector_block, "detector_pair", bias_x + bias.CENTRE - detector.CENTRE, detector_y)
     detector_top = detector_y + detector_block.cell.dbbox().top
     stage_y = detector_top + UPPER
     stg = place(core, stage_block, "stage_pair", MARGIN, stage_y)
 
     # place the decoupling caps in the bias block's free middle
     size = float(DECOUPLE["w"].rstrip("u"))
-    spine_left, spine_right = MARGIN + bias.SPINE[0], MARGIN + bias.SPINE[1]
+    spine_left, spine_right = bias_x + bias.SPINE[0], bias_x + bias.SPINE[1]
     for corner in DECOUPLE_X:
-        x, y = MARGIN + corner, DECOUPLE_Y
+        x, y = bias_x + corner, DECOUPLE_Y
         device(layout, cell, "cmim", DECOUPLE, x, y)
         box("Metal5", x - 0.6, BIAS_VSS_BUS[0], x + size + 0.6, y)
         middle = y + size / 2
@@ -98,8 +100,8 @@ def draw(layout):
 
     # take the detector's ground to the bias block's corner pads
     for metal, vss_pad in det["vss"]:
-        left_side = vss_pad.center().x < MARGIN + bias.CENTRE
-        corner = MARGIN + BIAS_VSS_CORNER - 6.0 if left_side else mirror(MARGIN + BIAS_VSS_CORNER - 6.0)
+        left_side = vss_pad.center().x < bias_x + bias.CENTRE
+        corner = bias_x + BIAS_VSS_CORNER - 6.0 if left_side else mirror(bias_x + BIAS_VSS_CORNER - 6.0)
         x1, x2 = sorted((corner, vss_pad.right if left_side else vss_pad.left))
         box("Metal5", x1, bias_top + 2.0, x2, bias_top + 8.0)
         box("Metal5", vss_pad.left, bias_top + 2.0, vss_pad.right, vss_pad.top)
@@ -121,12 +123,12 @@ def draw(layout):
     # run the leg and reference base lines past the detector
     lower_track = {"leg": bias_top + 6.0, "b": bias_top + 8.5}
     upper_track = {"leg": detector_top + 3.0, "b": detector_top + 5.5}
-    for net, jog in (("leg1", JOG_X[0]), ("b1", JOG_X[1]), ("b2", mirror(MARGIN + JOG_X[1]) - MARGIN),
-                     ("leg2", mirror(MARGIN + JOG_X[0]) - MARGIN)):
+    for net, jog in (("leg1", JOG_X[0]), ("b1", JOG_X[1]), ("b2", mirror(bias_x + JOG_X[1]) - bias_x),
+                     ("leg2", mirror(bias_x + JOG_X[0]) - bias_x)):
         kind = net[:-1]
         top_pin = pad(stg, net, "Metal3")
         bottom_pin = pad(bia, net, "Metal3", lowest=False)
-        x = MARGIN + jog
+        x = bias_x + jog
         for pin, track, y_end in ((top_pin, upper_track[kind], top_pin.top), (bottom_pin, lower_track[kind], bottom_pin.bottom)):
             box("Metal3", pin.left, min(track - 0.5, y_end), pin.right, max(track + 0.5, y_end))
             via(layout, cell, "Metal3", "Metal4", pin.left, track - 0.5, pin.right, track + 0.5)
@@ -148,12 +150,19 @@ def draw(layout):
     for metal, vss_pad in stg["vss"]:
         box("Metal5", vss_pad.left, bias_top - 4.0, vss_pad.right, vss_pad.top)
 
-    # bring the stage pair's vdd down beside the detector
-    stage_vdd = pad(stg, "vdd")
-    jog = MARGIN + VDD_JOG
+    # feed the bias block's vdd from the supply column beside the detector
+    stage_vdd = pad(stg, "vdd", "TopMetal1")
+    jog = bias_x + VDD_JOG
     box("TopMetal1", stage_vdd.left, detector_top + 8.0, stage_vdd.right, stage_vdd.top)
     box("TopMetal1", jog, detector_top + 8.0, stage_vdd.right, detector_top + 12.0)
     box("TopMetal1", jog, bias_top - 4.0, jog + 4.0, detector_top + 12.0)
+
+    # return the bias block's vss to the ground column the same way, on Metal5
+    stage_vss = pad(stg, "vss_return", "Metal5")
+    drop = bias_x + BIAS_VSS_CORNER - 12.0
+    box("Metal5", stage_vss.left, detector_top + 1.0, stage_vss.right, stage_vss.top)
+    box("Metal5", drop, detector_top + 1.0, stage_vss.right, detector_top + 5.0)
+    box("Metal5", drop, bias_top - 4.0, drop + 6.0, detector_top + 5.0)
 
     # carry the RF ports to the core's sides
     in1 = pad(stg, "in1")
@@ -162,9 +171,15 @@ def draw(layout):
     rfout = pad(stg, "rfout")
     box("TopMetal2", rfout.right, rfout.bottom, width, rfout.top)
     core.pin("rfout", "TopMetal2", width - 2.0, rfout.bottom, width, rfout.top)
-    for net in ("out1", "emit1", "in2", "out2", "emit2"):
-        top_pin = pad(stg, net)
-        core.pin(net, "TopMetal2", top_pin.left, top_pin.bottom, top_pin.right, top_pin.top)
+    for net in ("out1", "emit1", "in2", "out2", "emit2", "vdd1", "vss1", "vdd2", "vss2"):
+        metal, top_pin = stg[net][-1]
+        core.pin(net, metal, top_pin.left, top_pin.bottom, top_pin.right, top_pin.top)
+
+    # label the supply and ground columns as the core's own vdd and vss on the top edge
+    metal, top_pin = stg["vdd"][-1]
+    core.pin("vdd", metal, top_pin.left, top_pin.bottom, top_pin.right, top_pin.top)
+    for metal, top_pin in stg["vss_column"]:
+        core.pin("vss", metal, top_pin.left, top_pin.bottom, top_pin.right, top_pin.top)
 
     # run the two tap lines alike to the ports
     rfin_top = in1.bottom - RFIN_GAP
@@ -183,25 +198,32 @@ def draw(layout):
         bottom = pad(bia, net, "Metal3", lowest=True)
         core.pin(net, "Metal3", bottom.left, bottom.bottom, bottom.right, bottom.top)
 
-    # bring vdd and vss out to the left side
-    vdd_bus = pad(bia, "vdd")
-    box("TopMetal1", 0.0, vdd_bus.bottom, vdd_bus.right, vdd_bus.top)
-    core.pin("vdd", "TopMetal1", 0.0, vdd_bus.bottom, 2.0, vdd_bus.top)
-    vss_column = pad(bia, "vss")
-    middle = (vss_column.bottom + vss_column.top) / 2
-    box("Metal5", 0.0, middle - 5.0, vss_column.right, middle + 5.0)
-    core.pin("vss", "Metal5", 0.0, middle - 5.0, 2.0, middle + 5.0)
-
-    core.straps = dict(stage_block.straps)
+    # gather the straps in the core's frame, the RF lines out to the core's sides
+    shift = db.DCplxTrans(1, 0, False, MARGIN, stage_y)
+    core.straps = {name: (metal, box.transformed(shift)) for name, (metal, box) in stage_block.straps.items()}
+    metal, line = core.straps["rfin_line"]
+    core.straps["rfin_line"] = (metal, db.DBox(0.0, line.bottom, line.right, line.top))
+    metal, line = core.straps["rfout_line"]
+    core.straps["rfout_line"] = (metal, db.DBox(line.left, line.bottom, width, line.top))
     return core
+
+
+def strap_size(box):
+    """Length, width and direction of a bar: current runs along x for a wide bar, else along y."""
+    if box.width() > box.height():
+        return box.width(), box.height(), "x"
+    return box.height(), box.width(), "y"
 
 
 def write_straps(straps, path):
     with open(path, "w") as report:
-        report.write("# strap length_um width_um metal thick_um sheet_ohm\n")
-        for name, (length, width, metal) in sorted(straps.items()):
+        report.write("# layout/core.py: the RF-path bars of the drawn core, in um in the core's frame\n")
+        report.write("# strap metal length width direction thick sheet_ohm x1 y1 x2 y2\n")
+        for name, (metal, box) in sorted(straps.items()):
+            length, width, direction = strap_size(box)
             thick, sheet = METAL[metal]
-            report.write(f"{name} {length:.2f} {width:.2f} {metal} {thick:.2f} {sheet:.3f}\n")
+            report.write(f"{name} {metal} {length:.2f} {width:.2f} {direction} {thick:.2f} {sheet:.3f} "
+                         f"{box.left:.3f} {box.bottom:.3f} {box.right:.3f} {box.top:.3f}\n")
 
 
 if __name__ == "__main__":
@@ -214,5 +236,6 @@ if __name__ == "__main__":
     write_straps(core.straps, sys.argv[2])
     size = core.cell.dbbox()
     print(f"core: {size.width():.1f} x {size.height():.1f} um, {size.width() * size.height():.0f} um2")
-    for name, (length, width, metal) in sorted(core.straps.items()):
+    for name, (metal, box) in sorted(core.straps.items()):
+        length, width, _ = strap_size(box)
         print(f"strap {name}: {length:.2f} x {width:.2f} um on {metal}")

@@ -1,12 +1,12 @@
-"""Stage pair with its reference legs"""
+"""Stage pair with its reference legs and local supplies"""
 
 import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from common import Block, device, rect, via, write_alone  # noqa: E402
+from common import Block, db, device, rect, via, write_alone  # noqa: E402
 
-# device sizes, as in stage1.spice, stage2.spice and bias.spice
+# device sizes, as in stage1.spice, stage2.spice, bias.spice and core.spice
 SIZES = {
     "Cin": {"w": "36.5u", "l": "36.5u"},
     "Cbe1": {"w": "10.15u", "l": "10.15u"},
@@ -21,9 +21,10 @@ SIZES = {
     "Qref": {"Nx": 1},
     "Cref": {"w": "8.16u", "l": "8.16u"},
     "Clead": {"w": "10u", "l": "10u"},
+    "Clocal1": {"w": "27.7u", "l": "56.6u"},
+    "Clocal2": {"w": "31.7u", "l": "48.8u"},
 }
 
-WIDTH = 312.0        # the width of bias_main, which abuts the bottom edge
 FLOOR = 8.0          # lowest cap plate, with the bias routing channel below
 ROW = 61.5           # emitter line of both arrays
 HEIGHT = ROW + 6.0
@@ -32,15 +33,25 @@ LEAD = 6.0           # emitter leads on TopMetal2
 PAD = 3.0            # bottom pads only, so the bias cell's top-edge metal stays clear
 VSS_LINE = (3.5, 4.5)
 
-# bottom pads, placed over the matching pads of bias_main
-FILTER1 = (20.0, 48.0)
-FILTER2 = (264.0, 292.0)
-LEG1 = (94.5, 95.5)
-B1 = (101.0, 102.0)
-B2 = (210.0, 211.0)
-LEG2 = (216.5, 217.5)
-VDD = (126.0, 134.0)
-VSS = [(30.0, 38.0), (296.0, 304.0)]
+# top-edge bands of the supply lines (y)
+SUPPLY_BAND = (63.0, HEIGHT)      # vdd1 and vdd2 on Metal4
+GROUND_BAND = (64.5, HEIGHT)      # vss1 and vss2 on TopMetal1, clear of the in2 via stack
+
+# stage 1 local supply, reference 1, the supply columns and stage 2 (x of their left edges)
+LOCAL1_X = 102.0
+GROUND1_COLUMN = (166.0, 170.0)
+REFERENCE1_X = 178.0
+VDD_COLUMN = (200.0, 204.0)
+IN2_X = 207.0
+REFERENCE2 = (206.5, 40.0)
+START2 = 239.0
+WIDTH = 349.0
+
+# bottom pads that meet the bias block, which is centred under the stage pair
+BIAS_OFFSET = (WIDTH - 312.0) / 2
+FILTER1 = (BIAS_OFFSET + 20.0, BIAS_OFFSET + 48.0)
+FILTER2 = (BIAS_OFFSET + 264.0, BIAS_OFFSET + 292.0)
+VSS_PAD = (30.0, 38.0)
 
 
 def side(size):
@@ -49,8 +60,9 @@ def side(size):
 
 def cap(layout, cell, name, x, y):
     """Place a MIM cap by its lower left corner and return the MIM box."""
-    device(layout, cell, "cmim", SIZES[name], x, y)
-    return x, y, x + side(SIZES[name]), y + side(SIZES[name])
+    size = SIZES[name]
+    device(layout, cell, "cmim", size, x, y)
+    return x, y, x + side(size), y + float(size["l"].rstrip("u"))
 
 
 def pair(layout, cell, left):
@@ -82,12 +94,10 @@ def pair(layout, cell, left):
     return start, end
 
 
-def emitter_lead(layout, cell, block, net, start, end):
-    """Run one straight bar from the middle of the emitter strip to the top edge."""
-    middle = (start + end) / 2
-    rect(layout, cell, "TopMetal2", middle - LEAD / 2, ROW, middle + LEAD / 2, HEIGHT)
-    block.pin(net, "TopMetal2", middle - LEAD / 2, HEIGHT - 2.0, middle + LEAD / 2, HEIGHT)
-    block.straps[net] = (HEIGHT - ROW, LEAD, "TopMetal2")
+def substrate_drop(layout, cell, x):
+    """Take the substrate tie under a row down to the vss line on Metal2."""
+    via(layout, cell, "Metal1", "Metal2", x, ROW - 4.5, x + 1.2, ROW - 3.9)
+    rect(layout, cell, "Metal2", x, VSS_LINE[0], x + 1.2, ROW - 3.9)
 
 
 def collector_pin(layout, cell, block, net, x):
@@ -108,17 +118,23 @@ def bottom_pin(layout, cell, block, net, span, drop, jog):
     block.pin(net, "Metal3", span[0], 0.0, span[1], PAD)
 
 
-def reference(layout, cell, block, suffix, x, y, pins):
-    """Place Qref with Clead and Cref beside it and wire its nets down to the bottom pads."""
+def reference(layout, cell, block, suffix, x, y, pins, kelvin):
+    """Place Qref with Clead and Cref beside it, tie its emitter and Cref to the local ground at x = kelvin."""
     device(layout, cell, "npn13G2", SIZES["Qref"], x, y)
     device(layout, cell, "ptap1", {"w": "1u", "l": "7u"}, x - 5, y - 3)
     lead = cap(layout, cell, "Clead", x + 6.1, y - 2.5)
     hold = cap(layout, cell, "Cref", x + 6.1, y - 18.5)
 
-    # tie the emitter to the substrate strip
-    rect(layout, cell, "Metal2", x - 5, y - 0.7, x, y + 0.7)
+    # tie the substrate down to the vss line
     via(layout, cell, "Metal1", "Metal2", x - 5, y - 2.9, x - 4, y + 3.9)
     rect(layout, cell, "Metal2", x - 5, VSS_LINE[0], x - 4, y + 4.0)
+
+    # return the emitter to its stage's local ground
+    # The strap carries the leg current alone, so the mirror sees the stage's own
+    # ground rather than the drop along the shared substrate line.
+    via(layout, cell, "Metal2", "Metal3", x - 0.9, y - 0.7, x + 0.9, y + 0.7)
+    rect(layout, cell, "Metal3", min(kelvin[0], x), y - 0.7, max(kelvin[1], x + 0.9), y + 0.7)
+    via(layout, cell, "Metal3", "Metal5", kelvin[0], y - 0.7, kelvin[1], y + 0.7)
 
     # take the base to the Clead bottom plate
     rect(layout, cell, "Metal1", x - 0.975, y - 2.6, x + 0.975, y - 1.02)
@@ -142,12 +158,11 @@ def reference(layout, cell, block, suffix, x, y, pins):
     rect(layout, cell, "TopMetal1", lead[2] - 1.0, y, x + 19.8, y + 2.0)
     via(layout, cell, "Metal4", "TopMetal1", x + 17.6, y, x + 19.8, y + 2.0)
 
-    # tie the Cref bottom plate to the substrate strip
-    rect(layout, cell, "Metal5", hold[2], y - 14.5, x + 16.5, y - 10.5)
-    via(layout, cell, "Metal2", "Metal5", x + 15.0, y - 14.5, x + 16.5, y - 10.5)
-    rect(layout, cell, "Metal2", x - 5, y - 14.5, x + 16.5, y - 13.5)
+    # tie the Cref bottom plate to the local ground beside the emitter strap
+    rect(layout, cell, "Metal5", min(kelvin[0], hold[0]), y - 16.0, max(kelvin[1], hold[0]), y - 13.0)
+    rect(layout, cell, "Metal5", kelvin[0], y - 16.0, kelvin[1], y + 0.7)
 
-    # drop b and leg to their pads, leg under b
+    # drop b and leg to their pads
     bottom_pin(layout, cell, block, "b" + suffix, pins["b"], (x + 9.0, x + 10.5, y - 5.9), 7.0)
     bottom_pin(layout, cell, block, "leg" + suffix, pins["leg"], (x + 18.0, x + 19.5, y + 1.0), 5.0)
 
@@ -167,6 +182,21 @@ def base_resistor(layout, cell, x, y):
     via(layout, cell, "Metal1", "Metal3", x + 0.02, y - 0.43, x + 0.98, y - 0.13)
 
 
+def load_head(layout, cell, head, outward, top):
+    """Strap one contact head of an upright load resistor on Metal2 and Metal3 along its whole length."""
+    x1, x2 = head
+    y1, y2 = top - 9.96, top
+    via(layout, cell, "Metal1", "Metal2", x1, y1, x2, y2)
+    strap = (x1 - 2.0, x2) if outward < 0 else (x1, x2 + 2.0)
+    via(layout, cell, "Metal2", "Metal3", strap[0], y1, strap[1], y2)
+    return strap
+
+
+def strap_box(block, name, metal, x1, y1, x2, y2):
+    """Record a drawn bar of the RF path, which the level above models as a lumped strap."""
+    block.straps[name] = (metal, db.DBox(x1, y1, x2, y2))
+
+
 def draw(layout):
     block = Block(layout, "stages")
     cell = block.cell
@@ -180,11 +210,12 @@ def draw(layout):
 
     # feed in1 onto the Cin bottom plate
     middle = (cin[1] + cin[3]) / 2
-    rect(layout, cell, "TopMetal2", 0.0, middle - 4.0, 4.6, middle + 4.0)
-    via(layout, cell, "Metal5", "TopMetal2", 0.5, middle - 4.0, 4.6, middle + 4.0)
-    rect(layout, cell, "Metal5", 4.6, middle - 4.0, cin[0], middle + 4.0)
+    plate_edge = cin[0] - 0.6
+    rect(layout, cell, "TopMetal2", 0.0, middle - 4.0, plate_edge, middle + 4.0)
+    via(layout, cell, "Metal5", "TopMetal2", 0.5, middle - 4.0, 4.7, middle + 4.0)
+    rect(layout, cell, "Metal5", 4.7, middle - 4.0, cin[0], middle + 4.0)
     block.pin("in1", "TopMetal2", 0.0, middle - 4.0, 2.0, middle + 4.0)
-    block.straps["rfin_line"] = (cin[0], 8.0, "TopMetal2")
+    strap_box(block, "rfin_line", "TopMetal2", 0.0, middle - 4.0, plate_edge, middle + 4.0)
 
     # join the Cin and Cf1 top plates and drop them to the base strip between the caps
     gap = (cin[2] + 0.6, cf1[0] - 0.6)
@@ -204,8 +235,12 @@ def draw(layout):
     # run the emitters into the Cbe1 bottom plate
     rect(layout, cell, "Metal5", cbe1[2], ROW - 0.785, start1 + 0.1, ROW + 0.77)
 
-    # lead emit1 and out1 to the top edge
-    emitter_lead(layout, cell, block, "emit1", start1, end1)
+    # lead emit1 from the middle of the strip to the top edge
+    middle1 = (start1 + end1) / 2
+    rect(layout, cell, "TopMetal2", middle1 - LEAD / 2, ROW, middle1 + LEAD / 2, HEIGHT)
+    block.pin("emit1", "TopMetal2", middle1 - LEAD / 2, HEIGHT - 2.0, middle1 + LEAD / 2, HEIGHT)
+    strap_box(block, "emit1_lead", "TopMetal2", middle1 - LEAD / 2, ROW, middle1 + LEAD / 2, HEIGHT)
+    strap_box(block, "emit1_strip", "TopMetal2", start1, ROW - 1.5, end1, ROW + 1.5)
     collector_pin(layout, cell, block, "out1", 70.0)
 
     # hang Rf1 between the collector plate and the Cf1 bottom plate
@@ -218,92 +253,174 @@ def draw(layout):
     rect(layout, cell, "Metal3", end1, ROW + 1.5, load_end - 0.11, ROW + 5.5)
     rect(layout, cell, "Metal4", end1, ROW + 1.5, load_end - 0.11, ROW + 5.5)
 
-    # stand Rd1 upright at the end of the plate, its far contact on the vdd line
+    # stand Rd1 upright at the end of the plate
+    # Rd1 carries about a third of the stage current, so both heads are strapped
+    # over their whole length, as a contact bar alone would overload its Metal1.
     device(layout, cell, "rppd", SIZES["Rd1"], 95.0, ROW - 4.4, rotation=1)
-    via(layout, cell, "Metal1", "Metal3", load_end - 0.46, ROW + 1.5, load_end - 0.11, ROW + 5.5)
-    via(layout, cell, "Metal1", "Metal4", 95.1, ROW + 1.5, 95.45, ROW + 5.5)
+    head_top = ROW - 4.4 + 10.0 - 0.02
+    collector_strap = load_head(layout, cell, (load_end - 0.43, load_end - 0.13), -1, head_top)
+    via(layout, cell, "Metal3", "Metal4", collector_strap[0], ROW + 1.5, collector_strap[1], head_top)
+    supply_strap = load_head(layout, cell, (95.13, 95.43), +1, head_top)
 
-    # place the stage 1 reference leg beside Cf1
-    reference(layout, cell, block, "1", 102.5, ROW - 8.0, {"leg": LEG1, "b": B1})
+    # tie the stage 1 substrate row to the vss line, under Cf1
+    substrate_drop(layout, cell, end1 - 1.3)
 
-    # tie the stage 1 substrate row to the reference strip
-    via(layout, cell, "Metal1", "Metal2", end1 - 1.3, ROW - 4.5, end1 - 0.1, ROW - 3.9)
-    rect(layout, cell, "Metal2", end1 - 1.3, ROW - 4.3, 98.5, ROW - 3.7)
+    # place the stage 1 local decoupling to the right of its load
+    local1 = [cap(layout, cell, "Clocal1", LOCAL1_X, FLOOR + 1.7)]
+    local1.append(cap(layout, cell, "Clocal1", local1[0][2] + 0.6, FLOOR + 1.7))
+    rect(layout, cell, "TopMetal1", local1[0][2] - 1.0, local1[0][1] - 1.0, local1[1][0] + 1.0, local1[0][3] + 1.0)
 
-    # place stage 2: Cc beside the array, Cout under its far end
-    left2 = 198.0
-    cc = cap(layout, cell, "Cc", 184.5, ROW - 10.5)
-    start2, end2 = pair(layout, cell, left2)
-    cout = cap(layout, cell, "Cout", 258.5, ROW - 5.6 - side(SIZES["Cout"]))
+    # tie Rd1 and the cap top plates to vdd1 and lift vdd1 to the top edge
+    via(layout, cell, "Metal3", "Metal4", supply_strap[0], SUPPLY_BAND[0], supply_strap[1], head_top)
+    column = (97.6, 100.6)
+    rect(layout, cell, "Metal4", column[0], 45.0, column[1], SUPPLY_BAND[1])
+    via(layout, cell, "Metal4", "TopMetal1", column[0], 45.0, column[1], 62.0)
+    rect(layout, cell, "TopMetal1", column[0], 45.0, LOCAL1_X + 1.5, 62.0)
+    block.pin("vdd1", "Metal4", supply_strap[0], HEIGHT - 2.0, column[1], HEIGHT)
 
-    # feed in2 onto the Cc bottom plate
-    via(layout, cell, "Metal5", "TopMetal2", cc[0] - 5.75, ROW - 1.7, cc[0] - 1.75, ROW + 1.3)
-    rect(layout, cell, "Metal5", cc[0] - 1.75, ROW - 1.7, cc[0], ROW + 1.3)
-    rect(layout, cell, "TopMetal2", cc[0] - 5.75, ROW - 1.7, cc[0] - 1.75, HEIGHT)
-    block.pin("in2", "TopMetal2", cc[0] - 5.75, HEIGHT - 2.0, cc[0] - 1.75, HEIGHT)
+    # bring vss1 to the top edge on the bottom plate, beside the caps' top-left corner
+    rect(layout, cell, "Metal5", LOCAL1_X + 0.5, local1[0][3], LOCAL1_X + 6.5, HEIGHT)
+    block.pin("vss1", "Metal5", LOCAL1_X + 0.5, HEIGHT - 2.0, LOCAL1_X + 6.5, HEIGHT)
+
+    # widen the bottom plate on the right into a tab for the ground line and the Kelvin ties
+    tab1 = (local1[1][2] + 0.6, local1[1][2] + 4.0)
+    rect(layout, cell, "Metal5", local1[1][2], 20.0, tab1[1], HEIGHT - 0.4)
+    via(layout, cell, "Metal5", "TopMetal1", tab1[0] + 1.2, GROUND_BAND[0], tab1[1], HEIGHT - 0.4)
+
+    # place the stage 1 reference leg beside its local ground
+    reference(layout, cell, block, "1", REFERENCE1_X, ROW - 8.0,
+              {"leg": (REFERENCE1_X + 2.5, REFERENCE1_X + 3.5), "b": (REFERENCE1_X - 1.5, REFERENCE1_X - 0.5)},
+              (tab1[0] - 0.4, tab1[1]))
+
+    # run vdd1 along the top edge to the core's supply column, and vss1 to the ground column beside it
+    vdd1_line = (supply_strap[0], SUPPLY_BAND[0], VDD_COLUMN[0] - 2.0, SUPPLY_BAND[1])
+    rect(layout, cell, "Metal4", *vdd1_line)
+    strap_box(block, "vdd1", "Metal4", *vdd1_line)
+    vss1_line = (tab1[0] + 1.2, GROUND_BAND[0], GROUND1_COLUMN[0] - 2.0, GROUND_BAND[1])
+    rect(layout, cell, "TopMetal1", *vss1_line)
+    strap_box(block, "vss1", "TopMetal1", *vss1_line)
+
+    # drop the supply column to the bottom edge for the core's bias feed
+    rect(layout, cell, "TopMetal2", VDD_COLUMN[0], 0.0, VDD_COLUMN[1], HEIGHT)
+    via(layout, cell, "TopMetal1", "TopMetal2", VDD_COLUMN[0], 0.0, VDD_COLUMN[1], 4.0)
+    block.pin("vdd", "TopMetal1", VDD_COLUMN[0], 0.0, VDD_COLUMN[1], PAD)
+    block.pin("vdd", "TopMetal2", VDD_COLUMN[0], HEIGHT - 2.0, VDD_COLUMN[1], HEIGHT)
+
+    # drop a ground column at each stage to the vss line, the first also to the core's bias return
+    ground2_column = (START2 - 10.0, START2 - 6.0)
+    for column in (GROUND1_COLUMN, ground2_column):
+        rect(layout, cell, "TopMetal2", column[0], 0.0, column[1], HEIGHT)
+        via(layout, cell, "Metal2", "TopMetal2", column[0], VSS_LINE[0], column[1], FLOOR)
+        block.pin("vss_column", "TopMetal2", column[0], HEIGHT - 2.0, column[1], HEIGHT)
+    rect(layout, cell, "Metal5", GROUND1_COLUMN[0], 0.0, GROUND1_COLUMN[1], FLOOR)
+    block.pin("vss_return", "Metal5", GROUND1_COLUMN[0], 0.0, GROUND1_COLUMN[1], PAD)
+
+    # place Cc and feed in2 onto its bottom plate
+    cc = cap(layout, cell, "Cc", IN2_X + 5.75, ROW - 10.5)
+    via(layout, cell, "Metal5", "TopMetal2", IN2_X, ROW - 1.7, IN2_X + 4.0, ROW + 1.3)
+    rect(layout, cell, "Metal5", IN2_X + 4.0, ROW - 1.7, cc[0], ROW + 1.3)
+    rect(layout, cell, "TopMetal2", IN2_X, ROW - 1.7, IN2_X + 4.0, HEIGHT)
+    block.pin("in2", "TopMetal2", IN2_X, HEIGHT - 2.0, IN2_X + 4.0, HEIGHT)
+
+    # place stage 2, its emitter strip fed from the left end
+    start2, end2 = pair(layout, cell, START2 - 3.35 + 0.925)
 
     # drop the Cc top plate to the base strip
     rect(layout, cell, "TopMetal1", cc[2] - 1.5, ROW - 5.4, cc[2] + 3.7, ROW - 2.7)
     via(layout, cell, "Metal2", "TopMetal1", cc[2] + 1.2, ROW - 5.4, cc[2] + 3.7, ROW - 2.7)
     rect(layout, cell, "Metal2", cc[2] + 3.3, ROW - 2.7, start2, ROW - 1.6)
 
-    # put Rbase2b under the far end of the base strip, filter2 in from the pad
-    base_resistor(layout, cell, 250.0, ROW - 13.2)
-    rect(layout, cell, "Metal2", 250.0, ROW - 5.99, 251.0, ROW - 1.6)
-    filter_pin(layout, cell, block, "filter2", FILTER2, FILTER2[0])
-    rect(layout, cell, "Metal3", 250.0, PAD + 1.0, FILTER2[0] + 4.0, PAD + 2.0)
-    rect(layout, cell, "Metal3", 250.0, PAD + 1.0, 251.0, ROW - 13.33)
-
-    # stand Rd2 upright over Cc, between the vdd line and the collector plate
-    device(layout, cell, "rppd", SIZES["Rd2"], 196.0, ROW + 1.7, rotation=1)
-    via(layout, cell, "Metal1", "Metal3", 196.1, ROW + 1.72, 196.45, ROW + 5.17)
-    far_end = 196.0 - float(SIZES["Rd2"]["l"].rstrip("u"))
+    # stand Rd2 upright over Cc, the collector end on Metal3 and the vdd2 end on Metal4
+    device(layout, cell, "rppd", SIZES["Rd2"], cc[2] + 0.3, ROW + 1.7, rotation=1)
+    near_end = cc[2] + 0.3
+    via(layout, cell, "Metal1", "Metal3", near_end + 0.1, ROW + 1.72, near_end + 0.45, ROW + 5.17)
+    far_end = near_end - float(SIZES["Rd2"]["l"].rstrip("u"))
     via(layout, cell, "Metal1", "Metal4", far_end - 0.46, ROW + 1.72, far_end - 0.11, ROW + 5.17)
-    rect(layout, cell, "Metal3", 196.1, ROW + 1.5, start2, ROW + 5.5)
-    rect(layout, cell, "Metal4", 196.1, ROW + 1.5, start2, ROW + 5.5)
+    rect(layout, cell, "Metal3", near_end + 0.1, ROW + 1.5, start2, ROW + 5.5)
 
-    # lead emit2 and out2 to the top edge
-    emitter_lead(layout, cell, block, "emit2", start2, end2)
-    collector_pin(layout, cell, block, "out2", 244.0)
+    # place the stage 2 local decoupling under the array
+    local2 = [cap(layout, cell, "Clocal2", start2 - 8.0, FLOOR + 1.7)]
+    local2.append(cap(layout, cell, "Clocal2", local2[0][2] + 0.6, FLOOR + 1.7))
+    rect(layout, cell, "TopMetal1", local2[0][2] - 1.0, local2[0][1] - 1.0, local2[1][0] + 1.0, local2[0][3] + 0.2)
 
-    # lift the collector plate into the Cout top plate
-    rect(layout, cell, "Metal3", end2, ROW + 1.5, 263.0, ROW + 5.5)
-    via(layout, cell, "Metal4", "TopMetal1", 258.2, ROW + 1.5, 263.0, ROW + 5.5)
-    rect(layout, cell, "Metal4", end2, ROW + 1.5, 258.2, ROW + 5.5)
-    rect(layout, cell, "TopMetal1", 258.2, cout[3] - 1.0, 263.0, ROW + 5.5)
+    # tie vdd2 from Rd2 to the cap top plates beside the array
+    stack = (start2 - 9.0, start2 - 6.0)
+    rect(layout, cell, "Metal4", far_end - 0.46, SUPPLY_BAND[0], stack[1], SUPPLY_BAND[1])
+    rect(layout, cell, "Metal4", stack[0], local2[0][3] + 1.0, stack[1], SUPPLY_BAND[1])
+    via(layout, cell, "Metal4", "TopMetal1", stack[0], local2[0][3] + 1.0, stack[1], ROW + 1.0)
+    rect(layout, cell, "TopMetal1", stack[0], local2[0][3] - 2.0, stack[1], ROW + 1.0)
+    block.pin("vdd2", "Metal4", far_end - 0.46, HEIGHT - 2.0, stack[0] - 1.0, HEIGHT)
+
+    # bring vss2 up beside the emitter lead
+    riser = (start2 - 4.5, start2 - 0.5)
+    rect(layout, cell, "Metal5", riser[0], local2[0][3], riser[1], HEIGHT)
+    via(layout, cell, "Metal5", "TopMetal1", riser[0], GROUND_BAND[0], riser[1], HEIGHT)
+    block.pin("vss2", "Metal5", riser[0], HEIGHT - 2.0, riser[1], HEIGHT)
+
+    # lead emit2 from the left end of the strip to the top edge
+    rect(layout, cell, "TopMetal2", start2, ROW, start2 + LEAD, HEIGHT)
+    block.pin("emit2", "TopMetal2", start2, HEIGHT - 2.0, start2 + LEAD, HEIGHT)
+    strap_box(block, "emit2_lead", "TopMetal2", start2, ROW, start2 + LEAD, HEIGHT)
+    strap_box(block, "emit2_strip", "TopMetal2", start2, ROW - 1.5, end2, ROW + 1.5)
+    collector_pin(layout, cell, block, "out2", start2 + LEAD + 2.5)
+
+    # run vdd2 and vss2 along the top edge to the core's supply columns
+    vdd2_line = (VDD_COLUMN[1] + 2.0, SUPPLY_BAND[0], stack[1], SUPPLY_BAND[1])
+    rect(layout, cell, "Metal4", *vdd2_line)
+    strap_box(block, "vdd2", "Metal4", *vdd2_line)
+    vss2_line = (riser[0], GROUND_BAND[0], riser[1], GROUND_BAND[1])
+    rect(layout, cell, "TopMetal1", *vss2_line)
+    strap_box(block, "vss2", "TopMetal1", *vss2_line)
+
+    # place the stage 2 reference leg under Cc, tied to the left edge of the local ground
+    x2, y2 = REFERENCE2
+    tab2 = (local2[0][0] - 4.0, local2[0][0] - 0.6)
+    rect(layout, cell, "Metal5", tab2[0], y2 - 16.0, local2[0][0], y2 + 0.7)
+    reference(layout, cell, block, "2", x2, y2,
+              {"leg": (x2 + 2.5, x2 + 3.5), "b": (x2 - 1.5, x2 - 0.5)}, tab2)
+
+    # tie the stage 2 substrate row to the vss line, under its local caps
+    substrate_drop(layout, cell, end2 - 1.3)
+
+    # put Rbase2b past the end of the array, fed from filter2 below
+    rbase = end2 + 0.6
+    base_resistor(layout, cell, rbase, ROW - 13.2)
+    rect(layout, cell, "Metal2", end2, ROW - 2.4, rbase + 1.0, ROW - 1.6)
+    rect(layout, cell, "Metal2", rbase, ROW - 5.99, rbase + 1.0, ROW - 1.6)
+    filter_pin(layout, cell, block, "filter2", FILTER2, FILTER2[0] + 12.0)
+    rect(layout, cell, "Metal3", rbase, PAD + 1.0, FILTER2[0] + 16.0, PAD + 2.0)
+    rect(layout, cell, "Metal3", rbase, PAD + 1.0, rbase + 1.0, ROW - 13.33)
+
+    # place Cout past the array and lift the collector plate into its top plate
+    cout = cap(layout, cell, "Cout", end2 + 2.0, ROW - 5.6 - side(SIZES["Cout"]))
+    lift = (end2 + 1.7, end2 + 6.5)
+    rect(layout, cell, "Metal3", end2, ROW + 1.5, lift[1], ROW + 5.5)
+    via(layout, cell, "Metal4", "TopMetal1", lift[0], ROW + 1.5, lift[1], ROW + 5.5)
+    rect(layout, cell, "Metal4", end2, ROW + 1.5, lift[0], ROW + 5.5)
+    rect(layout, cell, "TopMetal1", lift[0], cout[3] - 1.0, lift[1], ROW + 5.5)
 
     # take rfout from the Cout bottom plate to the right edge
+    width = WIDTH
+    assert cout[2] + 5.8 < width, "Cout runs past the right edge"
     middle = (cout[1] + cout[3]) / 2
-    rect(layout, cell, "Metal5", cout[2], middle - 5.0, 305.6, middle + 5.0)
-    via(layout, cell, "Metal5", "TopMetal2", 305.6, middle - 5.0, WIDTH, middle + 5.0)
-    block.pin("rfout", "TopMetal2", WIDTH - 2.0, middle - 5.0, WIDTH, middle + 5.0)
-    block.straps["rfout_line"] = (round(WIDTH - cout[2], 2), 10.0, "TopMetal2")
-
-    # place the stage 2 reference leg under the array
-    reference(layout, cell, block, "2", 203.0, ROW - 12.0, {"leg": LEG2, "b": B2})
-
-    # tie the stage 2 substrate row to the reference strip
-    via(layout, cell, "Metal1", "Metal2", start2 + 0.1, ROW - 4.5, start2 + 1.3, ROW - 3.9)
-    rect(layout, cell, "Metal2", start2 + 0.1, ROW - 8.5, start2 + 1.3, ROW - 3.9)
-    rect(layout, cell, "Metal2", 198.0, ROW - 8.5, start2 + 1.3, ROW - 8.0)
-
-    # run the vdd line from its pad to both loads
-    rect(layout, cell, "Metal4", 95.1, ROW + 1.5, far_end - 0.11, ROW + 5.5)
-    via(layout, cell, "Metal4", "TopMetal1", VDD[0], ROW + 1.5, VDD[1], ROW + 5.5)
-    rect(layout, cell, "TopMetal1", VDD[0], 0.0, VDD[1], ROW + 5.5)
-    block.pin("vdd", "TopMetal1", VDD[0], 0.0, VDD[1], PAD)
+    rect(layout, cell, "Metal5", cout[2], middle - 5.0, cout[2] + 5.8, middle + 5.0)
+    via(layout, cell, "Metal5", "TopMetal2", cout[2] + 1.8, middle - 5.0, cout[2] + 5.8, middle + 5.0)
+    rect(layout, cell, "TopMetal2", cout[2] + 0.6, middle - 5.0, width, middle + 5.0)
+    block.pin("rfout", "TopMetal2", width - 2.0, middle - 5.0, width, middle + 5.0)
+    strap_box(block, "rfout_line", "TopMetal2", cout[2] + 0.6, middle - 5.0, width, middle + 5.0)
 
     # gather vss along the channel under the caps
-    rect(layout, cell, "Metal2", VSS[0][0], VSS_LINE[0], VSS[-1][1], VSS_LINE[1])
-    for x1, x2 in VSS:
-        rect(layout, cell, "Metal5", x1, 0.0, x2, FLOOR - 2.0)
-        via(layout, cell, "Metal2", "Metal5", x1, PAD + 0.2, x2, FLOOR - 2.0)
-        block.pin("vss", "Metal5", x1, 0.0, x2, PAD)
+    rect(layout, cell, "Metal2", VSS_PAD[0], VSS_LINE[0], end2, VSS_LINE[1])
+    rect(layout, cell, "Metal5", VSS_PAD[0], 0.0, VSS_PAD[1], FLOOR - 2.0)
+    via(layout, cell, "Metal2", "Metal5", VSS_PAD[0], PAD + 0.2, VSS_PAD[1], FLOOR - 2.0)
+    block.pin("vss", "Metal5", VSS_PAD[0], 0.0, VSS_PAD[1], PAD)
+
+    block.width = width
     return block
 
 
 if __name__ == "__main__":
     block = write_alone(draw, sys.argv[1])
     print(f"stages: {block.cell.dbbox().width():.2f} x {block.cell.dbbox().height():.2f} um")
-    for name, (length, width, metal) in block.straps.items():
-        print(f"  {name}: {length:.2f} x {width:.2f} um on {metal}")
+    for name, (metal, box) in block.straps.items():
+        print(f"  {name}: {box.width():.2f} x {box.height():.2f} um on {metal}")
