@@ -230,6 +230,14 @@ def draw_half(layout, cell, side):
     box("Cont", 40.325, 7.37, 40.485, 7.53)
     stack("Metal1", "Metal4", 40.2, 7.25, 40.6, 7.65)
 
+    # protect the footswitch gate with an antenna diode on the enable line
+    # det_en reaches the gates over long Metal4, which the kit's antenna rule
+    # only accepts with a diode on the net.
+    place("dantenna", {}, 48.0, 5.0)
+    box("Metal1", 48.09, 5.09, 48.69, 5.69)
+    stack("Metal1", "Metal4", 48.09, 5.09, 48.69, 5.69)
+    box("Metal4", 48.09, 5.09, 48.69, 7.65)
+
     # place the follower with its substrate tie
     place("npn13G2", SIZES["follower"], c - 9.0, 27.0)
     place("ptap1", {}, c - 9.39, 22.4)
