@@ -11,18 +11,24 @@ Rsource rfin 0 50
 Rload rfout 0 50
 
 .control
-save v(supply) i(Vsupply) v(xdut.xanalog.dbias)
+save v(supply) i(Vsupply) v(xdut.xanalog.dbias) l.xdut.xanalog.xoffcore.xle.l1#branch l.xdut.xanalog.xoffcore.xstrap_emit2.l1#branch
 echo running the transient to 500 ns
 tran 1n 500n
 let pin_power = -v(supply) * i(Vsupply)
 meas tran power_w avg pin_power from=450n to=500n
 meas tran supply_a avg i(Vsupply) from=450n to=500n
 meas tran dbias_v avg v(xdut.xanalog.dbias) from=450n to=500n
+meas tran stage1_a avg l.xdut.xanalog.xoffcore.xle.l1#branch from=450n to=500n
+meas tran stage2_a avg l.xdut.xanalog.xoffcore.xstrap_emit2.l1#branch from=450n to=500n
 let power_mw = power_w * 1e3
 let supply_ma = -supply_a * 1e3
 let dbias_mv = dbias_v * 1e3
+let stage1_ma = stage1_a * 1e3
+let stage2_ma = stage2_a * 1e3
 echo power_mw = $&power_mw
 echo supply_ma = $&supply_ma
 echo dbias_mv = $&dbias_mv
+echo stage1_ma = $&stage1_ma
+echo stage2_ma = $&stage2_ma
 .endc
 .end

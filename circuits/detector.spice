@@ -57,10 +57,10 @@ Xre_out det_out foot_out vss rppd w=1u l=33u $ 8.6 kohm for 50 uA from an emitte
 Xsw_in foot_in det_en vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ drop under 5% of the emitter voltage
 Xsw_out foot_out det_en vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ drop under 5% of the emitter voltage
 
-* protect the footswitch gates
+* protect the enable gates
 * det_en reaches the gates over long Metal4, which the kit's antenna rule only
-* accepts with a diode on the net. One is drawn beside each footswitch.
-Xantenna_in vss det_en dantenna w=0.78u l=0.78u
-Xantenna_out vss det_en dantenna w=0.78u l=0.78u
+* accepts with a diode on the net. The p+ diode sits in the inverter's well, as
+* ngspice crawls through a supply ramp with the n+ diode's model on the net.
+Xantenna det_en vdd dpantenna w=0.78u l=0.78u
 
 .ends detector

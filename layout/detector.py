@@ -230,14 +230,6 @@ def draw_half(layout, cell, side):
     box("Cont", 40.325, 7.37, 40.485, 7.53)
     stack("Metal1", "Metal4", 40.2, 7.25, 40.6, 7.65)
 
-    # protect the footswitch gate with an antenna diode on the enable line
-    # det_en reaches the gates over long Metal4, which the kit's antenna rule
-    # only accepts with a diode on the net.
-    place("dantenna", {}, 48.0, 5.0)
-    box("Metal1", 48.09, 5.09, 48.69, 5.69)
-    stack("Metal1", "Metal4", 48.09, 5.09, 48.69, 5.69)
-    box("Metal4", 48.09, 5.09, 48.69, 7.65)
-
     # place the follower with its substrate tie
     place("npn13G2", SIZES["follower"], c - 9.0, 27.0)
     place("ptap1", {}, c - 9.39, 22.4)
@@ -289,7 +281,7 @@ def draw_centre(layout, cell):
     place("pmos", SIZES["inverter_p"], 58.0, 13.0)
     place("nmos", SIZES["bias_n"], 64.75, 10.0)
     place("pmos", SIZES["bias_p"], 64.75, 13.0)
-    box("NWell", 57.4, 12.4, 66.6, 16.8)
+    box("NWell", 54.6, 12.4, 66.6, 16.8)
     place("ntap1", {"w": "1u", "l": "1u"}, 61.0, 15.3)
     place("ptap1", {}, 61.0, 8.0)
 
@@ -299,6 +291,15 @@ def draw_centre(layout, cell):
     box("Cont", 57.47, 11.52, 57.63, 11.68)
     stack("Metal1", "Metal4", 57.35, 11.4, 57.75, 11.8)
     box("Metal4", 57.35, 7.25, 57.75, 11.8)
+
+    # protect the enable gates with an antenna diode in the inverter's well
+    # det_en reaches the gates over long Metal4, which the kit's antenna rule only
+    # accepts with a diode on the net. The p+ diode is used, because ngspice crawls
+    # through a supply ramp with the n+ one's model on the net.
+    place("dpantenna", {}, 55.2, 13.5)
+    box("Metal1", 55.29, 13.59, 55.89, 14.19)
+    box("Metal1", 55.4, 11.4, 55.7, 13.7)
+    box("Metal1", 55.4, 11.4, 57.75, 11.8)
 
     # join the inverter output to the switch gates
     box("Metal1", 58.58, 10.0, 58.74, 14.0)
