@@ -34,14 +34,14 @@ PAD = 3.0            # bottom pads only, so the bias cell's top-edge metal stays
 VSS_LINE = (3.5, 4.5)
 
 # top-edge bands of the supply lines (y)
-SUPPLY_BAND = (63.0, HEIGHT)      # vdd1 and vdd2 on Metal4
+SUPPLY_BAND = (60.5, HEIGHT)      # vdd1 and vdd2 on Metal4, 7 um for 14 mA at 105 C
 GROUND_BAND = (64.5, HEIGHT)      # vss1 and vss2 on TopMetal1, clear of the in2 via stack
 
 # stage 1 local supply, reference 1, the supply columns and stage 2 (x of their left edges)
-LOCAL1_X = 102.0
-GROUND1_COLUMN = (166.0, 170.0)
-REFERENCE1_X = 178.0
-VDD_COLUMN = (200.0, 204.0)
+REFERENCE1_X = 104.0
+LOCAL1_X = 128.5
+GROUND1_COLUMN = (192.0, 196.0)
+VDD_COLUMN = (198.5, 202.5)
 IN2_X = 207.0
 REFERENCE2 = (206.5, 40.0)
 START2 = 239.0
@@ -265,38 +265,44 @@ def draw(layout):
     # tie the stage 1 substrate row to the vss line, under Cf1
     substrate_drop(layout, cell, end1 - 1.3)
 
-    # place the stage 1 local decoupling to the right of its load
+    # place the stage 1 reference leg beside its load, tied to the left edge of the local ground
+    y1 = ROW - 8.0
+    tab1 = (LOCAL1_X - 4.0, LOCAL1_X - 0.6)
+    rect(layout, cell, "Metal5", tab1[0], y1 - 16.0, LOCAL1_X, y1 + 0.7)
+    reference(layout, cell, block, "1", REFERENCE1_X, y1,
+              {"leg": (REFERENCE1_X + 2.5, REFERENCE1_X + 3.5), "b": (REFERENCE1_X - 1.5, REFERENCE1_X - 0.5)}, tab1)
+
+    # place the stage 1 local decoupling past the reference leg
     local1 = [cap(layout, cell, "Clocal1", LOCAL1_X, FLOOR + 1.7)]
     local1.append(cap(layout, cell, "Clocal1", local1[0][2] + 0.6, FLOOR + 1.7))
     rect(layout, cell, "TopMetal1", local1[0][2] - 1.0, local1[0][1] - 1.0, local1[1][0] + 1.0, local1[0][3] + 1.0)
 
-    # tie Rd1 and the cap top plates to vdd1 and lift vdd1 to the top edge
+    # tie Rd1 over the reference leg to the cap top plates, and land vdd1 beside out1
     via(layout, cell, "Metal3", "Metal4", supply_strap[0], SUPPLY_BAND[0], supply_strap[1], head_top)
-    column = (97.6, 100.6)
-    rect(layout, cell, "Metal4", column[0], 45.0, column[1], SUPPLY_BAND[1])
-    via(layout, cell, "Metal4", "TopMetal1", column[0], 45.0, column[1], 62.0)
-    rect(layout, cell, "TopMetal1", column[0], 45.0, LOCAL1_X + 1.5, 62.0)
-    block.pin("vdd1", "Metal4", supply_strap[0], HEIGHT - 2.0, column[1], HEIGHT)
+    stack = (LOCAL1_X - 4.0, LOCAL1_X - 1.0)
+    rect(layout, cell, "Metal4", supply_strap[0], SUPPLY_BAND[0], stack[1], SUPPLY_BAND[1])
+    rect(layout, cell, "Metal4", stack[0], 57.2, stack[1], SUPPLY_BAND[1])
+    via(layout, cell, "Metal4", "TopMetal1", stack[0], 57.2, stack[1], 62.8)
+    rect(layout, cell, "TopMetal1", stack[0], 57.2, LOCAL1_X + 1.5, 62.8)
+    block.pin("vdd1", "Metal4", supply_strap[0], HEIGHT - 2.0, supply_strap[0] + 5.0, HEIGHT)
 
-    # bring vss1 to the top edge on the bottom plate, beside the caps' top-left corner
+    # bring vss1 to the top edge on the bottom plate, at the caps' top-left corner
     rect(layout, cell, "Metal5", LOCAL1_X + 0.5, local1[0][3], LOCAL1_X + 6.5, HEIGHT)
     block.pin("vss1", "Metal5", LOCAL1_X + 0.5, HEIGHT - 2.0, LOCAL1_X + 6.5, HEIGHT)
 
-    # widen the bottom plate on the right into a tab for the ground line and the Kelvin ties
-    tab1 = (local1[1][2] + 0.6, local1[1][2] + 4.0)
-    rect(layout, cell, "Metal5", local1[1][2], 20.0, tab1[1], HEIGHT - 0.4)
-    via(layout, cell, "Metal5", "TopMetal1", tab1[0] + 1.2, GROUND_BAND[0], tab1[1], HEIGHT - 0.4)
-
-    # place the stage 1 reference leg beside its local ground
-    reference(layout, cell, block, "1", REFERENCE1_X, ROW - 8.0,
-              {"leg": (REFERENCE1_X + 2.5, REFERENCE1_X + 3.5), "b": (REFERENCE1_X - 1.5, REFERENCE1_X - 0.5)},
-              (tab1[0] - 0.4, tab1[1]))
-
-    # run vdd1 along the top edge to the core's supply column, and vss1 to the ground column beside it
-    vdd1_line = (supply_strap[0], SUPPLY_BAND[0], VDD_COLUMN[0] - 2.0, SUPPLY_BAND[1])
+    # take vdd1 and vss1 off the caps' right edge to the core's supply and ground columns
+    # The supply line stays short, so that its inductance with the local caps resonates above the band.
+    right = local1[1][2]
+    feed = (right + 1.8, right + 4.8)
+    rect(layout, cell, "TopMetal1", right - 1.0, 55.0, feed[1], 62.8)
+    via(layout, cell, "Metal4", "TopMetal1", feed[0], 55.0, feed[1], 62.8)
+    rect(layout, cell, "Metal4", feed[0], 55.0, feed[1], SUPPLY_BAND[1])
+    rect(layout, cell, "Metal5", right, GROUND_BAND[0], feed[1], HEIGHT - 0.4)
+    via(layout, cell, "Metal5", "TopMetal1", feed[0], GROUND_BAND[0], feed[1], HEIGHT - 0.4)
+    vdd1_line = (feed[0], SUPPLY_BAND[0], VDD_COLUMN[0] - 2.0, SUPPLY_BAND[1])
     rect(layout, cell, "Metal4", *vdd1_line)
     strap_box(block, "vdd1", "Metal4", *vdd1_line)
-    vss1_line = (tab1[0] + 1.2, GROUND_BAND[0], GROUND1_COLUMN[0] - 2.0, GROUND_BAND[1])
+    vss1_line = (feed[0], GROUND_BAND[0], GROUND1_COLUMN[0] - 2.0, GROUND_BAND[1])
     rect(layout, cell, "TopMetal1", *vss1_line)
     strap_box(block, "vss1", "TopMetal1", *vss1_line)
 

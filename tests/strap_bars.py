@@ -9,7 +9,8 @@ import sys
 import klayout.db as db
 
 DRAWING = {"Metal1": 8, "Metal2": 10, "Metal3": 30, "Metal4": 50, "Metal5": 67, "TopMetal1": 126, "TopMetal2": 134}
-CUTS = {("Metal4", "Metal5"): 66, ("Metal5", "TopMetal1"): 125, ("TopMetal1", "TopMetal2"): 133}
+STACK = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
+CUT_LAYERS = [19, 29, 49, 66, 125, 133]
 PIN_DATATYPE = 25
 SLIVER = 0.002
 
@@ -57,19 +58,26 @@ def labels(layout, cell):
     return found
 
 
-def connected(layout, cell, metal, bar_piece, label_metal, point):
-    """Whether a labelled point lies on the bar's own piece, or one cut away from it."""
-    dbu = layout.dbu
-    if label_metal == metal:
-        return piece_at(bar_piece, point, dbu) is not None
-    cut = CUTS.get((metal, label_metal)) or CUTS.get((label_metal, metal))
-    if cut is None:
-        return False
-    other = piece_at(region(layout, cell, DRAWING[label_metal]), point, dbu)
-    if other is None:
-        return False
-    joins = region(layout, cell, cut).interacting(bar_piece).interacting(other)
-    return not joins.is_empty()
+def nets(layout, cell):
+    """Connectivity of the metals through their cuts alone, so devices join nothing."""
+    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))
+    metals = [l2n.make_layer(layout.layer(DRAWING[metal], 0), metal) for metal in STACK]
+    for lower, upper, cut in zip(metals, metals[1:], CUT_LAYERS):
+        via = l2n.make_layer(layout.layer(cut, 0), f"cut{cut}")
+        l2n.connect(lower)
+        l2n.connect(lower, via)
+        l2n.connect(via, upper)
+    l2n.connect(metals[-1])
+    l2n.extract_netlist()
+    return l2n, dict(zip(STACK, metals))
+
+
+def connected(probe, metal, centre, label_metal, point):
+    """Whether a labelled point and a bar's middle lie on one net."""
+    l2n, layers = probe
+    bar = l2n.probe_net(layers[metal], db.DPoint(*centre))
+    pin = l2n.probe_net(layers[label_metal], db.DPoint(*point))
+    return bar is not None and pin is not None and bar.cluster_id == pin.cluster_id
 
 
 def measure(gds, bars):
@@ -79,13 +87,13 @@ def measure(gds, bars):
     dbu = layout.dbu
     edge = cell.dbbox()
     pins = labels(layout, cell)
+    probe = nets(layout, cell)
     results = {"edge": [edge.left, edge.bottom, edge.right, edge.top], "bars": {}}
     for name, bar in bars.items():
         shapes = region(layout, cell, DRAWING[bar["metal"]])
         box = db.DBox(*bar["box"])
         along_x = bar["direction"] == "x"
         uncovered = db.Region(box.to_itype(dbu)) - shapes
-        piece = piece_at(shapes, (box.center().x, box.center().y), dbu)
         result = {
             "covered": uncovered.is_empty(),
             "run": run(shapes, box, along_x, dbu),
@@ -94,8 +102,9 @@ def measure(gds, bars):
                           if along_x else db.DPoint(box.center().x, box.bottom + 0.75 * box.height())),
         }
         if bar.get("net"):
-            result["on_net"] = piece is not None and any(
-                connected(layout, cell, bar["metal"], piece, metal, point) for metal, point in pins.get(bar["net"], []))
+            centre = (box.center().x, box.center().y)
+            result["on_net"] = any(connected(probe, bar["metal"], centre, metal, point)
+                                   for metal, point in pins.get(bar["net"], []))
         results["bars"][name] = result
     return results
 

@@ -58,15 +58,16 @@ def read_report(path):
     return straps
 
 
-def drawn(straps):
+def drawn(straps, nets=None):
     """Measure each reported bar in the GDS with the klayout module of $PYTHON_EXE."""
     python = os.environ.get("PYTHON_EXE")
     if not python:
         pytest.fail("PYTHON_EXE is not set, so the GDS can't be read")
     if not GDS.exists():
         pytest.fail(f"{GDS} is missing: run make layout first")
+    nets = nets or {name: expected[1] for name, expected in EXPECTED.items()}
     bars = {name: {"metal": strap["metal"], "box": strap["box"], "direction": strap["direction"],
-                   "net": EXPECTED.get(name, (None, None, None))[1]} for name, strap in straps.items()}
+                   "net": nets.get(name)} for name, strap in straps.items()}
     result = subprocess.run([python, str(READER), str(GDS)], input=json.dumps(bars), capture_output=True, text=True,
                             timeout=120)
     if result.returncode != 0:
@@ -200,3 +201,9 @@ def test_a_misdrawn_bar_is_caught(report):
     found = drawn(moved)["bars"]
     assert found["vdd1"]["run"] != pytest.approx([x1 + 3.0, x2 + 3.0], abs=TOLERANCE)
     assert not found["rfin_line"]["covered"]
+
+    # A bar on another net than its port is caught too.
+    swapped = {name: expected[1] for name, expected in EXPECTED.items()}
+    swapped["vdd1"], swapped["vss1"] = "vdd2", "vdd1"
+    found = drawn(report, swapped)["bars"]
+    assert not found["vdd1"]["on_net"] and not found["vss1"]["on_net"]
