@@ -163,7 +163,8 @@ def draw(layout):
         rect(layout, cell, "Metal2", mirror_x(wire - 0.5, side), sense_top, mirror_x(wire + 0.5, side), track + 0.3)
         rect(layout, cell, "Metal2", mirror_x(wire - 0.5, side), sense_top, mirror_x(row_left + 1.5, side),
              sense_top + 0.3)
-        via(layout, cell, "Metal1", "Metal2", mirror_x(row_left + 0.3, side), sense_top, mirror_x(row_left + 1.5, side),
+        # Cut along the whole head, as its Metal1 is 0.3 um wide and the leg current is near its limit.
+        via(layout, cell, "Metal1", "Metal2", mirror_x(row_left + 0.3, side), sense_top, mirror_x(row_left + 9.7, side),
             sense_top + 0.3)
         via(layout, cell, "Metal2", "Metal3", mirror_x(wire - 0.5, side), sense_top - 0.7,
             mirror_x(wire + 0.5, side), sense_top + 0.3)
@@ -177,8 +178,8 @@ def draw(layout):
 
     # feed vdd to the resistors from the spine
     rect(layout, cell, "Metal4", row_left + 4.5, VDD_LINE[0], row_right - 4.5, VDD_LINE[1])
-    for x in (row_left + 5.0, CENTRE, row_right - 5.0):
-        via(layout, cell, "Metal1", "Metal4", x - 0.3, sense_bottom, x + 0.3, sense_bottom + 0.3)
+    for x, half in ((row_left + 5.0, 1.5), (CENTRE, 0.3), (row_right - 5.0, 1.5)):
+        via(layout, cell, "Metal1", "Metal4", x - half, sense_bottom, x + half, sense_bottom + 0.3)
         rect(layout, cell, "Metal4", x - 0.3, VDD_LINE[0], x + 0.3, sense_bottom + 0.3)
 
     # feed the lower well tie from the same line

@@ -200,27 +200,28 @@ def draw(layout):
 
     # gather the straps in the core's frame, the RF lines out to the core's sides
     shift = db.DCplxTrans(1, 0, False, MARGIN, stage_y)
-    core.straps = {name: (metal, box.transformed(shift)) for name, (metal, box) in stage_block.straps.items()}
-    metal, line = core.straps["rfin_line"]
-    core.straps["rfin_line"] = (metal, db.DBox(0.0, line.bottom, line.right, line.top))
-    metal, line = core.straps["rfout_line"]
-    core.straps["rfout_line"] = (metal, db.DBox(line.left, line.bottom, width, line.top))
+    core.straps = {name: (metal, box.transformed(shift), direction)
+                   for name, (metal, box, direction) in stage_block.straps.items()}
+    metal, line, direction = core.straps["rfin_line"]
+    core.straps["rfin_line"] = (metal, db.DBox(0.0, line.bottom, line.right, line.top), direction)
+    metal, line, direction = core.straps["rfout_line"]
+    core.straps["rfout_line"] = (metal, db.DBox(line.left, line.bottom, width, line.top), direction)
     return core
 
 
-def strap_size(box):
-    """Length, width and direction of a bar: current runs along x for a wide bar, else along y."""
-    if box.width() > box.height():
-        return box.width(), box.height(), "x"
-    return box.height(), box.width(), "y"
+def strap_size(box, direction):
+    """Length and width of a bar whose current runs along direction."""
+    if direction == "x":
+        return box.width(), box.height()
+    return box.height(), box.width()
 
 
 def write_straps(straps, path):
     with open(path, "w") as report:
         report.write("# layout/core.py: the RF-path bars of the drawn core, in um in the core's frame\n")
         report.write("# strap metal length width direction thick sheet_ohm x1 y1 x2 y2\n")
-        for name, (metal, box) in sorted(straps.items()):
-            length, width, direction = strap_size(box)
+        for name, (metal, box, direction) in sorted(straps.items()):
+            length, width = strap_size(box, direction)
             thick, sheet = METAL[metal]
             report.write(f"{name} {metal} {length:.2f} {width:.2f} {direction} {thick:.2f} {sheet:.3f} "
                          f"{box.left:.3f} {box.bottom:.3f} {box.right:.3f} {box.top:.3f}\n")
@@ -236,6 +237,6 @@ if __name__ == "__main__":
     write_straps(core.straps, sys.argv[2])
     size = core.cell.dbbox()
     print(f"core: {size.width():.1f} x {size.height():.1f} um, {size.width() * size.height():.0f} um2")
-    for name, (metal, box) in sorted(core.straps.items()):
-        length, width, _ = strap_size(box)
+    for name, (metal, box, direction) in sorted(core.straps.items()):
+        length, width = strap_size(box, direction)
         print(f"strap {name}: {length:.2f} x {width:.2f} um on {metal}")

@@ -192,9 +192,9 @@ def load_head(layout, cell, head, outward, top):
     return strap
 
 
-def strap_box(block, name, metal, x1, y1, x2, y2):
-    """Record a drawn bar of the RF path, which the level above models as a lumped strap."""
-    block.straps[name] = (metal, db.DBox(x1, y1, x2, y2))
+def strap_box(block, name, metal, x1, y1, x2, y2, direction="x"):
+    """Record a drawn bar of the RF path, along which its current runs, for a lumped strap in the level above."""
+    block.straps[name] = (metal, db.DBox(x1, y1, x2, y2), direction)
 
 
 def draw(layout):
@@ -239,7 +239,7 @@ def draw(layout):
     middle1 = (start1 + end1) / 2
     rect(layout, cell, "TopMetal2", middle1 - LEAD / 2, ROW, middle1 + LEAD / 2, HEIGHT)
     block.pin("emit1", "TopMetal2", middle1 - LEAD / 2, HEIGHT - 2.0, middle1 + LEAD / 2, HEIGHT)
-    strap_box(block, "emit1_lead", "TopMetal2", middle1 - LEAD / 2, ROW, middle1 + LEAD / 2, HEIGHT)
+    strap_box(block, "emit1_lead", "TopMetal2", middle1 - LEAD / 2, ROW, middle1 + LEAD / 2, HEIGHT, "y")
     strap_box(block, "emit1_strip", "TopMetal2", start1, ROW - 1.5, end1, ROW + 1.5)
     collector_pin(layout, cell, block, "out1", 70.0)
 
@@ -293,16 +293,18 @@ def draw(layout):
     # take vdd1 and vss1 off the caps' right edge to the core's supply and ground columns
     # The supply line stays short, so that its inductance with the local caps resonates above the band.
     right = local1[1][2]
+    # The ground takes the whole height above the supply tap, for the TopVia1 cuts that the stage current needs.
+    right = local1[1][2]
     feed = (right + 1.8, right + 4.8)
-    rect(layout, cell, "TopMetal1", right - 1.0, 55.0, feed[1], 62.8)
-    via(layout, cell, "Metal4", "TopMetal1", feed[0], 55.0, feed[1], 62.8)
-    rect(layout, cell, "Metal4", feed[0], 55.0, feed[1], SUPPLY_BAND[1])
-    rect(layout, cell, "Metal5", right, GROUND_BAND[0], feed[1], HEIGHT - 0.4)
-    via(layout, cell, "Metal5", "TopMetal1", feed[0], GROUND_BAND[0], feed[1], HEIGHT - 0.4)
+    rect(layout, cell, "TopMetal1", right - 1.0, 45.0, feed[1], 55.0)
+    via(layout, cell, "Metal4", "TopMetal1", feed[0], 45.0, feed[1], 55.0)
+    rect(layout, cell, "Metal4", feed[0], 45.0, feed[1], SUPPLY_BAND[1])
+    rect(layout, cell, "Metal5", right, 57.0, feed[1], HEIGHT - 0.4)
+    via(layout, cell, "Metal5", "TopMetal1", feed[0], 57.0, feed[1], HEIGHT - 0.4)
     vdd1_line = (feed[0], SUPPLY_BAND[0], VDD_COLUMN[0] - 2.0, SUPPLY_BAND[1])
     rect(layout, cell, "Metal4", *vdd1_line)
     strap_box(block, "vdd1", "Metal4", *vdd1_line)
-    vss1_line = (feed[0], GROUND_BAND[0], GROUND1_COLUMN[0] - 2.0, GROUND_BAND[1])
+    vss1_line = (feed[0], 57.0, GROUND1_COLUMN[0] - 2.0, HEIGHT)
     rect(layout, cell, "TopMetal1", *vss1_line)
     strap_box(block, "vss1", "TopMetal1", *vss1_line)
 
@@ -366,7 +368,7 @@ def draw(layout):
     # lead emit2 from the left end of the strip to the top edge
     rect(layout, cell, "TopMetal2", start2, ROW, start2 + LEAD, HEIGHT)
     block.pin("emit2", "TopMetal2", start2, HEIGHT - 2.0, start2 + LEAD, HEIGHT)
-    strap_box(block, "emit2_lead", "TopMetal2", start2, ROW, start2 + LEAD, HEIGHT)
+    strap_box(block, "emit2_lead", "TopMetal2", start2, ROW, start2 + LEAD, HEIGHT, "y")
     strap_box(block, "emit2_strip", "TopMetal2", start2, ROW - 1.5, end2, ROW + 1.5)
     collector_pin(layout, cell, block, "out2", start2 + LEAD + 2.5)
 
@@ -428,5 +430,5 @@ def draw(layout):
 if __name__ == "__main__":
     block = write_alone(draw, sys.argv[1])
     print(f"stages: {block.cell.dbbox().width():.2f} x {block.cell.dbbox().height():.2f} um")
-    for name, (metal, box) in block.straps.items():
+    for name, (metal, box, _) in block.straps.items():
         print(f"  {name}: {box.width():.2f} x {box.height():.2f} um on {metal}")
