@@ -359,11 +359,11 @@ def draw(layout):
     rect(layout, cell, "TopMetal1", stack[0], local2[0][3] - 2.0, stack[1], ROW + 1.0)
     block.pin("vdd2", "Metal4", far_end - 0.46, HEIGHT - 2.0, stack[0] - 1.0, HEIGHT)
 
-    # bring vss2 up beside the emitter lead
+    # bring vss2 up beside the emitter lead, its pin on TopMetal1 where the stage current leaves
     riser = (start2 - 4.5, start2 - 0.5)
     rect(layout, cell, "Metal5", riser[0], local2[0][3], riser[1], HEIGHT)
     via(layout, cell, "Metal5", "TopMetal1", riser[0], GROUND_BAND[0], riser[1], HEIGHT)
-    block.pin("vss2", "Metal5", riser[0], HEIGHT - 2.0, riser[1], HEIGHT)
+    block.pin("vss2", "TopMetal1", riser[0], HEIGHT - 2.0, riser[1], HEIGHT)
 
     # lead emit2 from the left end of the strip to the top edge
     rect(layout, cell, "TopMetal2", start2, ROW, start2 + LEAD, HEIGHT)
