@@ -20,7 +20,7 @@
 .param strap_emit2_length=6u strap_emit2_width=6u
 .param strap_emit2_strip_length=56.1u strap_emit2_strip_width=3u
 .param strap_vdd1_length=10.2u strap_vdd1_width=7u
-.param strap_vdd2_length=28.5u strap_vdd2_width=7u
+.param strap_vdd2_length=10.01u strap_vdd2_width=7u
 .param strap_vss1_length=3.7u strap_vss1_width=10.5u
 .param strap_vss2_length=4u strap_vss2_width=3u
 

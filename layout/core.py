@@ -176,8 +176,8 @@ def draw(layout):
         core.pin(net, metal, top_pin.left, top_pin.bottom, top_pin.right, top_pin.top)
 
     # label the supply and ground columns as the core's own vdd and vss on the top edge
-    metal, top_pin = stg["vdd"][-1]
-    core.pin("vdd", metal, top_pin.left, top_pin.bottom, top_pin.right, top_pin.top)
+    for metal, top_pin in stg["vdd"][1:]:
+        core.pin("vdd", metal, top_pin.left, top_pin.bottom, top_pin.right, top_pin.top)
     for metal, top_pin in stg["vss_column"]:
         core.pin("vss", metal, top_pin.left, top_pin.bottom, top_pin.right, top_pin.top)
 

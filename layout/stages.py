@@ -372,10 +372,18 @@ def draw(layout):
     strap_box(block, "emit2_strip", "TopMetal2", start2, ROW - 1.5, end2, ROW + 1.5)
     collector_pin(layout, cell, block, "out2", start2 + LEAD + 2.5)
 
-    # run vdd2 and vss2 along the top edge to the core's supply columns
-    vdd2_line = (VDD_COLUMN[1] + 2.0, SUPPLY_BAND[0], stack[1], SUPPLY_BAND[1])
-    rect(layout, cell, "Metal4", *vdd2_line)
+    # give stage 2 its own supply column over its vdd2 line, joined to the first at the bottom edge
+    # The line from Rd2 to the caps is all that lies between vdd2 and vdd, so its resonance with
+    # the caps stays above the band even with twice its length.
+    column2 = (START2 - 14.5, START2 - 12.0)
+    rect(layout, cell, "TopMetal2", column2[0], 0.0, column2[1], HEIGHT)
+    via(layout, cell, "TopMetal1", "TopMetal2", column2[0], 0.0, column2[1], 4.0)
+    rect(layout, cell, "TopMetal1", VDD_COLUMN[0], 0.0, column2[1], 4.0)
+    block.pin("vdd", "TopMetal2", column2[0], HEIGHT - 2.0, column2[1], HEIGHT)
+    vdd2_line = (far_end - 0.46, SUPPLY_BAND[0], stack[1], SUPPLY_BAND[1])
     strap_box(block, "vdd2", "Metal4", *vdd2_line)
+
+    # run vss2 to the ground column beside it
     vss2_line = (riser[0], GROUND_BAND[0], riser[1], GROUND_BAND[1])
     rect(layout, cell, "TopMetal1", *vss2_line)
     strap_box(block, "vss2", "TopMetal1", *vss2_line)

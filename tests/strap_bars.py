@@ -44,6 +44,22 @@ def run(shapes, box, along_x, dbu, point=None):
     return (extent.left, extent.right) if along_x else (extent.bottom, extent.top)
 
 
+def narrowest(shapes, box, along_x, dbu):
+    """The narrowest cross-section of the metal at a quarter, half and three quarters along a bar."""
+    # A lead or a via stack that joins the bar widens it locally, so the bar's own width is the least.
+    found = []
+    for share in (0.25, 0.5, 0.75):
+        if along_x:
+            point = db.DPoint(box.left + share * box.width(), box.center().y)
+        else:
+            point = db.DPoint(box.center().x, box.bottom + share * box.height())
+        extent = run(shapes, box, not along_x, dbu, point)
+        if extent is None:
+            return None
+        found.append(extent)
+    return min(found, key=lambda extent: extent[1] - extent[0])
+
+
 def labels(layout, cell):
     found = {}
     for metal, number in DRAWING.items():
@@ -97,9 +113,7 @@ def measure(gds, bars):
         result = {
             "covered": uncovered.is_empty(),
             "run": run(shapes, box, along_x, dbu),
-            # Measure the width three quarters along, clear of a lead that joins a strip at its middle.
-            "across": run(shapes, box, not along_x, dbu, db.DPoint(box.left + 0.75 * box.width(), box.center().y)
-                          if along_x else db.DPoint(box.center().x, box.bottom + 0.75 * box.height())),
+            "across": narrowest(shapes, box, along_x, dbu),
         }
         if bar.get("net"):
             centre = (box.center().x, box.center().y)
