@@ -227,3 +227,131 @@ IIP3 lies about 9 dB above P1dB at every point, as a tanh stage gives. P1dB rise
 
 ### CI time
 `.ci/run` in a clean clone with an empty HOME at commit da1467d passed in 23 minutes 40 seconds on 8 cores: 13 s for signoff/core.toml, and 1370 s for signoff/alblna.toml, of which the rows took 1092 s and the three faults 276 s. The first clean-clone run at 51ebd9e failed model_agreement at slow_cold (see the model fit above) after 1396 s. The last run, in a clean clone at commit 3d8e249, passed in 24 minutes 56 seconds: 16 s for signoff/core.toml and 1432 s for signoff/alblna.toml (rows 1151 s, faults 280 s).
+
+## RF returns, supply lines and ratings of the drawn core
+
+Each stage of the drawn core closes its RF loop at the stage pair. Stage 1's load (Rd1 and the supply end of Ld1) returns through two cap_cmim of 27.7 by 56.6 um (4.7 pF together) to the local ground vss1, and stage 2's (Rd2 and Ld2) through two of 31.7 by 48.8 um (4.6 pF) to vss2. Neither local ground carries a substrate tie. Each reference transistor's emitter and its Cref return to its own stage's local ground over a 1.4 um Metal3 strap of its own (a Kelvin tie), not over the substrate line. The core's vdd and vss ports each have a column on the top edge at each stage, joined inside the stage pair and down to the bias block, which keeps its own 9.6 pF. The level joins vdd1, vdd2, vss1 and vss2 to vdd and vss through the lines that the core draws, as straps from the report of layout/core.py.
+
+Two 56.6 um caps a stage (9.6 pF) would need about a third more core area, because the stage pair's top band is full and the space below it holds the detector. The caps fill the gap beside Rd1 and the space under the stage 2 array, and the core grew from 352 by 367 um to 389 by 367 um (142,763 um2).
+
+The top edge carries, from left to right, these ports and the off-core parts that land on them:
+
+| Port | Joins | Port | Joins |
+|---|---|---|---|
+| emit1 | Le, through the emitter strip and lead | vdd (first column) | the supply bond, and vdd1's line |
+| out1 | Ld1 and Lm | in2 | Lm |
+| vdd1 | Ld1 | vdd2 | Ld2 |
+| vss1 | Le | vdd (second column) | vdd2's line |
+| vss (first column) | the ground bonds, and vss1's line | vss (second column) | the ground bonds, and vss2's line |
+| vss2 | stage 2's return, joined to emit2 | emit2 | stage 2's return, through the strip and lead |
+| out2 | Ld2 | | |
+
+in1 and rfout stay on the left and right edges. Stage 2's emitter strip is fed from its left end, beside vss2, because stage 2's return is a plain joint between the two ports and must be short; the strip then adds about 13 pH (modelled) where a strip fed at its middle would add about 3 pH.
+
+## Local caps and a metal supply line resonate
+In schematic runs of a copy of commit e459473 with 9.6 pF of local caps a stage and a 10 um wide TopMetal1 line from each local node to vdd, Rollett k at fast_cold fell to 0.97 with 20 um lines and 0.69 with 40 um lines (sp bench). The caps and the line's inductance form a parallel resonance in the stage load (near 18 GHz with 20 um), which nothing damps. A line of Metal4 carries enough resistance to damp it: with 4.8 pF a stage and about 2 ohm in each line, the same runs gave k of 1.42 and a ripple of 1.57 dB. Metal4 must be 7 um wide for the 9.1 mA that a stage draws at fast_cold and 105 C, which leaves a long line under-damped. On the drawn core with vdd1 fed from Rd1 over 103 um of 7 um Metal4, the resonance sat near 8 GHz on stage 1's own peak and the ripple was 4.80 dB at fast_cold and 3.93 dB at slow_cold (sp bench, extracted core, the drawing of commit 0a3f01a with its lines widened, not committed).
+Fix: vdd1 leaves the far edge of its caps and reaches a vdd column 10 um away, so the resonance lies above the band (commit 1437c09). With one column shared by both stages, vdd2's line was 28.5 um, and doubling every supply and ground strap raised the ripple to 3.34 dB at slow_cold and 3.88 dB at fast_cold (3.45 and 4.17 dB with vdd2's line alone doubled, copies of commit 0eee01a). Each stage now has its own vdd column, and each line is 10 um (commit 8f1ceae).
+
+## Ground lines in series with Le
+The first drawing ran vss1 and vss2 over 35 and 33 um of TopMetal1 to one ground column between the stages. S11 was -7.54 dB at fast_cold and -6.25 dB at slow_cold, with 5.69 and 3.37 dB of ripple (sp bench, extracted core, before commit 0a3f01a). vss1's line lies in the input loop with Le, and the two lines together join the stages' returns. With the lines set to 1 um in the level, S11 was -10.20 and -8.96 dB.
+Fix: the vss port has a column beside each local ground, and the lines are 3.7 and 4.0 um. This also puts the vss ports on the top edge by the emitter ports, where Le and stage 2's return land.
+
+## n+ antenna diode stalled the power bench
+With two dantenna diodes on det_en, the power bench at tt on the schematic ran for over 20 minutes where it had taken 4 s, and stopped making progress at about 12 ns, with the supply near 0.45 V. A lone dantenna behind 10 kohm stalls the same way in ngspice, on the area part of the kit's model; a dpantenna does not.
+Fix: one dpantenna in the enable inverter's well, from det_en to vdd (commit abb6356). The run at tt on the schematic takes 4 s again.
+
+### Local supplies against their straps
+Rows judged as in the sp bench, extracted core, test mode off and on, commit 8f1ceae. "Without local caps" is a copy with the four local caps taken out of the layout and the schematic; "straps doubled" is a copy with the lengths of vdd1, vdd2, vss1 and vss2 doubled in the off-core values.
+
+| Case | Corner | k, off | k, on | Ripple, off (dB) | Ripple, on (dB) |
+|---|---|---|---|---|---|
+| Design | slow_cold | 2.091 | 2.090 | 1.95 | 1.95 |
+| Design | fast_cold | 1.710 | 1.709 | 1.46 | 1.47 |
+| Without local caps | slow_cold | 0.629 | 0.630 | 5.25 | 5.25 |
+| Without local caps | fast_cold | 0.404 | 0.422 | 2.53 | 2.53 |
+| Straps doubled | slow_cold | 2.089 | 2.087 | 2.11 | 2.11 |
+| Straps doubled | fast_cold | 1.710 | 1.709 | 1.49 | 1.50 |
+
+Without the local caps the loads return through vdd and the bias block's caps, and k falls below 1 at both corners.
+
+### Rows on the extracted core at commit 8f1ceae
+The off-core parts are those of the earlier retune, not tuned again for this core. Only these runs were made: the sp bench at slow_cold and fast_cold, the noise bench at slow_hot, and `signoff run signoff/core.toml`.
+
+| Row | Limit | slow_cold | fast_cold | slow_hot |
+|---|---|---|---|---|
+| S21, least from 6 to 16 GHz (dB) | at least 12 | 15.48 | 18.07 | |
+| Gain ripple (dB) | at most 3 | 1.95 | 1.46 | |
+| S11 (dB) | at most -7 | -8.13 | -9.57 | |
+| Rollett k, test mode off and on | above 1 | 2.090 | 1.709 | |
+| Rollett delta, test mode off and on | below 1 | 0.801 | 0.812 | |
+| Noise figure, 7 to 15 GHz (dB) | at most 5 | | | 4.57 |
+
+`signoff run signoff/core.toml` ended SIGNOFF PASS in 22 s: the core alone with its off-core parts gave S21 of 15.89 dB at tt, 13.47 at slow_hot, 15.54 at slow_cold and 18.06 at fast_cold, the antenna row 0, and the wiring 1,584 fF in all.
+
+### Stage currents, extracted against schematic
+Power bench, emitter currents of the two stages (mA), commit 8f1ceae, with the same bench on commit e459473 (before the local grounds) beside them:
+
+| Corner | Netlist | Stage 1 | Stage 2 | Supply power (mW) |
+|---|---|---|---|---|
+| tt | extracted | 6.347 | 6.740 | 16.39 |
+| tt | schematic | 6.347 | 6.740 | 16.39 |
+| tt | extracted, e459473 | 6.358 | 6.793 | 16.47 |
+| slow_hot | extracted | 6.687 | 6.918 | 15.33 |
+| slow_hot | schematic | 6.687 | 6.918 | 15.33 |
+| slow_hot | extracted, e459473 | 6.694 | 6.949 | 15.38 |
+
+The extraction holds capacitance only, so its DC currents equal the schematic's by construction, and neither sees the drop along a drawn wire. The drop that the review estimated for the old shared Metal2 line (2.7 to 5.0 mV) is gone from the mirror's path: each reference emitter now carries only its own 0.36 mA over its own strap of about 20 um by 1.4 um of Metal3, about 0.45 mV at fast_cold and 105 C (hand estimate from the drawn strap). Stage 1 runs 6% below stage 2 because Le's loss resistance and the straps degenerate its emitter and not its reference, as in the earlier design.
+
+### Current density at 105 C
+Currents from an operating point at fast_cold with the temperature set to 105 C (ff, 1.32 V), the highest-current case: `signoff sim signoff/alblna.toml power --corner fast_cold --at temp=105` at commit 8f1ceae gave 8.725 mA in stage 1 and 9.146 mA in stage 2 on the extracted core. The split of each branch comes from the same run on a schematic copy with zero-volt sense sources in Rd1, Rd2, the reference emitters and the sense resistors, which gives the same stage currents to 0.1 uA: Ld1 5.370 mA, Rd1 3.346 mA, Ld2 8.715 mA, Rd2 0.421 mA, each reference emitter 0.358 mA and each leg 0.368 mA. Widths and cut counts are measured in the GDS. The limits are those of the kit's process specification for 11 years at 105 C (section on maximum current density): Metal1 1 mA/um (0.36 mA below 0.36 um), Metal2 to Metal5 2 mA/um, TopMetal1 15 mA/um, TopMetal2 16 mA/um, 0.3 mA a contact, 0.4 mA a Via1 to Via4, 1.4 mA a TopVia1 and 10 mA a TopVia2.
+
+| Net | Wire | Layer | Width (um) | Cuts | Current (mA) | Limit (mA) |
+|---|---|---|---|---|---|---|
+| emit1 | lead to the top edge | TopMetal2 | 6.0 | | 8.73 | 96 |
+| emit1 | strip, each half from the lead | TopMetal2 over Metal2 to TopMetal1 | 3.0 and 1.555 | 232 Via2, 232 Via3, 174 Via4, 33 TopVia1, 14 TopVia2 | 4.36 | 48 in TopMetal2, 46 in TopVia1 |
+| emit2 | lead to the top edge | TopMetal2 | 6.0 | | 9.15 | 96 |
+| emit2 | strip, fed from its left end | TopMetal2 over Metal2 to TopMetal1 | 3.0 and 1.555 | 468 Via2, 468 Via3, 351 Via4, 66 TopVia1, 28 TopVia2 | 9.15 | 48 in TopMetal2, 92 in TopVia1 |
+| out1 | collector plate | Metal3 and Metal4 | 4.0 each | 234 Via1 from the collector strip | 8.73 | 16 |
+| out1 | pin stack to Ld1 | Metal4 to TopMetal2 | 6.0 | 72 Via4, 12 TopVia1, 3 TopVia2 | 5.37 | 16.8 in TopVia1 |
+| out1 | Rd1 collector head | Metal2 and Metal3 strap, Metal1 head | 2.3, head 0.3 | 21 Via1, 105 Via2, 40 Via3 | 3.35 | 8.4 in Via1 |
+| out1 | Rd1 collector head contact | contact bar, 9.86 um | | about 29 contacts at their pitch (estimate) | 3.35 | 8.7 |
+| vdd1 | Rd1 supply head | Metal2 and Metal3 strap, Metal1 head | 2.3, head 0.3 | 21 Via1, 105 Via2, 70 Via3 | 3.35 | 8.4 in Via1 |
+| vdd1 | band from Rd1 and the vdd1 pin to the caps | Metal4 | 7.0 | 72 Via4, 18 TopVia1 to the cap plate | 8.72 | 14 |
+| vdd1 | tap at the caps' far edge and the line to vdd | Metal4 | 7.0 | 126 Via4, 33 TopVia1 | 8.72 | 14 |
+| vss1 | pin on the cap bottom plate | Metal5 | 6.0 | | 9.08 | 12 |
+| vss1 | tap and line to the ground column | TopMetal1 | 10.5 | 33 TopVia1 | 9.08 | 46 in TopVia1 |
+| out2 | collector plate | Metal3 and Metal4 | 4.0 each | 234 Via1 from the collector strip | 9.15 | 16 |
+| out2 | pin stack to Ld2 | Metal4 to TopMetal2 | 6.0 | 72 Via4, 12 TopVia1, 3 TopVia2 | 8.72 | 16.8 in TopVia1 |
+| out2 | Rd2 heads | Metal1 head to Metal3 | head 0.3 | 7 Via1 each | 0.42 | 2.8 |
+| vdd2 | band from Rd2 and the vdd2 pin to the caps and the line to vdd | Metal4 | 7.0 | | 9.14 | 14 |
+| vss2 | pin and line to the ground column | TopMetal1 | 3.0 | | 9.50 | 45 |
+| vdd, vss | supply and ground columns, bias feed | TopMetal2, TopMetal1 and Metal5 | 4.0 | | 0.78 | 8 |
+| leg1, leg2 | Kelvin tie of each reference emitter | Metal3 | 1.4 | 21 Via3, 21 Via4 | 0.36 | 2.8 |
+| leg1, leg2 | leg tracks over the mirror row | Metal2 | 0.6 | | 0.37 | 1.2 |
+| leg1, leg2 | leg lines past the detector | Metal3 and Metal4 | 1.0 | | 0.37 | 2.0 |
+| s1, s2 | sense resistor head to the source track | Metal1 head, Metal2 | 0.3 | 19 Via1 along the head | 0.37 | 7.6 |
+| vdd | sense resistor tap | Metal1 to Metal4 | 0.6 | 6 Via1, 6 Via2, 6 Via3 | 0.37 | 2.4 |
+| vdd | bias block supply line | Metal4 | 1.0 | 24 Via4, 3 TopVia1 at the spine | 0.78 | 2.0 |
+
+Every wire is within its limit, the highest share being vss1's pin at 76% of its Metal5 limit. Along Rd1's heads the cuts take the current into the straps every 0.48 um, so the heads' own Metal1 carries little of it. The stage bases carry about 0.06 mA and the detectors 0.05 mA each in test mode, so they are left out. Before this work, vdd2's line was 4.5 um of Metal4 (9.0 mA) for 9.1 mA, the vss1 tap had 6 TopVia1 (8.4 mA) for 9.1 mA, and each sense resistor head was cut over 1.2 um of its 10 um, so its 0.3 um of Metal1 carried the whole 0.37 mA against 0.36 mA.
+
+### Antenna check
+The kit's antenna deck on the core of commit e459473 gave 16 items (Ant.b on Metal4, Metal5, TopMetal1 and TopMetal2, four each) at the detector footswitches and the enable inverter, where det_en reaches the gates over long Metal4. With the dpantenna on det_en it gives none. signoff runs no antenna rules on a cell of kind analog, so scripts/antenna_bench.py runs the deck on each drawn cell on one thread (about 5 s for the core), reads its report database, checks that the deck's own verdict agrees with it, and prints antenna_items; the row antenna of signoff/core.toml holds it at zero, and signoff/pending says so under a tool row.
+
+### Strap report
+layout/core.py writes build/layout/straps.txt with every bar of the RF path in the core's frame: the RF input and output lines to the core's edges, each emitter lead and strip, and the lines of vdd1, vdd2, vss1 and vss2. tests/test_straps.py measures each bar in the GDS with KLayout (that of $PYTHON_EXE): it must be covered by its metal, run no further along its axis than reported (a lead may meet its strip), have the reported width at its narrowest, lie on its port's net through the cuts, and reach the core edge where it should. It then checks that circuits/offcore_values.spice holds the same sizes and that the level places each strap once, on its own metal. At commit 8f1ceae:
+
+| Strap | Metal | Length (um) | Width (um) | Placed in the level |
+|---|---|---|---|---|
+| rfin_line | TopMetal2 | 25.80 | 8.00 | between Lb and in1 |
+| rfout_line | TopMetal2 | 26.00 | 10.00 | between rfout_core and rfout |
+| emit1_lead | TopMetal2 | 6.00 | 6.00 | between emit1 and the strip |
+| emit1_strip | TopMetal2 | 56.10 | 3.00 | fed at its middle, a sixth of a half bar, before Le |
+| emit2_lead | TopMetal2 | 6.00 | 6.00 | between emit2 and the strip |
+| emit2_strip | TopMetal2 | 56.10 | 3.00 | fed at its end, a third of the bar, to vss2 |
+| vdd1 | Metal4 | 10.20 | 7.00 | between vdd1 and vdd |
+| vdd2 | Metal4 | 10.01 | 7.00 | between vdd2 and vdd |
+| vss1 | TopMetal1 | 3.70 | 10.50 | between vss1 and vss |
+| vss2 | TopMetal1 | 4.00 | 3.00 | between vss2 and vss |
+
+The RF lines are now measured to the core's edges (25.8 and 26.0 um, where the old report gave 6.4 and 8.2 um within the stage pair), and the strips, which no netlist held before, are modelled.
