@@ -24,6 +24,8 @@ XMleg2 leg2 gate s2 vdd sg13_lv_pmos w=800u l=0.5u ng=40 $ moderate inversion at
 * current as base current and drew 40 mA for 100 ns.
 
 * build the stage 1 reference leg
+* Each reference emitter and its Cref return to their stage's local ground, so the
+* mirror compares the stage with its reference at one ground.
 XQref1 leg1 b1 vss1 vss npn13G2 Nx=1 $ one unit at 250 uA, the density of the stage's 24 units at 6 mA
 XRbase1a leg1 filter1 vss rppd w=1u l=2.5u $ 0.7 kohm, delays the stage base by 14 ns with the filter cap, and with the 1.9 kohm makes one chain unit
 XCfilter1a filter1 vss cap_cmim w=66.6u l=66.6u $ a third of 20 pF, which shunts the leg's own noise and makes the stage base rise after the reference base

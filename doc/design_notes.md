@@ -236,15 +236,21 @@ Two 56.6 um caps a stage (9.6 pF) would need about a third more core area, becau
 
 The top edge carries, from left to right, these ports and the off-core parts that land on them:
 
-| Port | Joins | Port | Joins |
-|---|---|---|---|
-| emit1 | Le, through the emitter strip and lead | vdd (first column) | the supply bond, and vdd1's line |
-| out1 | Ld1 and Lm | in2 | Lm |
-| vdd1 | Ld1 | vdd2 | Ld2 |
-| vss1 | Le | vdd (second column) | vdd2's line |
-| vss (first column) | the ground bonds, and vss1's line | vss (second column) | the ground bonds, and vss2's line |
-| vss2 | stage 2's return, joined to emit2 | emit2 | stage 2's return, through the strip and lead |
-| out2 | Ld2 | | |
+| Port | Joins |
+|---|---|
+| emit1 | Le, through the emitter strip and lead |
+| out1 | Ld1 and Lm |
+| vdd1 | Ld1 |
+| vss1 | Le |
+| vss, first column | the ground bonds, and vss1's line |
+| vdd, first column | the supply bond, and vdd1's line |
+| in2 | Lm |
+| vdd2 | Ld2 |
+| vdd, second column | vdd2's line |
+| vss, second column | the ground bonds, and vss2's line |
+| vss2 | stage 2's return, joined to emit2 |
+| emit2 | stage 2's return, through the strip and lead |
+| out2 | Ld2 |
 
 in1 and rfout stay on the left and right edges. Stage 2's emitter strip is fed from its left end, beside vss2, because stage 2's return is a plain joint between the two ports and must be short; the strip then adds about 13 pH (modelled) where a strip fed at its middle would add about 3 pH.
 
