@@ -3,8 +3,8 @@
 * place the core, its off-core parts and the test mux as the analog level does
 * The nets between the blocks stay at the top, so the decks can drive and
 * probe out1, in2 and rfout.
-Xcore rfin in1 emit1 out1 in2 out2 emit2 rfout_core iref det_en det_in det_out dbias s1 s2 b1 vdd vss core
-Xoffcore rfin rfout in1 emit1 out1 in2 out2 emit2 rfout_core iref atest vdd vss offcore
+Xcore rfin in1 emit1 out1 in2 out2 emit2 rfout_core iref det_en det_in det_out dbias s1 s2 b1 vdd vss vdd1 vss1 vdd2 vss2 core
+Xoffcore rfin rfout in1 emit1 out1 in2 out2 emit2 rfout_core iref atest vdd vss vdd1 vss1 vdd2 vss2 offcore
 Xmux chan0 vss vss vss vss vss vss vss det_in det_out s1 s2 b1 dbias atest vdd vss test_mux
 
 * supply, bias and meter
