@@ -14,44 +14,44 @@ module alblna(rfin, rfout, det_in, det_out);
     // The defaults are the tt card's values, which make cards writes here.
 
     // input network
-    parameter real c_pad_in = 1.5895008e-13 from [0:inf);
-    parameter real l_in = 5.5339437e-10 from (0:inf);
-    parameter real r_in = 25.035574 from (0:inf);
-    parameter real c_in = 5.6107167e-13 from (0:inf);
+    parameter real c_pad_in = 1.7040005e-13 from [0:inf);
+    parameter real l_in = 5.5099775e-10 from (0:inf);
+    parameter real r_in = 22.589506 from (0:inf);
+    parameter real c_in = 5.7886892e-13 from (0:inf);
 
     // stage 1
-    parameter real gm1 = 0.18223975 from [0:inf);
-    parameter real vlim1 = 0.062860155 from (0:inf);
-    parameter real g1 = 0.032438092 from [0:inf);
-    parameter real c1 = 1.5384438e-13 from (0:inf);
-    parameter real l1 = 2.0971936e-09 from (0:inf);
-    parameter real r1 = 15.690794 from [0:inf);
-    parameter real r_f1 = 954.13223 from (0:inf);
+    parameter real gm1 = 0.18481368 from [0:inf);
+    parameter real vlim1 = 0.083912501 from (0:inf);
+    parameter real g1 = 0.031463774 from [0:inf);
+    parameter real c1 = 1.6893317e-13 from (0:inf);
+    parameter real l1 = 2.6462752e-09 from (0:inf);
+    parameter real r1 = 25.374664 from [0:inf);
+    parameter real r_f1 = 719.02094 from (0:inf);
 
     // interstage and stage 2 input
-    parameter real l_m = 6.3065798e-10 from (0:inf);
-    parameter real r_m = 3.3381693 from (0:inf);
-    parameter real l2 = 5.5025878e-17 from [0:inf);
-    parameter real r2 = 3.982502 from (0:inf);
-    parameter real c2 = 9.2274149e-14 from (0:inf);
-    parameter real c_f2 = 1.7772514e-14 from [0:inf);
+    parameter real l_m = 6.9467414e-10 from (0:inf);
+    parameter real r_m = 3.807343 from (0:inf);
+    parameter real l2 = 3.0997888e-17 from [0:inf);
+    parameter real r2 = 8.7678792 from (0:inf);
+    parameter real c2 = 1.1287668e-13 from (0:inf);
+    parameter real c_f2 = 9.9251698e-15 from [0:inf);
 
     // stage 2
-    parameter real gm2 = 0.092981326 from [0:inf);
-    parameter real vlim2 = 0.21422929 from (0:inf);
-    parameter real g3 = 0.033330148 from [0:inf);
-    parameter real c3 = 2.3456086e-13 from (0:inf);
-    parameter real l3 = 4.2894016e-10 from (0:inf);
-    parameter real r3 = 3.4298171 from [0:inf);
-    parameter real c_out = 4.2004653e-12 from (0:inf);
+    parameter real gm2 = 0.089720457 from [0:inf);
+    parameter real vlim2 = 0.23645534 from (0:inf);
+    parameter real g3 = 0.030712334 from [0:inf);
+    parameter real c3 = 2.6916596e-13 from (0:inf);
+    parameter real l3 = 5.1034362e-10 from (0:inf);
+    parameter real r3 = 6.0677582 from [0:inf);
+    parameter real c_out = 6.0681033e-12 from (0:inf);
 
     // detectors
-    parameter real k_in = 4.6969822 from [0:inf);
-    parameter real k_out = 0.080589293 from [0:inf);
-    parameter real tau_in = 2.4425615e-09 from (0:inf);
-    parameter real tau_out = 1.803335e-09 from (0:inf);
-    parameter real v0_in = 0.42344808;
-    parameter real v0_out = 0.42344808;
+    parameter real k_in = 4.6844104 from [0:inf);
+    parameter real k_out = 0.084146892 from [0:inf);
+    parameter real tau_in = 2.2848257e-09 from (0:inf);
+    parameter real tau_out = 1.6953727e-09 from (0:inf);
+    parameter real v0_in = 0.42346577;
+    parameter real v0_out = 0.42346577;
 
     analog begin
         // input: pad, then a series L, R and the base-emitter C
