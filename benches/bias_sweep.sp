@@ -8,7 +8,7 @@ Vload vdd_load 0 {vdd}
 Iref 0 iref dc 100u
 Rref iref 0 10meg
 
-Xbias iref base1 base2 s1 s2 b1 vdd_bias 0 bias
+Xbias iref base1 base2 s1 s2 b1 vdd_bias 0 0 0 bias
 
 * stage 1 load
 * The 5 ohm stands for the DC resistance of a 1 nH load inductor. Vgm1 drives
