@@ -100,10 +100,28 @@ def scored_rows(path=LIMITS):
         if unknown:
             raise SearchError(f"{path}: row {row['name']} varies {', '.join(sorted(unknown))}, which the search does not run")
         rows.append({"name": row["name"], "figure": row["figure"], "min": row.get("min"), "max": row.get("max"),
-                     "at": at, "corners": row.get("corners", corners)})
+                     "at": at, "corners": row.get("corners", corners), "everywhere": "corners" not in row})
     if not rows:
         raise SearchError(f"{path}: no binding row of the sp or noise bench")
     return rows
+
+
+def at_corners(rows, corners, specified):
+    """The rows judged at the chosen corners.
+
+    A row that the specification holds at every corner also holds at a
+    corner beyond its own (a crossing of benches/crossings.toml), while a row
+    stated at named corners stays at those.
+    """
+    unknown = [corner for corner in corners if corner not in specified and not any(row["everywhere"] for row in rows)]
+    if unknown:
+        raise SearchError(f"no row applies at {', '.join(unknown)}")
+    chosen = []
+    for row in rows:
+        kept = [corner for corner in corners if corner in row["corners"] or (row["everywhere"] and corner not in specified)]
+        if kept:
+            chosen.append(row | {"corners": kept})
+    return chosen
 
 
 def key(figure, condition):

@@ -22,6 +22,8 @@ RESULTS = "search_results.csv"
 def arguments():
     parser = argparse.ArgumentParser(description="Search the off-core parts on the extracted core.")
     parser.add_argument("--rounds", type=int, default=8, help="rounds of candidates, each one signoff sim")
+    parser.add_argument("--config", default=CONFIG,
+                        help="configuration whose search bench runs, such as benches/crossings.toml for its crossings")
     parser.add_argument("--corners", help="corners, comma separated; every corner of the rows if not given")
     parser.add_argument("--jobs", type=int, default=4, help="corners simulated at once")
     parser.add_argument("--step", type=float, default=0.08, help="first relative step of every variable")
@@ -29,10 +31,10 @@ def arguments():
     return parser.parse_args()
 
 
-def evaluate(batch, candidates, corners, jobs):
+def evaluate(batch, candidates, corners, jobs, config=CONFIG):
     """The figures of every candidate at every corner, from one signoff sim of the search bench."""
     search.write_batch(BATCH, batch, candidates)
-    command = ["signoff", "sim", CONFIG, "search", "--corner", ",".join(corners), "-j", str(jobs)]
+    command = ["signoff", "sim", config, "search", "--corner", ",".join(corners), "-j", str(jobs)]
     print(f"search: batch {batch}, {len(candidates)} candidates: {' '.join(command)}", flush=True)
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     for line in result.stdout.splitlines():
@@ -87,11 +89,7 @@ def main():
     rows = search.scored_rows()
     every = list(dict.fromkeys(corner for row in rows for corner in row["corners"]))
     corners = options.corners.split(",") if options.corners else every
-    unknown = set(corners) - set(every)
-    if unknown:
-        return f"search: {', '.join(sorted(unknown))} is not a corner of the specification"
-    rows = [row | {"corners": [corner for corner in row["corners"] if corner in corners]} for row in rows]
-    rows = [row for row in rows if row["corners"]]
+    rows = search.at_corners(rows, corners, every)
     print(f"search: {len(names)} variables, {options.rounds} rounds at {', '.join(corners)}, "
           f"rows {', '.join(row['name'] for row in rows)}", flush=True)
 
@@ -108,7 +106,7 @@ def main():
         candidates = [centre] * offset + points + ([joint] if joint else [])
 
         # simulate and score
-        figures = evaluate(round_number, candidates, corners, options.jobs)
+        figures = evaluate(round_number, candidates, corners, options.jobs, options.config)
         scores = [search.score(found, rows) for found in figures]
         if centre_score is None:
             centre_score, centre_figures, start_figures = scores[0], figures[0], figures[0]
@@ -129,7 +127,8 @@ def main():
 
     # report the result
     lines = result_lines(start, start_figures, centre, centre_figures, rows, names)
-    RECORD.write_text("\n".join([f"corners {', '.join(corners)}, first step {options.step}", *history, "", *lines]) + "\n")
+    RECORD.write_text("\n".join([f"{options.config}, corners {', '.join(corners)}, first step {options.step}",
+                                 *history, "", *lines]) + "\n")
     print("\n".join(["", *lines]))
     print(f"\nsearch: record in {RECORD.relative_to(ROOT)}")
     return 0

@@ -250,3 +250,21 @@ def test_result_gives_parameter_lines_and_the_rows_at_start_and_end():
     assert "| nf | slow_hot | 4.6 | 4.3 | +0.0800 | +0.1400 |" in lines
     assert ".param lb_henry=0.6n" in lines and ".param lm_henry=0.643n" in lines
     assert any(line.startswith("Rd1: ") and line.endswith("(scale 1.2500)") for line in lines)
+
+
+def test_rows_stated_everywhere_reach_a_crossing_corner():
+    print("extending the rows to a crossing corner")
+    rows = search.scored_rows() + [{"name": "power", "figure": "sp.s21_min_db", "min": 1, "max": None, "at": {},
+                                    "corners": ["tt"], "everywhere": False}]
+    every = ["tt", "slow_hot", "slow_cold", "fast_cold"]
+    chosen = {row["name"]: row["corners"] for row in search.at_corners(rows, ["slow_cold", "fast_slow_hi"], every)}
+    assert chosen["ripple"] == ["slow_cold", "fast_slow_hi"]
+    assert "power" not in chosen
+    chosen = {row["name"]: row["corners"] for row in search.at_corners(rows, ["tt"], every)}
+    assert chosen["power"] == ["tt"] and chosen["s21"] == ["tt"]
+
+
+def test_a_corner_that_no_row_reaches_fails():
+    rows = [row | {"everywhere": False} for row in search.scored_rows()]
+    with pytest.raises(SearchError, match="fast_slow_hi"):
+        search.at_corners(rows, ["tt", "fast_slow_hi"], ["tt", "slow_hot", "slow_cold", "fast_cold"])
