@@ -83,10 +83,7 @@ def schematic_resistor(variable, folder=ROOT / "circuits"):
 
 def scored_rows(path=LIMITS):
     """The binding rows that the sp and noise benches measure, with their limits and conditions."""
-    try:
-        limits = tomllib.loads(Path(path).read_text())
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise SearchError(f"{path}: not a readable limits file ({error})") from error
+    limits = read_limits(path)
     corners = [corner["name"] for corner in limits.get("corner", [])]
     rows = []
     for row in limits.get("spec", []):
@@ -104,6 +101,18 @@ def scored_rows(path=LIMITS):
     if not rows:
         raise SearchError(f"{path}: no binding row of the sp or noise bench")
     return rows
+
+
+def read_limits(path):
+    try:
+        return tomllib.loads(Path(path).read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise SearchError(f"{path}: not a readable limits file ({error})") from error
+
+
+def spec_corners(path=LIMITS):
+    """The corners that the specification names."""
+    return [corner["name"] for corner in read_limits(path).get("corner", [])]
 
 
 def at_corners(rows, corners, specified):

@@ -200,7 +200,7 @@ def main():
         # measure and score
         table = figures(folder, candidates)
         search.write_results(folder / RESULTS, batch, corner, table)
-        rows = [row | {"corners": [corner]} for row in search.scored_rows() if corner in row["corners"]]
+        rows = search.at_corners(search.scored_rows(), [corner], search.spec_corners())
         scores = [search.score({corner: values}, rows) for values in table]
     except (SearchError, MeasurementError, SimulationError, OSError) as error:
         print(f"search: {error}", file=sys.stderr)
