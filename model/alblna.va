@@ -14,44 +14,44 @@ module alblna(rfin, rfout, det_in, det_out);
     // The defaults are the tt card's values, which make cards writes here.
 
     // input network
-    parameter real c_pad_in = 1.7040005e-13 from [0:inf);
-    parameter real l_in = 5.5099775e-10 from (0:inf);
-    parameter real r_in = 22.589506 from (0:inf);
-    parameter real c_in = 5.7886892e-13 from (0:inf);
+    parameter real c_pad_in = 1.6664658e-13 from [0:inf);
+    parameter real l_in = 5.3105497e-10 from (0:inf);
+    parameter real r_in = 25.386998 from (0:inf);
+    parameter real c_in = 5.6654977e-13 from (0:inf);
 
     // stage 1
-    parameter real gm1 = 0.18481368 from [0:inf);
-    parameter real vlim1 = 0.083912501 from (0:inf);
-    parameter real g1 = 0.031463774 from [0:inf);
-    parameter real c1 = 1.6893317e-13 from (0:inf);
-    parameter real l1 = 2.6462752e-09 from (0:inf);
-    parameter real r1 = 25.374664 from [0:inf);
-    parameter real r_f1 = 719.02094 from (0:inf);
+    parameter real gm1 = 0.17966345 from [0:inf);
+    parameter real vlim1 = 0.080166763 from (0:inf);
+    parameter real g1 = 0.032291713 from [0:inf);
+    parameter real c1 = 1.4592586e-13 from (0:inf);
+    parameter real l1 = 2.8150453e-09 from (0:inf);
+    parameter real r1 = 22.415151 from [0:inf);
+    parameter real r_f1 = 814.25927 from (0:inf);
 
     // interstage and stage 2 input
-    parameter real l_m = 6.9467414e-10 from (0:inf);
-    parameter real r_m = 3.807343 from (0:inf);
-    parameter real l2 = 3.0997888e-17 from [0:inf);
-    parameter real r2 = 8.7678792 from (0:inf);
-    parameter real c2 = 1.1287668e-13 from (0:inf);
-    parameter real c_f2 = 9.9251698e-15 from [0:inf);
+    parameter real l_m = 6.1919256e-10 from (0:inf);
+    parameter real r_m = 3.3475921 from (0:inf);
+    parameter real l2 = 5.5721855e-17 from [0:inf);
+    parameter real r2 = 7.7106203 from (0:inf);
+    parameter real c2 = 1.0406728e-13 from (0:inf);
+    parameter real c_f2 = 1.2793981e-14 from [0:inf);
 
     // stage 2
-    parameter real gm2 = 0.089720457 from [0:inf);
-    parameter real vlim2 = 0.23645534 from (0:inf);
-    parameter real g3 = 0.030712334 from [0:inf);
-    parameter real c3 = 2.6916596e-13 from (0:inf);
-    parameter real l3 = 5.1034362e-10 from (0:inf);
-    parameter real r3 = 6.0677582 from [0:inf);
-    parameter real c_out = 6.0681033e-12 from (0:inf);
+    parameter real gm2 = 0.091552504 from [0:inf);
+    parameter real vlim2 = 0.22724155 from (0:inf);
+    parameter real g3 = 0.032437491 from [0:inf);
+    parameter real c3 = 2.704011e-13 from (0:inf);
+    parameter real l3 = 4.3235675e-10 from (0:inf);
+    parameter real r3 = 4.4639726 from [0:inf);
+    parameter real c_out = 6.1351614e-12 from (0:inf);
 
     // detectors
-    parameter real k_in = 4.6844104 from [0:inf);
-    parameter real k_out = 0.084146892 from [0:inf);
-    parameter real tau_in = 2.2848257e-09 from (0:inf);
-    parameter real tau_out = 1.6953727e-09 from (0:inf);
-    parameter real v0_in = 0.42346577;
-    parameter real v0_out = 0.42346577;
+    parameter real k_in = 4.9173876 from [0:inf);
+    parameter real k_out = 0.08194456 from [0:inf);
+    parameter real tau_in = 2.0938483e-09 from (0:inf);
+    parameter real tau_out = 1.7747049e-09 from (0:inf);
+    parameter real v0_in = 0.42347832;
+    parameter real v0_out = 0.42347832;
 
     analog begin
         // input: pad, then a series L, R and the base-emitter C
