@@ -5,8 +5,9 @@ The plan was read before design work with only the requirements beside it.
 Each finding below is a failing case worked by hand from the plan and the
 kit's model cards, with its severity, the fix taken into the plan, and the
 test or run that now covers it with its latest result. R2-1 and R2-2 come from
-a second reading of the plan, and DR16 to DR22 from the review of the first
-cut and of the plan for the drawn core. Results are from the extracted core
+a second reading of the plan, DR16 to DR22 from the review of the first
+cut and of the plan for the drawn core, and DR23 to DR37 from the review of
+the signed-off drawn core, its model view and its test mode. Results are from the extracted core
 where the row says so, in the runs named, and each run is repeated by
 ``signoff run`` in CI unless the row says otherwise.
 
@@ -193,8 +194,8 @@ where the row says so, in the runs named, and each run is repeated by
        layout".
      - Faults check of signoff/core.toml: the decoupling strap fault is
        caught by lvs. The Ld2 fault aims at the ripple row of
-       signoff/alblna.toml (3.53 dB at slow_hot with the fault, extracted);
-       tests/test_faults.py applies every fault patch as a dry run.
+       signoff/alblna.toml (3.53 dB at slow_hot with the fault, extracted,
+       before the retune of this revision).
    * - DR19
      - The 20 pF filter caps and the 9.6 pF decoupling cap break MIM.g.
      - serious
@@ -221,3 +222,138 @@ where the row says so, in the runs named, and each run is repeated by
      - Table in the design notes. Fast transistors with slow passives first
        missed k (0.63) and ripple (3.47 dB), and were mended by the retune.
 
+   * - DR23
+     - The stage loads returned to ground through about 0.39 nH of core
+       wiring that the capacitance-only extraction cannot see; 0.37 nH in
+       series with Rd1 and Rd2 took k at fast_cold to 0.016 on the schematic.
+     - serious
+     - Each stage has a local supply (vdd1, vdd2) with two cap_cmim to a
+       local ground (vss1, vss2) at the stage pair. Rd1 and Rd2 and the
+       supply ends of Ld1 and Ld2 land there, and the lines to the core's
+       vdd and vss columns are reported by layout/core.py and placed as
+       straps in the level.
+     - Rows at every corner with the straps. sp runs at commit 365d7d6:
+       with every supply and ground strap doubled, k 2.04 and 1.67 and
+       ripple 1.96 and 1.55 dB at slow_cold and fast_cold, against 2.04 and
+       1.67 and 1.80 and 1.52 dB as designed. A copy without the local caps
+       at commit 8f1ceae gave k 0.63 and 0.40 (design notes).
+   * - DR24
+     - The emitter returns had no ground port near them, and both reference
+       emitters shared one 1 um Metal2 line, worth 3 to 4% of stage current.
+     - serious
+     - vss1 and vss2 ports on the top edge beside emit1 and emit2, where Le
+       and stage 2's return land. Each reference emitter returns by its own
+       1.4 um Metal3 strap to its stage's local ground.
+     - power bench, stage currents of the whole circuit, extracted against
+       schematic at tt and slow_hot (commit 8f1ceae, design notes): equal
+       to 0.001 mA, 6.35 and 6.74 mA at tt.
+   * - DR25
+     - Both heads of Rd1 carried five times the kit's Metal1 limit at
+       105 C, and its vias 91 to 100% of theirs.
+     - serious
+     - Rd1's heads are strapped on Metal2 and Metal3 along their whole
+       length; every wire over 0.1 mA is sized from an operating point at
+       fast_cold and 105 C.
+     - Current-density table in the design notes (commit 8f1ceae, stage
+       currents 8.73 and 9.15 mA): every wire within its limit, the highest
+       at 76%.
+   * - DR26
+     - Four gates on det_en broke the kit's antenna rule (16 items), and
+       signoff runs no antenna rules on a cell of kind analog.
+     - serious
+     - A dpantenna on det_en in the enable inverter's well. The antenna
+       bench of signoff/core.toml runs the kit's antenna deck on every drawn
+       cell, and a 'tool:' row in signoff/pending names it.
+     - Row antenna of signoff/core.toml: 0 items. Tests of the report
+       reader on known, empty, garbled and missing reports.
+   * - DR27
+     - The strap report took the RF lines in the stage block's frame and
+       left out the emitter strips.
+     - minor
+     - layout/core.py measures every RF-path bar of the final core, the
+       lines of vdd1, vdd2, vss1 and vss2 included.
+     - tests/test_straps.py measures each bar in the GDS and holds the
+       report, circuits/offcore_values.spice and the level to it.
+   * - DR28
+     - A strong input drives Q2 past the kit's collector-emitter rating, and
+       no maximum input is stated.
+     - serious
+     - Open: the overdrive bench, the ratings table and any change to stage
+       2's base feed belong to the work on linearity and margin, which
+       follows these repairs.
+     - Not yet covered.
+   * - DR29
+     - Stage 2 compresses first, and the -25 dBm test tone sits 0.46 dB into
+       compression.
+     - serious
+     - Open: the three attempts at the p1db stretch row and the tone
+       tolerance target belong to the work on linearity and margin.
+     - p1db (stretch) row and its entry in signoff/pending.
+   * - DR30
+     - The detector-pair mismatch was judged only at tt, where the
+       systematic error is zero by construction.
+     - serious
+     - Open: the mismatch runs at slow_hot and fast_cold and the reduction
+       of the systematic error belong to the work on linearity and margin.
+     - testmode_mismatch row at tt only.
+   * - DR31
+     - The model bench's fits had no tests, and a factor of two turned the
+       missed P1dB into a pass.
+     - serious
+     - Known-answer tests of fit_small_signal, interstage_load, fit_limits
+       and fit_detectors on block runs made by the model's own equations,
+       and the row model_p1db (the model's P1dB within 1 dB of the
+       transistors').
+     - tests/test_model_blocks.py: each of the five mutations named in the
+       finding fails two or three tests. model_p1db at every corner.
+   * - DR32
+     - The model shipped with placeholder defaults and no fitted card.
+     - serious
+     - One card a corner under model/, written by the model bench and
+       installed by make cards; the .va defaults are the tt card's. The row
+       model_card holds each committed card's S21 within 0.1 dB of the fresh
+       fit from 6 to 16 GHz.
+     - model_card at every corner; a test holds the .va defaults to the tt
+       card.
+   * - DR33
+     - tests/test_faults.py repeated signoff's own fault check.
+     - minor
+     - The test is gone.
+     - Faults check of both configurations.
+   * - DR34
+     - The model's block runs used a hand copy of the level, and the model
+       fault lived on that copy.
+     - serious
+     - benches/model/blocks.spice places the level's own offcore subcircuit,
+       which senses the interstage current in Vinterstage. The fault types
+       Lm wrong in circuits/offcore_values.spice, which both see.
+     - Faults check: lm_value is caught by model_card (2.03 dB at tt in a
+       patched copy of commit 70ad93d, with the values of that commit).
+   * - DR35
+     - Some figures named no run, or another run than the one beside them.
+     - minor
+     - Every figure in the README, datasheet and design notes names the
+       commit of its run, and figures of earlier revisions say so.
+     - Reading the documents at the next review.
+   * - DR36
+     - rsync installed and patch not; make plots left the model plot out;
+       linearity ignored a failed signoff sim; two fits never checked their
+       success; Rollett k repeated scikit-rf.
+     - minor
+     - Each mended: .ci/run installs patch, make plots fails without the
+       model's sweep, linearity stops on a failed run, fit_limit and
+       fit_first_order raise on a failed fit, and k comes from scikit-rf's
+       Network.stability.
+     - .ci/run on a clean clone; tests of each (missing sweep, failed
+       signoff sim, failed fit, known two-ports in both orders).
+   * - DR37
+     - The search that set the off-core parts ran outside the project.
+     - minor
+     - The search bench of signoff/alblna.toml evaluates batches of
+       candidates through $SIGNOFF_HEADER and $SIGNOFF_NETLIST, and make
+       search drives it for a fixed count of rounds.
+     - Record in the design notes: on the drawn core with local supplies,
+       scored at the four corners and both fast-slow crossings, it set the
+       five inductors at a worst margin of +0.100 (noise figure at slow_hot,
+       4.50 dB), after a search over the four corners alone had broken the
+       ripple at the crossings (commit b159d7b).

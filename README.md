@@ -25,11 +25,11 @@ The inductors Lb, Le, Ld1, Lm and Ld2 lie outside the core. Each is a lumped mod
 
 ## Supply and ground leads
 
-The IP assumes a bond wire of 1 nH and 0.5 ohm to vdd and a ground lead of 20 pH and 0.02 ohm to vss, such as several down bonds in parallel. Every RF bench feeds the IP through these leads (benches/leads.spice), so the on-chip decoupling and the shared ground return are exercised. A longer ground lead acts as common emitter inductance for both stages: with 30 pH the ripple at slow_cold rose by about 0.6 dB in a schematic run (design notes).
+The IP assumes a bond wire of 1 nH and 0.5 ohm to vdd and a ground lead of 20 pH and 0.02 ohm to vss, such as several down bonds in parallel. Every RF bench feeds the IP through these leads (benches/leads.spice), so the on-chip decoupling and the shared ground return are exercised. A longer ground lead acts as common emitter inductance for both stages: with 30 pH the ripple at slow_cold rose by about 0.6 dB in a schematic run of an earlier revision, before the core was drawn (design notes).
 
 ## Drawn core
 
-The core holds both gain stages with their reference transistors, the bias block and the detector pair, and is drawn by layout/core.py from the kit's PCells. It measures 352 by 367 um (0.129 mm2). Its extraction sees capacitance only, so the emitter leads and the RF input and output lines are also placed as lumped straps in the level above the core (circuits/alblna_analog.spice), with the sizes that layout/core.py reports. The picture below is drawn by scripts/layout_picture.py (`make layout-picture`) from the GDS of this revision.
+The core holds both gain stages with their reference transistors, the bias block and the detector pair, and is drawn by layout/core.py from the kit's PCells. It measures 389 by 367 um (0.143 mm2). Each stage has its own supply node (vdd1, vdd2) with about 4.7 pF of cap_cmim to its own ground (vss1, vss2) at the stage pair, so the load's RF current returns to the emitter's ground without leaving the stage's corner of the core. Each reference transistor's emitter returns to its own stage's ground by a strap of its own. The extraction sees capacitance only, so every RF-path bar of the core (the RF input and output lines, the emitter strips and leads, and the lines from vdd1, vdd2, vss1 and vss2 to the core's vdd and vss columns) is also placed as a lumped strap in the level above the core (circuits/alblna_analog.spice), with the sizes that layout/core.py measures and reports (build/layout/straps.txt). The kit's antenna deck finds nothing on the core (the antenna row of signoff/core.toml), and every DC wire meets the kit's current density at 105 C (table in the design notes). The picture below is drawn by scripts/layout_picture.py (`make layout-picture`) from the GDS of commit 8f1ceae, which the later commits leave as it is.
 
 ![core layout](doc/core_layout.png)
 
@@ -78,7 +78,8 @@ To set up and pass the tests, as CI does:
 
 Other targets are `make layout` (the core's GDS, build/layout/core.gds, and its strap report), `make bias-sweep` (the bias block from -40 to 105 C at the four corners), `make calibrate` (the test-mode calibration constant at tt on the extracted core, written to benches/testmode_calibration.spice), `make testmode-tolerance` (the test-mode estimate at reltol 1e-4 against 1e-5), `make crossings` (each block's shortest bench at the crossing corners of benches/crossings.toml), `make model` (the behavioural model compiled by OpenVAF into build/model), `make cards` (the model's cards copied from the last `signoff run`, or from a `signoff sim` output folder given as CARDS_RUN), `make linearity` (input P1dB and IIP3 of the fitted model from 6 to 16 GHz at the four corners), `make ctrl` (the controller's self-checking Icarus bench and reset test, which print failures and unknown_outputs) and `make flow` (the controller through the kit's stock OpenROAD flow into build/flow, about a minute on 2 cores, printing its worst slacks and routing violations).
 `make views` runs the sp and noise benches on the extracted core at the four corners, and writes the Touchstone file with test mode off (build/views/alblna_CORNER.s2p) and the noise figure against frequency (build/views/alblna_CORNER_nf.csv) of each corner for your own system simulation.
-`make plots` draws the datasheet plots in doc/plots from those views and from spec/values.csv of a whole `signoff run` (VALUES=path), and leaves out the model's gain plot unless you give its sweep as MODEL_SWEEP=path.
+`make plots` draws the datasheet plots in doc/plots from those views, from spec/values.csv of a whole `signoff run` (VALUES=path) and from the model's power sweep at tt that the same run leaves (MODEL_SWEEP=path), and fails if any of them is missing.
+`make search` retunes the off-core inductors on the extracted core (and can scale Rd1, Rd2 and Rf1 in a copy of the extracted netlist) with the search bench of signoff/alblna.toml, for a fixed count of rounds (SEARCH_ROUNDS), and prints the values ready for circuits/offcore_values.spice (design notes, off-core search).
 Only `make layout` runs in CI as a target. The sign-off runs the scripts behind `make ctrl` and `make flow` as its ctrl and flow benches. The last results of the others are in doc/design_notes.md.
 
 ## Behavioural model
@@ -110,7 +111,18 @@ The model's own defaults are those of the tt card. The row model_card fails CI w
 
 The test word and the mux channels are those of the architecture (bit 7 TEST, bit 6 STEP, bits 5:4 reserved, bit 3 DET, bits 2:0 SEL; channels vss, det_in, det_out, vdd, s1, s2, b1 and dbias). A load edge leaves the shift register as it is, and STEP from channel 0 goes to channel 1, as from channel 7.
 
-The core level has ports beyond the blocks' own, because the off-core inductors connect to it: in1 and emit1 (Lb and Le at stage 1), out1 and in2 (Ld1 and Lm), out2 (Ld2), emit2 (the return of stage 2), and rfin and rfout for the detector taps. The returns of the two stages meet only at the IP's ground, outside the core.
+The core level has ports beyond the blocks' own, because the off-core inductors connect to it. Each off-core part lands on the core's ports as below. vdd1 and vdd2 join the supply, and vss1 and vss2 the ground, at the core's vdd and vss columns on its top edge, through the lines that the core draws.
+
+| Part | From | To |
+|---|---|---|
+| Lb | rfin pad | in1 (left edge) |
+| Le | emit1 | vss1 |
+| Ld1 | vdd1 | out1 |
+| Lm | out1 | in2 |
+| Ld2 | vdd2 | out2 |
+| stage 2's return | emit2 | vss2 |
+
+rfin and rfout also reach the core for the detector taps. The returns of the two stages meet only at the core's vss columns and the IP's ground.
 
 ## Test mode
 
@@ -126,8 +138,8 @@ The tester applies a 10 GHz tone of -25 dBm at rfin with rfout on 50 ohm, and re
 | benches | ngspice decks, one for each row of the specification, the model's block decks (benches/model) and the controller's Icarus benches (benches/ctrl) |
 | model | the behavioural model in Verilog-A for OpenVAF, its card for each corner, its fit, its bench and the card installer |
 | flow | the controller's design configuration and SDC for the kit's stock OpenROAD flow |
-| measure | the measurement code that reads the benches' output |
-| scripts | the controller and flow benches, and the calibration, tolerance, layout picture, linearity, view and datasheet plot scripts |
+| measure | the measurement code that reads the benches' output, the search's scoring and the deck runner that the command benches share |
+| scripts | the controller, flow, antenna and off-core search benches, and the calibration, tolerance, layout picture, linearity, view and datasheet plot scripts |
 | signoff | the configurations, the locked limits and the pending list |
 | tests | measurement tests, their cases and the planted faults |
 | doc | the datasheet and its plots, design notes and the design review |

@@ -23,7 +23,7 @@ rfin -pad-+--Lb--Cin--+--(Q1 b  c)--+--Lm--Cc--+--(Q2 b  c)--+--Cout--+-pad- rfo
      tst_* --> test controller --> det_en, chan0 to chan7
 ```
 
-The drawn core holds both gain stages with their reference transistors, the bias block, the detector pair and the supply decoupling. The inductors, the pads, the test mux and the controller lie outside it.
+The drawn core holds both gain stages with their reference transistors, the bias block, the detector pair and the supply decoupling. Each stage has its own supply node and ground with its own decoupling at the stage pair, so its load current returns to its emitter's ground inside the core. The inductors, the pads, the test mux and the controller lie outside it.
 
 ## Ports and pins
 
@@ -48,13 +48,16 @@ You place these parts around the core. Each inductor is assumed to have a Q of 1
 
 | Part | Value | Connects |
 |---|---|---|
-| Lb | 0.56 nH | rfin pad to the core's input (in1) |
-| Le | 0.111 nH | stage 1 emitter (emit1) to vss |
-| Ld1 | 2.82 nH | vdd to stage 1 collector (out1) |
-| Lm | 0.643 nH | out1 to stage 2 input (in2) |
-| Ld2 | 0.527 nH | vdd to stage 2 collector (out2) |
+| Lb | 0.56 nH | rfin pad to the core's input (in1, left edge) |
+| Le | 0.1028 nH | stage 1 emitter (emit1) to stage 1's ground (vss1) |
+| Ld1 | 2.82 nH | stage 1's supply (vdd1) to its collector (out1) |
+| Lm | 0.7083 nH | out1 to stage 2 input (in2) |
+| Ld2 | 0.6026 nH | stage 2's supply (vdd2) to its collector (out2) |
+| Stage 2 return | short | stage 2 emitter (emit2) to stage 2's ground (vss2) |
 | RF pads | 60 fF | rfin, rfout |
 | Other pads | 150 fF | iref, atest and the test pins |
+
+Every core port named here lies on the core's top edge but in1, beside the stage it serves. The core draws the lines from vdd1, vdd2, vss1 and vss2 to its own vdd and vss columns on the top edge, where the supply and ground bonds land. The values are those of the off-core search on the extracted core at commit 4847fbe.
 
 ## Operating conditions
 
@@ -204,6 +207,6 @@ The plots are drawn by scripts/datasheet_plots.py (`make plots`) from the views 
 
 ## Core layout
 
-The core measures 352 by 367 um (0.129 mm2). It is drawn by layout/core.py from the kit's PCells and passes the kit's DRC and LVS in signoff/core.toml. The signal path runs from the rfin side on the left to the rfout side on the right, each reference transistor sits beside its stage, and the detector pair is mirrored about the core's centre line.
+The core measures 389 by 367 um (0.143 mm2). It is drawn by layout/core.py from the kit's PCells and passes the kit's DRC, LVS and antenna deck in signoff/core.toml. The signal path runs from the rfin side on the left to the rfout side on the right, each reference transistor sits beside its stage, and the detector pair is mirrored about the core's centre line.
 
 ![core layout](core_layout.png)

@@ -99,8 +99,7 @@ KLU was tried first: it solved the same steps in about half the time on a loaded
 
 ## Ld2 fault patch left behind by the retune
 The landing CI run failed in its faults check: the patch for the Ld2 fault still held the value of Ld2 from before the retune, so it no longer applied. With Ld2 typed as 5.27 nH instead of 0.527 nH, the extracted core still meets the s21 row at slow_hot (12.46 dB against 12, `signoff sim` of the sp bench in a patched copy), because Rd2 sets most of the stage 2 load, while the ripple row reads 3.53 dB in the same run.
-Fix: the patch is made again from the present source and aimed at the ripple row. tests/test_faults.py applies every fault patch to the sources as a dry run, so a patch that a later change leaves behind fails pytest before the sign-off runs.
-The test caught the layout fault's patch the same way when the vdd spine's constants moved from layout/core.py to layout/bias.py (applied only with an offset and fuzz); that patch was made again with the same change.
+Fix: the patch is made again from the present source and aimed at the ripple row. A dry run of a patch test then caught the layout fault's patch the same way when the vdd spine's constants moved from layout/core.py to layout/bias.py (applied only with an offset and fuzz), and that patch was made again with the same change. That test has since been removed, because it repeated what signoff's faults check does before it plants a fault. Every patch must be made again after a change to the lines it edits, as the fault patches were after the retune of commit 70ad93d.
 
 ## Leg lines cut when the mirror row narrowed
 The first LVS of the redrawn mirror found both legs split from their base resistors and pins: the Metal2 line at the top of each leg started at the leg's own wire, which used to lie outside the base resistor and the pin and now, with the narrower row, lies inside them.
@@ -126,27 +125,31 @@ Fix: the fits run under numpy's errstate with every warning off, since the optim
 The first clean-clone run of .ci/run with the model bench failed model_agreement at slow_cold: the stage 2 fit had driven the tank's cap c3 to zero, which the model's bounds refuse, so the model's S-parameter run stopped. The same block runs had fitted with a small but non-zero c3 on this machine before. The output network had a cap on both sides of c_out (the tank's c3 and the output pad), and such a network can scale the tank's voltage, so a family of parameter sets gave the same responses and the fit wandered along it. A test on a stage 2 made by the model itself showed the same, with a response exact to 1e-15 and gm2 9% off.
 Fix: the output pad is left to the tank's cap, which makes the stage's parameters unique, every fitted parameter stays within six decades of its start, and the fits' linear algebra runs on one thread so that every run repeats. A `signoff sim` of the model bench at the four corners then fitted c3 between 278 and 350 fF and c_out between 2.67 and 3.73 pF (3.1 pF drawn), and gave the same figures as before to every printed digit (0.29 dB of difference at worst), since the removed freedom did not change the responses.
 
+## Retune on the four corners broke the ripple at the fast-slow crossings
+The first off-core search on the core with local supplies scored the four corners of the specification only (make search with --inductors-only at commit 4847fbe). It raised the worst margin from +0.087 to +0.103 by taking the noise figure at slow_hot from 4.57 to 4.48 dB, and moved Le from 0.111 to 0.1028 nH, Lm from 0.643 to 0.7083 nH and Ld2 from 0.527 to 0.6026 nH (commit 70ad93d). make crossings at commit af43f4e then gave 3.30 dB of ripple at fast_slow_lo and 3.61 dB at fast_slow_hi, where the values before the search gave 2.58 and 2.85 dB (sp bench of benches/crossings.toml on a copy). The wcs rppd corner weakens the damping of Rd1 and Rd2 while the bcs HBT corner raises the gain, as in the earlier crossing failure, and the search had traded the ripple margin, which no scored corner showed, for noise.
+Fix: the search can run the search bench of benches/crossings.toml and holds every row that the specification states at every corner at the crossings named too. The second search scored the four corners and both fast_slow crossings (record below), and its values are the ones committed.
+
 ## Records
 
 ### Bias sweep
-`make bias-sweep` runs the bias block alone, loaded by the stage transistors, from -40 to 105 C. Stage current (mA) and its ratio to 24 times the leg current, from its run of this revision (schematic of the bias block, with Rwidlar at 3.2 kohm). slow_hot and slow_cold differ only in temperature, which the sweep sets, so they share a row. The stage gm at 27 C is 181 mS at tt, 157 mS at slow and 214 mS at fast_cold.
+`make bias-sweep` runs the bias block alone, loaded by the stage transistors, from -40 to 105 C. Stage current (mA) and its ratio to 24 times the leg current, from its run at commit af43f4e (schematic of the bias block, with Rwidlar at 3.2 kohm and the reference emitters on ground). slow_hot and slow_cold differ only in temperature, which the sweep sets, so they share a row. The stage gm at 27 C is 181 mS at tt, 156 mS at slow and 213 mS at fast_cold.
 
 | Process | -40 C | 0 C | 27 C | 65 C | 105 C |
 |---|---|---|---|---|---|
-| tt | 5.68 (1.029) | 6.38 (1.017) | 6.83 (1.010) | 7.43 (1.000) | 8.02 (0.990) |
-| slow | 4.99 (1.000) | 5.60 (0.985) | 5.98 (0.975) | 6.49 (0.960) | 6.97 (0.945) |
-| fast_cold | 6.54 (1.075) | 7.35 (1.066) | 7.87 (1.060) | 8.58 (1.053) | 9.31 (1.048) |
+| tt | 5.66 (1.029) | 6.36 (1.017) | 6.80 (1.010) | 7.40 (1.000) | 8.00 (0.990) |
+| slow | 4.97 (1.000) | 5.58 (0.985) | 5.96 (0.975) | 6.47 (0.960) | 6.95 (0.945) |
+| fast_cold | 6.51 (1.075) | 7.32 (1.066) | 7.84 (1.060) | 8.55 (1.053) | 9.28 (1.048) |
 
 In the amplifier, stage 1 runs a little below these figures, because the lumped Le carries its 10 GHz loss resistance at DC too.
 
 ### Testmode deck time and tolerance
-make testmode-tolerance runs the testmode deck at tt as committed (reltol 1e-4) and in a copy with reltol 1e-5, side by side, on the extracted core. With the present deck (209 ns of tone, xtrtol 7) the estimate was 18.5389 dB at 1e-4 and 18.5208 dB at 1e-5, 0.0181 dB apart against the 0.05 dB that finding DR6 of the design review allows; the 1e-5 run took 20 minutes. The script's first run on the drawn core stopped because its copy of the project lacked the core's GDS; it now copies build/layout too.
+make testmode-tolerance runs the testmode deck at tt as committed (reltol 1e-4) and in a copy with reltol 1e-5, side by side, on the extracted core. At commit af43f4e, the core with local supplies and the off-core values of commit 70ad93d, the estimate was 18.5834 dB at 1e-4 and 18.5874 dB at 1e-5, 0.0040 dB apart against the 0.05 dB that finding DR6 of the design review allows, and the target took 27 minutes 39 seconds with other simulations beside it. On the core of commit e2d2f4c, with the same deck (209 ns of tone, xtrtol 7), the estimate was 18.5389 dB at 1e-4 and 18.5208 dB at 1e-5, 0.0181 dB apart, and the 1e-5 run took 20 minutes. The script's first run on the drawn core stopped because its copy of the project lacked the core's GDS; it now copies build/layout too.
 Earlier figures, from the schematic with the earlier sequence and trtol 1: the deck took 6 minutes 18 seconds at tt; the estimate was 18.3552 dB at 1e-4 and 18.3548 dB at 1e-5 (0.0004 dB apart), and the ratio of the two rises moved by 0.017 dB between reltol 1e-3 and 1e-4.
 
 ### Drawn core
-`make layout` draws the core with layout/core.py from the three block cells (layout/stages.py, layout/bias.py, layout/detector.py) in about 5 s. The core is 352 by 367 um (129,184 um2). In the `signoff run signoff/core.toml` of this revision DRC took 7 s, LVS 2 s and the extraction 2 s on this machine, and the extracted wiring adds 1,515 fF in all. doc/core_layout.png is drawn from the GDS by scripts/layout_picture.py (`make layout-picture`).
+`make layout` draws the core with layout/core.py from the three block cells (layout/stages.py, layout/bias.py, layout/detector.py) in about 5 s. The core is 389 by 367 um (142,763 um2) with the local supplies of each stage. In `signoff run signoff/core.toml` at commit 4847fbe DRC took 19 s, LVS 5 s and the extraction 4 s on this machine, with the off-core search running beside it, and the extracted wiring adds 1,584 fF in all (commit 8f1ceae). doc/core_layout.png is drawn from the GDS by scripts/layout_picture.py (`make layout-picture`).
 
-Total extracted capacitance of each RF node (to vss and to other nets), against the wire load that the schematic estimated before the core was drawn:
+Total extracted capacitance of each RF node (to vss and to other nets) of the core of commit e2d2f4c, before the local supplies were drawn, against the wire load that the schematic estimated before the core was drawn:
 
 | Node | Estimate (fF) | Extracted (fF) | Of which to vss (fF) |
 |---|---|---|---|
@@ -161,7 +164,7 @@ Total extracted capacitance of each RF node (to vss and to other nets), against 
 | emit2 | 0 (was vss) | 41.8 | 11.2 |
 | rfout | 8 | 52.2 | 41.5 |
 
-The collector to emitter coupling of each stage is about 20 fF, and about 23 fF of rfout is the bottom plate of Cout. The table is from the extraction before the last retune, which changed only resistor lengths.
+The collector to emitter coupling of each stage is about 20 fF, and about 23 fF of rfout is the bottom plate of Cout. The table is from an extraction before the retune of that core, which changed only resistor lengths, and was not made again for the present core.
 
 ### Crossings
 `make crossings` runs the shortest bench of each block at the crossing corners of benches/crossings.toml, outside CI. Figures from its run on the extracted core of this revision (sp at test mode off, noise, bias_step, bias_sweep, detector_check and mux_check). slow_fast is ss transistors and HBT with bcs passives at 105 C, fast_slow is ff and bcs HBT with wcs passives at -40 C, lo and hi are 1.08 and 1.32 V, and fast_hot_lo is ff with bcs passives at 1.08 V and 105 C.
@@ -181,14 +184,14 @@ Every binding row that these benches measure is met at every crossing. The stage
 The sp bench gives tap_db, 20 log10 abs(1 + S11) at 10 GHz, of -2.15 dB at tt, -2.45 dB at slow_hot and slow_cold and -1.72 dB at fast_cold on the extracted core of this revision, so the input tap term moves by -0.30 to +0.43 dB around tt, against the 0.4 dB spread that finding DR1 of the design review aims at. With the -25 dBm tone, the testmode bench reads the emitter current of stage 2 1.8% above its quiescent value at slow_hot, 13.7% at slow_cold and 21.8% at fast_cold, and that of stage 1 0.3% to 2.2% above, against the 5% that finding DR3 aims at. The testmode row still holds: the error is 0.96 dB at slow_hot, 0.01 dB at slow_cold and 0.98 dB at fast_cold (testmode runs of this revision, extracted core, with the constant of 16.94 dB applied).
 
 ### Controller flow
-`make flow` takes rtl/test_ctrl.sv through the kit's stock OpenROAD flow (flow/config.mk and flow/constraint.sdc, with the RTL read by Yosys's slang front end) into build/flow, and the flow bench of signoff/alblna.toml runs the same script in its own folder. The SDC gives tst_clk a 20 ns period and a 5% derate, and gives the inputs, tst_rst_n included, and the outputs half a period each, so a setup slack near 9 ns is what a short path leaves. The die is 141.12 by 147.42 um and the core 100.80 by 102.06 um (27 rows), which the platform's power ring needs. It holds 92 cells, 17 of them flip-flops, besides the fill. The figures below are from the run of this revision.
+`make flow` takes rtl/test_ctrl.sv through the kit's stock OpenROAD flow (flow/config.mk and flow/constraint.sdc, with the RTL read by Yosys's slang front end) into build/flow, and the flow bench of signoff/alblna.toml runs the same script in its own folder. The SDC gives tst_clk a 20 ns period and a 5% derate, and gives the inputs, tst_rst_n included, and the outputs half a period each, so a setup slack near 9 ns is what a short path leaves. The die is 141.12 by 147.42 um and the core 100.80 by 102.06 um (27 rows), which the platform's power ring needs. It holds 92 cells, 17 of them flip-flops, besides the fill. The figures below are from `make flow` at commit af43f4e, which gave the same figures as the runs of earlier revisions.
 
 | Corner | Setup slack (ns) | Hold slack (ns) |
 |---|---|---|
 | slow (1.08 V, 125 C) | 9.117 | 0.453 |
 | fast (1.32 V, -40 C) | 9.638 | 0.187 |
 
-The worst setup path runs from channel[0] to the output chan0, and the worst hold path is det_en's own feedback at the fast corner. The detailed router ended with no DRC violation after four iterations, and no net breaks the antenna rule. On 2 cores (NUM_CORES=2), `make flow` and the flow bench under `signoff sim` each took 56 to 59 s of wall clock in four runs, with the same figures every time. Detailed routing took 9 s, the clock tree 5 s and global routing 4 s, and the rest went to the flow's other steps and the GDS merge.
+The worst setup path runs from channel[0] to the output chan0, and the worst hold path is det_en's own feedback at the fast corner. The detailed router ended with no DRC violation after four iterations, and no net breaks the antenna rule. On 2 cores (NUM_CORES=2), `make flow` and the flow bench under `signoff sim` each took 56 to 59 s of wall clock in four runs at commit e2d2f4c, with the same figures every time, and `make flow` took 103 s at commit af43f4e with other simulations running beside it. Detailed routing took 9 s, the clock tree 5 s and global routing 4 s, and the rest went to the flow's other steps and the GDS merge.
 
 ### Behavioural model
 The model bench fits model/alblna.va at each corner from block runs of the extracted core and compares its S21 at 10 GHz with the whole circuit. At commit 5cd3b0e (`signoff sim signoff/alblna.toml model` at the four corners, 2 minutes 27 seconds of wall clock for the four, four at a time) the differences were 0.28 dB at tt, 0.25 dB at slow_hot, 0.29 dB at slow_cold and 0.17 dB at fast_cold, and the stage fits' rms errors were 5.5% to 9.8%. The model's input P1dB at 10 GHz was -21.75, -20.81, -23.80 and -21.65 dBm, against -21.89, -20.68, -23.82 and -22.42 dBm read from the transistors' own power sweep in the same runs. At commit 0d8a842, where the tone amplitudes are taken with measure.tone's spline instead of a second, linear reader, the same command (2 minutes 13 seconds) gave the same differences and the same transistors' P1dB, and the model's P1dB 0.01 dB higher: -21.74, -20.80, -23.79 and -21.64 dBm. The stretch row of -20 dBm is missed at every corner (signoff/pending). Swept from 6 to 16 GHz at tt with the parameters fitted at commit 14bc2be, the model lies 1.43 dB below the transistors at 6 GHz and 1.16 dB below at 16 GHz.
@@ -237,12 +240,14 @@ The search starts from the committed values in circuits/offcore_values.spice, wi
 
 Rd1, Rd2 and Rf1 are scaled by editing their lengths in a copy of the extracted netlist, where each is found by its width and the core port of its stage output. Their parasitic capacitance stays as drawn, so a result that moves them must be drawn again in the core and run through the rows. Give `SEARCH_FLAGS=--inductors-only` to keep them as drawn.
 
+To score the crossings of fast transistors with slow passives too, give `--config benches/crossings.toml` and name their corners in `--corners` (through SEARCH_FLAGS). A row that the specification holds at every corner is then also held at those crossings, while a row stated at named corners stays at them.
+
 | Make variable | Default | Meaning |
 |---|---|---|
 | SEARCH_ROUNDS | 8 | rounds, each one `signoff sim` of the batch |
 | SEARCH_CORNERS | tt slow_hot slow_cold fast_cold | corners scored |
 | SEARCH_JOBS | 4 | corners simulated at once |
-| SEARCH_FLAGS | none | `--inductors-only`, or `--step` for another first step |
+| SEARCH_FLAGS | none | `--inductors-only`, `--step` for another first step, or `--config` with `--corners` for the crossings |
 
 A short trial, `make search SEARCH_ROUNDS=3 SEARCH_CORNERS="slow_hot fast_cold" SEARCH_JOBS=2` at commit 8f8c38b on the extracted core, took 7 minutes 12 seconds with 17 candidates a round. The same command at commit efca998, before the round's combined point and the row table were added, gave the same rounds. Every round moved Rd1 up by one step, and the inductors stayed at their committed values. The worst margin rose from +0.0917 to +0.1347, set both times by the noise figure at slow_hot. Rd1's length went from 1 um to 1.26 um. The figures at the start are those of the signed-off core.
 
@@ -261,7 +266,55 @@ A short trial, `make search SEARCH_ROUNDS=3 SEARCH_CORNERS="slow_hot fast_cold" 
 | stability_delta | slow_hot | 0.7769 | 0.7760 | +0.2231 | +0.2240 |
 | stability_delta | fast_cold | 0.8162 | 0.8171 | +0.1838 | +0.1829 |
 
-The trial shows that the bench and the target work. It is not a retune: it scored two corners only, and its Rd1 was changed in a copy of the extracted netlist, not in the drawn core. The committed values and the core are unchanged.
+The trial shows that the bench and the target work. It is not a retune: it scored two corners only, and its Rd1 was changed in a copy of the extracted netlist, not in the drawn core. It left the committed values and the core as they were.
+
+#### Retune of the core with local supplies
+The off-core parts were set again on the extracted core of commit 4847fbe, the first with local supplies and grounds, whose rows held with the earlier values at a worst margin of +0.087 (noise figure at slow_hot). The first search, `make search SEARCH_FLAGS=--inductors-only` over the four corners, took 8 rounds of 10 or 11 candidates (about 25 minutes with four corners at once) and reached +0.103, but broke the ripple at the fast-slow crossings (the failure above). The second search, at commit b159d7b, started from the first one's values:
+
+    make search SEARCH_JOBS=6 SEARCH_FLAGS="--inductors-only --config benches/crossings.toml --corners tt,slow_hot,slow_cold,fast_cold,fast_slow_lo,fast_slow_hi"
+
+It took 8 rounds of 10 or 11 candidates, about 45 minutes with six corners at once, and raised the worst margin from -0.204 (ripple at fast_slow_hi, 3.61 dB) to +0.100 (noise figure at slow_hot, 4.50 dB). Its values are committed in circuits/offcore_values.spice: Lb 0.5185 nH, Le 0.111 nH, Ld1 2.928 nH, Lm 0.6315 nH and Ld2 0.5166 nH, each rounded to four digits. The rows of the search bench at its start and end, extracted core:
+
+| Row | Corner | Start | End | Start margin | End margin |
+|---|---|---|---|---|---|
+| s21 | tt | 16.18 | 15.75 | +0.3484 | +0.3124 |
+| s21 | slow_hot | 13.39 | 13.36 | +0.1158 | +0.1134 |
+| s21 | slow_cold | 15.45 | 15.55 | +0.2872 | +0.2957 |
+| s21 | fast_cold | 18.62 | 17.93 | +0.5521 | +0.4940 |
+| s21 | fast_slow_lo | 17.86 | 17.92 | +0.4883 | +0.4932 |
+| s21 | fast_slow_hi | 18.23 | 18.31 | +0.5194 | +0.5258 |
+| ripple | tt | 1.975 | 1.653 | +0.3416 | +0.4491 |
+| ripple | slow_hot | 2.321 | 1.671 | +0.2264 | +0.4431 |
+| ripple | slow_cold | 2.639 | 1.801 | +0.1203 | +0.3998 |
+| ripple | fast_cold | 1.633 | 1.504 | +0.4556 | +0.4986 |
+| ripple | fast_slow_lo | 3.305 | 2.429 | -0.1016 | +0.1904 |
+| ripple | fast_slow_hi | 3.612 | 2.699 | -0.2040 | +0.1002 |
+| s11 | tt | -8.308 | -8.298 | +0.1868 | +0.1854 |
+| s11 | slow_hot | -7.739 | -7.711 | +0.1055 | +0.1015 |
+| s11 | slow_cold | -7.729 | -7.804 | +0.1041 | +0.1149 |
+| s11 | fast_cold | -9.221 | -9.177 | +0.3173 | +0.3110 |
+| s11 | fast_slow_lo | -7.871 | -7.968 | +0.1245 | +0.1383 |
+| s11 | fast_slow_hi | -8.054 | -8.158 | +0.1506 | +0.1654 |
+| nf | tt | 3.147 | 3.184 | +0.3705 | +0.3632 |
+| nf | slow_hot | 4.483 | 4.5 | +0.1033 | +0.1000 |
+| nf | slow_cold | 2.742 | 2.774 | +0.4516 | +0.4453 |
+| nf | fast_cold | 2.137 | 2.179 | +0.5727 | +0.5642 |
+| nf | fast_slow_lo | 2.178 | 2.202 | +0.5644 | +0.5595 |
+| nf | fast_slow_hi | 2.13 | 2.153 | +0.5741 | +0.5694 |
+| stability_k | tt | 2.194 | 2.189 | +1.1945 | +1.1889 |
+| stability_k | slow_hot | 2.334 | 2.558 | +1.3337 | +1.5581 |
+| stability_k | slow_cold | 2.089 | 2.041 | +1.0894 | +1.0409 |
+| stability_k | fast_cold | 1.653 | 1.666 | +0.6531 | +0.6658 |
+| stability_k | fast_slow_lo | 1.424 | 1.384 | +0.4245 | +0.3839 |
+| stability_k | fast_slow_hi | 1.29 | 1.253 | +0.2904 | +0.2530 |
+| stability_delta | tt | 0.7896 | 0.7913 | +0.2104 | +0.2087 |
+| stability_delta | slow_hot | 0.7672 | 0.7703 | +0.2328 | +0.2297 |
+| stability_delta | slow_cold | 0.799 | 0.8006 | +0.2010 | +0.1994 |
+| stability_delta | fast_cold | 0.8109 | 0.8118 | +0.1891 | +0.1882 |
+| stability_delta | fast_slow_lo | 0.7891 | 0.7904 | +0.2109 | +0.2096 |
+| stability_delta | fast_slow_hi | 0.7853 | 0.7864 | +0.2147 | +0.2136 |
+
+The noise figure at slow_hot sets the worst margin, and S11 at slow_hot (+0.10) and the ripple at fast_slow_hi (+0.10) stand next to it. The search moved no core resistor; raising the margin to 15% needs a change in the core, which the search can try by scaling Rd1, Rd2 and Rf1 (the trial above lowered the noise figure with a longer Rd1).
 
 ## Model cards and their checks
 
@@ -344,7 +397,14 @@ Rows judged as in the sp bench, extracted core, test mode off and on, commit 8f1
 | Straps doubled | slow_cold | 2.089 | 2.087 | 2.11 | 2.11 |
 | Straps doubled | fast_cold | 1.710 | 1.709 | 1.49 | 1.50 |
 
-Without the local caps the loads return through vdd and the bias block's caps, and k falls below 1 at both corners.
+Without the local caps the loads return through vdd and the bias block's caps, and k falls below 1 at both corners. The same runs with the off-core values of the retune (commit 365d7d6), the design and a copy with the four straps doubled:
+
+| Case | Corner | k, off | k, on | Ripple, off (dB) | Ripple, on (dB) |
+|---|---|---|---|---|---|
+| Design | slow_cold | 2.042 | 2.040 | 1.80 | 1.80 |
+| Design | fast_cold | 1.667 | 1.665 | 1.50 | 1.52 |
+| Straps doubled | slow_cold | 2.039 | 2.038 | 1.96 | 1.96 |
+| Straps doubled | fast_cold | 1.667 | 1.665 | 1.54 | 1.55 |
 
 ### Rows on the extracted core at commit 8f1ceae
 The off-core parts are those of the earlier retune, not tuned again for this core. Only these runs were made: the sp bench at slow_cold and fast_cold, the noise bench at slow_hot, and `signoff run signoff/core.toml`.
