@@ -1,11 +1,11 @@
 * Off-core part values
 
 * inductors
-.param lb_henry=0.5185n $ with Le, resonates the input near 10 GHz
-.param le_henry=0.111n $ sets the input's real part with its strap and the ground lead
-.param ld1_henry=2.928n $ stage 1 load, low in the band
+.param lb_henry=0.56n $ with Le, resonates the input near 10 GHz
+.param le_henry=0.08812n $ sets the input's real part with its strap and the ground lead
+.param ld1_henry=4.302n $ stage 1 load, low in the band
 .param lm_henry=0.6315n $ absorbs the interstage capacitance
-.param ld2_henry=0.5166n $ stage 2 load, high in the band
+.param ld2_henry=0.5579n $ stage 2 load, high in the band
 
 * pads
 .param pad_rf=60f pad_other=150f
