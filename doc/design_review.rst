@@ -232,10 +232,10 @@ where the row says so, in the runs named, and each run is repeated by
        supply ends of Ld1 and Ld2 land there, and the lines to the core's
        vdd and vss columns are reported by layout/core.py and placed as
        straps in the level.
-     - Rows at every corner with the straps. sp runs at commit 365d7d6:
-       with every supply and ground strap doubled, k 2.04 and 1.67 and
-       ripple 1.96 and 1.55 dB at slow_cold and fast_cold, against 2.04 and
-       1.67 and 1.80 and 1.52 dB as designed. A copy without the local caps
+     - Rows at every corner with the straps. sp runs at commit cab3cef:
+       with every supply and ground strap doubled, k 1.89 and 1.47 and
+       ripple 1.96 and 1.25 dB at slow_cold and fast_cold, against 1.89 and
+       1.47 and 1.82 and 1.19 dB as designed. A copy without the local caps
        at commit 8f1ceae gave k 0.63 and 0.40 (design notes).
    * - DR24
      - The emitter returns had no ground port near them, and both reference
@@ -353,7 +353,8 @@ where the row says so, in the runs named, and each run is repeated by
        candidates through $SIGNOFF_HEADER and $SIGNOFF_NETLIST, and make
        search drives it for a fixed count of rounds.
      - Record in the design notes: on the drawn core with local supplies,
-       scored at the four corners and both fast-slow crossings, it set the
-       five inductors at a worst margin of +0.100 (noise figure at slow_hot,
-       4.50 dB), after a search over the four corners alone had broken the
-       ripple at the crossings (commit b159d7b).
+       scored at the four corners and the four crossings of transistors
+       against passives, it set the five inductors at a worst margin of
+       +0.060 (S21 at slow_fast_lo, 12.71 dB), +0.085 over the four corners
+       (commit 1359d1d). Two earlier searches over fewer corners had each
+       broken a crossing.

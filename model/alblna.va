@@ -14,44 +14,44 @@ module alblna(rfin, rfout, det_in, det_out);
     // The defaults are the tt card's values, which make cards writes here.
 
     // input network
-    parameter real c_pad_in = 1.6664658e-13 from [0:inf);
-    parameter real l_in = 5.3105497e-10 from (0:inf);
-    parameter real r_in = 25.386998 from (0:inf);
-    parameter real c_in = 5.6654977e-13 from (0:inf);
+    parameter real c_pad_in = 1.5503751e-13 from [0:inf);
+    parameter real l_in = 5.6252051e-10 from (0:inf);
+    parameter real r_in = 21.42981 from (0:inf);
+    parameter real c_in = 5.6545347e-13 from (0:inf);
 
     // stage 1
-    parameter real gm1 = 0.17966345 from [0:inf);
-    parameter real vlim1 = 0.080166763 from (0:inf);
-    parameter real g1 = 0.032291713 from [0:inf);
-    parameter real c1 = 1.4592586e-13 from (0:inf);
-    parameter real l1 = 2.8150453e-09 from (0:inf);
-    parameter real r1 = 22.415151 from [0:inf);
-    parameter real r_f1 = 814.25927 from (0:inf);
+    parameter real gm1 = 0.18640673 from [0:inf);
+    parameter real vlim1 = 0.080273872 from (0:inf);
+    parameter real g1 = 0.033914845 from [0:inf);
+    parameter real c1 = 1.6008403e-13 from (0:inf);
+    parameter real l1 = 4.301991e-09 from (0:inf);
+    parameter real r1 = 0.074103274 from [0:inf);
+    parameter real r_f1 = 776.42314 from (0:inf);
 
     // interstage and stage 2 input
-    parameter real l_m = 6.1919256e-10 from (0:inf);
-    parameter real r_m = 3.3475921 from (0:inf);
-    parameter real l2 = 5.5721855e-17 from [0:inf);
-    parameter real r2 = 7.7106203 from (0:inf);
-    parameter real c2 = 1.0406728e-13 from (0:inf);
-    parameter real c_f2 = 1.2793981e-14 from [0:inf);
+    parameter real l_m = 6.1931033e-10 from (0:inf);
+    parameter real r_m = 3.3601199 from (0:inf);
+    parameter real l2 = 4.4983711e-17 from [0:inf);
+    parameter real r2 = 7.9523242 from (0:inf);
+    parameter real c2 = 1.0528736e-13 from (0:inf);
+    parameter real c_f2 = 1.2471875e-14 from [0:inf);
 
     // stage 2
-    parameter real gm2 = 0.091552504 from [0:inf);
-    parameter real vlim2 = 0.22724155 from (0:inf);
-    parameter real g3 = 0.032437491 from [0:inf);
-    parameter real c3 = 2.704011e-13 from (0:inf);
-    parameter real l3 = 4.3235675e-10 from (0:inf);
-    parameter real r3 = 4.4639726 from [0:inf);
-    parameter real c_out = 6.1351614e-12 from (0:inf);
+    parameter real gm2 = 0.091948602 from [0:inf);
+    parameter real vlim2 = 0.22926042 from (0:inf);
+    parameter real g3 = 0.032403318 from [0:inf);
+    parameter real c3 = 2.6507002e-13 from (0:inf);
+    parameter real l3 = 4.6402687e-10 from (0:inf);
+    parameter real r3 = 5.0825742 from [0:inf);
+    parameter real c_out = 6.4619147e-12 from (0:inf);
 
     // detectors
-    parameter real k_in = 4.9173876 from [0:inf);
-    parameter real k_out = 0.08194456 from [0:inf);
-    parameter real tau_in = 2.0938483e-09 from (0:inf);
-    parameter real tau_out = 1.7747049e-09 from (0:inf);
-    parameter real v0_in = 0.42347832;
-    parameter real v0_out = 0.42347832;
+    parameter real k_in = 4.5700021 from [0:inf);
+    parameter real k_out = 0.082986231 from [0:inf);
+    parameter real tau_in = 2.3855845e-09 from (0:inf);
+    parameter real tau_out = 1.7312536e-09 from (0:inf);
+    parameter real v0_in = 0.4234459;
+    parameter real v0_out = 0.4234459;
 
     analog begin
         // input: pad, then a series L, R and the base-emitter C

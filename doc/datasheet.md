@@ -49,15 +49,15 @@ You place these parts around the core. Each inductor is assumed to have a Q of 1
 | Part | Value | Connects |
 |---|---|---|
 | Lb | 0.56 nH | rfin pad to the core's input (in1, left edge) |
-| Le | 0.1028 nH | stage 1 emitter (emit1) to stage 1's ground (vss1) |
-| Ld1 | 2.82 nH | stage 1's supply (vdd1) to its collector (out1) |
-| Lm | 0.7083 nH | out1 to stage 2 input (in2) |
-| Ld2 | 0.6026 nH | stage 2's supply (vdd2) to its collector (out2) |
+| Le | 0.08812 nH | stage 1 emitter (emit1) to stage 1's ground (vss1) |
+| Ld1 | 4.302 nH | stage 1's supply (vdd1) to its collector (out1) |
+| Lm | 0.6315 nH | out1 to stage 2 input (in2) |
+| Ld2 | 0.5579 nH | stage 2's supply (vdd2) to its collector (out2) |
 | Stage 2 return | short | stage 2 emitter (emit2) to stage 2's ground (vss2) |
 | RF pads | 60 fF | rfin, rfout |
 | Other pads | 150 fF | iref, atest and the test pins |
 
-Every core port named here lies on the core's top edge but in1, beside the stage it serves. The core draws the lines from vdd1, vdd2, vss1 and vss2 to its own vdd and vss columns on the top edge, where the supply and ground bonds land. The values are those of the off-core search on the extracted core at commit 4847fbe.
+Every core port named here lies on the core's top edge but in1, beside the stage it serves. The core draws the lines from vdd1, vdd2, vss1 and vss2 to its own vdd and vss columns on the top edge, where the supply and ground bonds land. The values come from the off-core search on the extracted core at the four corners and the four crossings of transistors against passives (design notes, off-core search).
 
 ## Operating conditions
 

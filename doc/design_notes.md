@@ -125,9 +125,10 @@ Fix: the fits run under numpy's errstate with every warning off, since the optim
 The first clean-clone run of .ci/run with the model bench failed model_agreement at slow_cold: the stage 2 fit had driven the tank's cap c3 to zero, which the model's bounds refuse, so the model's S-parameter run stopped. The same block runs had fitted with a small but non-zero c3 on this machine before. The output network had a cap on both sides of c_out (the tank's c3 and the output pad), and such a network can scale the tank's voltage, so a family of parameter sets gave the same responses and the fit wandered along it. A test on a stage 2 made by the model itself showed the same, with a response exact to 1e-15 and gm2 9% off.
 Fix: the output pad is left to the tank's cap, which makes the stage's parameters unique, every fitted parameter stays within six decades of its start, and the fits' linear algebra runs on one thread so that every run repeats. A `signoff sim` of the model bench at the four corners then fitted c3 between 278 and 350 fF and c_out between 2.67 and 3.73 pF (3.1 pF drawn), and gave the same figures as before to every printed digit (0.29 dB of difference at worst), since the removed freedom did not change the responses.
 
-## Retune on the four corners broke the ripple at the fast-slow crossings
+## Retunes that broke a crossing
 The first off-core search on the core with local supplies scored the four corners of the specification only (make search with --inductors-only at commit 4847fbe). It raised the worst margin from +0.087 to +0.103 by taking the noise figure at slow_hot from 4.57 to 4.48 dB, and moved Le from 0.111 to 0.1028 nH, Lm from 0.643 to 0.7083 nH and Ld2 from 0.527 to 0.6026 nH (commit 70ad93d). make crossings at commit af43f4e then gave 3.30 dB of ripple at fast_slow_lo and 3.61 dB at fast_slow_hi, where the values before the search gave 2.58 and 2.85 dB (sp bench of benches/crossings.toml on a copy). The wcs rppd corner weakens the damping of Rd1 and Rd2 while the bcs HBT corner raises the gain, as in the earlier crossing failure, and the search had traded the ripple margin, which no scored corner showed, for noise.
-Fix: the search can run the search bench of benches/crossings.toml and holds every row that the specification states at every corner at the crossings named too. The second search scored the four corners and both fast_slow crossings (record below), and its values are the ones committed.
+A second search added both fast_slow crossings (commit 365d7d6). make crossings at commit 4d32144 then gave S21 of 11.83 dB at slow_fast_lo, where ss transistors meet bcs passives at 1.08 V and 105 C, so the gain that the second search had given up at the top of the band was missing at that crossing.
+Fix: the search can run the search bench of benches/crossings.toml and holds every row that the specification states at every corner at the crossings named too. The third search scored the four corners and the four crossings of transistors against passives (record below), and its values are the ones committed.
 
 ## Records
 
@@ -144,6 +145,7 @@ In the amplifier, stage 1 runs a little below these figures, because the lumped 
 
 ### Testmode deck time and tolerance
 make testmode-tolerance runs the testmode deck at tt as committed (reltol 1e-4) and in a copy with reltol 1e-5, side by side, on the extracted core. At commit af43f4e, the core with local supplies and the off-core values of commit 70ad93d, the estimate was 18.5834 dB at 1e-4 and 18.5874 dB at 1e-5, 0.0040 dB apart against the 0.05 dB that finding DR6 of the design review allows, and the target took 27 minutes 39 seconds with other simulations beside it. On the core of commit e2d2f4c, with the same deck (209 ns of tone, xtrtol 7), the estimate was 18.5389 dB at 1e-4 and 18.5208 dB at 1e-5, 0.0181 dB apart, and the 1e-5 run took 20 minutes. The script's first run on the drawn core stopped because its copy of the project lacked the core's GDS; it now copies build/layout too.
+The local supplies cost the deck time. The same testmode deck at slow_hot, run by hand from the run folders of `signoff sim` with the time points written out, kept 53,939 time points in 612 s on the core of commit 70ad93d and 47,959 in 547 s on the core of commit e2d2f4c, two runs side by side. The cost of a point is the same, and the extra points fall in the windows where the tone is on, about 240 a nanosecond against 210. Run to 450 ns, the deck took 310 s with the det_en antenna diode taken out of the extracted netlist and 253 s with it, so the diode does not cost the time.
 Earlier figures, from the schematic with the earlier sequence and trtol 1: the deck took 6 minutes 18 seconds at tt; the estimate was 18.3552 dB at 1e-4 and 18.3548 dB at 1e-5 (0.0004 dB apart), and the ratio of the two rises moved by 0.017 dB between reltol 1e-3 and 1e-4.
 
 ### Drawn core
@@ -197,34 +199,34 @@ The worst setup path runs from channel[0] to the output chan0, and the worst hol
 The model bench fits model/alblna.va at each corner from block runs of the extracted core and compares its S21 at 10 GHz with the whole circuit. At commit 5cd3b0e (`signoff sim signoff/alblna.toml model` at the four corners, 2 minutes 27 seconds of wall clock for the four, four at a time) the differences were 0.28 dB at tt, 0.25 dB at slow_hot, 0.29 dB at slow_cold and 0.17 dB at fast_cold, and the stage fits' rms errors were 5.5% to 9.8%. The model's input P1dB at 10 GHz was -21.75, -20.81, -23.80 and -21.65 dBm, against -21.89, -20.68, -23.82 and -22.42 dBm read from the transistors' own power sweep in the same runs. At commit 0d8a842, where the tone amplitudes are taken with measure.tone's spline instead of a second, linear reader, the same command (2 minutes 13 seconds) gave the same differences and the same transistors' P1dB, and the model's P1dB 0.01 dB higher: -21.74, -20.80, -23.79 and -21.64 dBm. The stretch row of -20 dBm is missed at every corner (signoff/pending). Swept from 6 to 16 GHz at tt with the parameters fitted at commit 14bc2be, the model lies 1.43 dB below the transistors at 6 GHz and 1.16 dB below at 16 GHz.
 
 ### Linearity
-`make linearity` at commit 14bc2be, whose model still had the output pad as its own parameter (the responses are the same), ran the model bench at the four corners and swept each corner's fitted model for input P1dB (one tone, -40 to 0 dBm) and IIP3 (two tones 100 MHz apart at -35 dBm each, from the lower third-order product). It took 3 minutes 27 seconds. The figures are the model's, not the transistors'.
+`make linearity` at commit 4d32144 ran the model bench at the four corners and swept each corner's fitted model for input P1dB (one tone, -40 to 0 dBm) and IIP3 (two tones 100 MHz apart at -35 dBm each, from the lower third-order product). It took 4 minutes 58 seconds with other simulations beside it. The figures are the model's, not the transistors'.
 
 | Corner | Frequency (GHz) | Small-signal gain (dB) | Input P1dB (dBm) | IIP3 (dBm) |
 |---|---|---|---|---|
-| tt | 6 | 14.68 | -20.8 | -11.8 |
-| tt | 8 | 17.12 | -21.3 | -12.3 |
-| tt | 10 | 18.78 | -21.7 | -12.8 |
-| tt | 12 | 19.38 | -21.5 | -12.6 |
-| tt | 14 | 18.54 | -19.8 | -11.1 |
-| tt | 16 | 16.29 | -16.9 | -8.1 |
-| slow_hot | 6 | 13.22 | -20.7 | -11.6 |
-| slow_hot | 8 | 15.21 | -20.9 | -11.8 |
-| slow_hot | 10 | 16.28 | -20.8 | -11.9 |
-| slow_hot | 12 | 16.36 | -20.1 | -11.2 |
-| slow_hot | 14 | 15.32 | -18.5 | -9.6 |
-| slow_hot | 16 | 13.21 | -15.9 | -7.0 |
-| slow_cold | 6 | 15.12 | -23.3 | -14.2 |
-| slow_cold | 8 | 17.44 | -23.6 | -14.6 |
-| slow_cold | 10 | 18.82 | -23.8 | -14.8 |
-| slow_cold | 12 | 18.95 | -23.0 | -14.2 |
-| slow_cold | 14 | 17.61 | -21.0 | -12.2 |
-| slow_cold | 16 | 15.05 | -17.9 | -9.1 |
-| fast_cold | 6 | 15.98 | -20.2 | -11.2 |
-| fast_cold | 8 | 18.67 | -20.9 | -11.9 |
-| fast_cold | 10 | 20.83 | -21.7 | -12.7 |
-| fast_cold | 12 | 22.12 | -21.9 | -13.0 |
-| fast_cold | 14 | 21.77 | -20.5 | -11.8 |
-| fast_cold | 16 | 19.61 | -17.4 | -8.7 |
+| tt | 6 | 15.35 | -21.0 | -12.0 |
+| tt | 8 | 16.74 | -20.8 | -11.8 |
+| tt | 10 | 17.49 | -20.6 | -11.5 |
+| tt | 12 | 17.77 | -20.2 | -11.2 |
+| tt | 14 | 17.50 | -19.5 | -10.5 |
+| tt | 16 | 16.48 | -18.1 | -9.1 |
+| slow_hot | 6 | 13.31 | -20.3 | -11.3 |
+| slow_hot | 8 | 14.62 | -20.0 | -11.0 |
+| slow_hot | 10 | 15.27 | -19.7 | -10.7 |
+| slow_hot | 12 | 15.41 | -19.2 | -10.2 |
+| slow_hot | 14 | 14.96 | -18.4 | -9.4 |
+| slow_hot | 16 | 13.69 | -16.9 | -7.8 |
+| slow_cold | 6 | 15.67 | -23.3 | -14.3 |
+| slow_cold | 8 | 16.92 | -23.0 | -13.9 |
+| slow_cold | 10 | 17.54 | -22.6 | -13.6 |
+| slow_cold | 12 | 17.66 | -22.1 | -13.1 |
+| slow_cold | 14 | 17.21 | -21.2 | -12.3 |
+| slow_cold | 16 | 15.99 | -19.7 | -10.7 |
+| fast_cold | 6 | 17.27 | -21.1 | -12.0 |
+| fast_cold | 8 | 18.57 | -20.8 | -11.8 |
+| fast_cold | 10 | 19.36 | -20.6 | -11.6 |
+| fast_cold | 12 | 19.81 | -20.4 | -11.5 |
+| fast_cold | 14 | 19.84 | -19.9 | -11.0 |
+| fast_cold | 16 | 19.13 | -18.6 | -9.8 |
 
 IIP3 lies about 9 dB above P1dB at every point, as a tanh stage gives. P1dB rises towards 16 GHz, where less gain lies ahead of stage 2, which compresses first.
 
@@ -269,52 +271,72 @@ A short trial, `make search SEARCH_ROUNDS=3 SEARCH_CORNERS="slow_hot fast_cold" 
 The trial shows that the bench and the target work. It is not a retune: it scored two corners only, and its Rd1 was changed in a copy of the extracted netlist, not in the drawn core. It left the committed values and the core as they were.
 
 #### Retune of the core with local supplies
-The off-core parts were set again on the extracted core of commit 4847fbe, the first with local supplies and grounds, whose rows held with the earlier values at a worst margin of +0.087 (noise figure at slow_hot). The first search, `make search SEARCH_FLAGS=--inductors-only` over the four corners, took 8 rounds of 10 or 11 candidates (about 25 minutes with four corners at once) and reached +0.103, but broke the ripple at the fast-slow crossings (the failure above). The second search, at commit b159d7b, started from the first one's values:
+The off-core parts were set again on the extracted core of commit 4847fbe, the first with local supplies and grounds, whose rows held with the earlier values at a worst margin of +0.087 (noise figure at slow_hot). Three searches ran, each of 8 rounds of 10 or 11 candidates, each starting from the values of the one before:
 
-    make search SEARCH_JOBS=6 SEARCH_FLAGS="--inductors-only --config benches/crossings.toml --corners tt,slow_hot,slow_cold,fast_cold,fast_slow_lo,fast_slow_hi"
+| Search | Commit | Corners scored | Time | Worst margin, start to end | Result |
+|---|---|---|---|---|---|
+| first | 4847fbe | the four corners | about 25 minutes | +0.087 to +0.103 | broke the ripple at fast_slow_lo and fast_slow_hi |
+| second | b159d7b | the four corners, fast_slow_lo and fast_slow_hi | about 45 minutes | -0.204 to +0.100 | S21 of 11.83 dB at slow_fast_lo |
+| third | 1359d1d | the four corners and the four crossings | about 40 minutes | -0.014 to +0.060 | committed (commit cab3cef) |
 
-It took 8 rounds of 10 or 11 candidates, about 45 minutes with six corners at once, and raised the worst margin from -0.204 (ripple at fast_slow_hi, 3.61 dB) to +0.100 (noise figure at slow_hot, 4.50 dB). Its values are committed in circuits/offcore_values.spice: Lb 0.5185 nH, Le 0.111 nH, Ld1 2.928 nH, Lm 0.6315 nH and Ld2 0.5166 nH, each rounded to four digits. The rows of the search bench at its start and end, extracted core:
+The third search ran as
+
+    make search SEARCH_JOBS=8 SEARCH_FLAGS="--inductors-only --config benches/crossings.toml --corners tt,slow_hot,slow_cold,fast_cold,slow_fast_lo,slow_fast_hi,fast_slow_lo,fast_slow_hi"
+
+and its values are committed in circuits/offcore_values.spice: Lb 0.56 nH, Le 0.08812 nH, Ld1 4.302 nH, Lm 0.6315 nH and Ld2 0.5579 nH, each rounded to four digits. The rows of the search bench at its start and end, extracted core:
 
 | Row | Corner | Start | End | Start margin | End margin |
 |---|---|---|---|---|---|
-| s21 | tt | 16.18 | 15.75 | +0.3484 | +0.3124 |
-| s21 | slow_hot | 13.39 | 13.36 | +0.1158 | +0.1134 |
-| s21 | slow_cold | 15.45 | 15.55 | +0.2872 | +0.2957 |
-| s21 | fast_cold | 18.62 | 17.93 | +0.5521 | +0.4940 |
-| s21 | fast_slow_lo | 17.86 | 17.92 | +0.4883 | +0.4932 |
-| s21 | fast_slow_hi | 18.23 | 18.31 | +0.5194 | +0.5258 |
-| ripple | tt | 1.975 | 1.653 | +0.3416 | +0.4491 |
-| ripple | slow_hot | 2.321 | 1.671 | +0.2264 | +0.4431 |
-| ripple | slow_cold | 2.639 | 1.801 | +0.1203 | +0.3998 |
-| ripple | fast_cold | 1.633 | 1.504 | +0.4556 | +0.4986 |
-| ripple | fast_slow_lo | 3.305 | 2.429 | -0.1016 | +0.1904 |
-| ripple | fast_slow_hi | 3.612 | 2.699 | -0.2040 | +0.1002 |
-| s11 | tt | -8.308 | -8.298 | +0.1868 | +0.1854 |
-| s11 | slow_hot | -7.739 | -7.711 | +0.1055 | +0.1015 |
-| s11 | slow_cold | -7.729 | -7.804 | +0.1041 | +0.1149 |
-| s11 | fast_cold | -9.221 | -9.177 | +0.3173 | +0.3110 |
-| s11 | fast_slow_lo | -7.871 | -7.968 | +0.1245 | +0.1383 |
-| s11 | fast_slow_hi | -8.054 | -8.158 | +0.1506 | +0.1654 |
-| nf | tt | 3.147 | 3.184 | +0.3705 | +0.3632 |
-| nf | slow_hot | 4.483 | 4.5 | +0.1033 | +0.1000 |
-| nf | slow_cold | 2.742 | 2.774 | +0.4516 | +0.4453 |
-| nf | fast_cold | 2.137 | 2.179 | +0.5727 | +0.5642 |
-| nf | fast_slow_lo | 2.178 | 2.202 | +0.5644 | +0.5595 |
-| nf | fast_slow_hi | 2.13 | 2.153 | +0.5741 | +0.5694 |
-| stability_k | tt | 2.194 | 2.189 | +1.1945 | +1.1889 |
-| stability_k | slow_hot | 2.334 | 2.558 | +1.3337 | +1.5581 |
-| stability_k | slow_cold | 2.089 | 2.041 | +1.0894 | +1.0409 |
-| stability_k | fast_cold | 1.653 | 1.666 | +0.6531 | +0.6658 |
-| stability_k | fast_slow_lo | 1.424 | 1.384 | +0.4245 | +0.3839 |
-| stability_k | fast_slow_hi | 1.29 | 1.253 | +0.2904 | +0.2530 |
-| stability_delta | tt | 0.7896 | 0.7913 | +0.2104 | +0.2087 |
-| stability_delta | slow_hot | 0.7672 | 0.7703 | +0.2328 | +0.2297 |
-| stability_delta | slow_cold | 0.799 | 0.8006 | +0.2010 | +0.1994 |
-| stability_delta | fast_cold | 0.8109 | 0.8118 | +0.1891 | +0.1882 |
-| stability_delta | fast_slow_lo | 0.7891 | 0.7904 | +0.2109 | +0.2096 |
-| stability_delta | fast_slow_hi | 0.7853 | 0.7864 | +0.2147 | +0.2136 |
+| s21 | tt | 15.75 | 16.57 | +0.3124 | +0.3810 |
+| s21 | slow_hot | 13.36 | 13.84 | +0.1133 | +0.1536 |
+| s21 | slow_cold | 15.55 | 15.95 | +0.2957 | +0.3294 |
+| s21 | fast_cold | 17.93 | 18.93 | +0.4940 | +0.5777 |
+| s21 | slow_fast_lo | 11.83 | 12.71 | -0.0142 | +0.0595 |
+| s21 | slow_fast_hi | 12.23 | 13.13 | +0.0196 | +0.0944 |
+| s21 | fast_slow_lo | 17.92 | 18.4 | +0.4932 | +0.5336 |
+| s21 | fast_slow_hi | 18.31 | 18.82 | +0.5259 | +0.5684 |
+| ripple | tt | 1.653 | 1.345 | +0.4490 | +0.5515 |
+| ripple | slow_hot | 1.671 | 1.553 | +0.4430 | +0.4822 |
+| ripple | slow_cold | 1.8 | 1.817 | +0.3998 | +0.3942 |
+| ripple | fast_cold | 1.505 | 1.175 | +0.4984 | +0.6083 |
+| ripple | slow_fast_lo | 1.837 | 1.379 | +0.3877 | +0.5402 |
+| ripple | slow_fast_hi | 1.818 | 1.369 | +0.3940 | +0.5436 |
+| ripple | fast_slow_lo | 2.429 | 2.505 | +0.1905 | +0.1649 |
+| ripple | fast_slow_hi | 2.699 | 2.781 | +0.1003 | +0.0729 |
+| s11 | tt | -8.297 | -8.185 | +0.1852 | +0.1693 |
+| s11 | slow_hot | -7.71 | -7.624 | +0.1014 | +0.0891 |
+| s11 | slow_cold | -7.803 | -7.597 | +0.1147 | +0.0853 |
+| s11 | fast_cold | -9.176 | -9.112 | +0.3108 | +0.3016 |
+| s11 | slow_fast_lo | -8.352 | -8.299 | +0.1932 | +0.1856 |
+| s11 | slow_fast_hi | -8.462 | -8.409 | +0.2089 | +0.2012 |
+| s11 | fast_slow_lo | -7.967 | -7.791 | +0.1381 | +0.1130 |
+| s11 | fast_slow_hi | -8.157 | -7.969 | +0.1652 | +0.1385 |
+| nf | tt | 3.184 | 3.098 | +0.3633 | +0.3804 |
+| nf | slow_hot | 4.5 | 4.451 | +0.1000 | +0.1097 |
+| nf | slow_cold | 2.774 | 2.723 | +0.4453 | +0.4554 |
+| nf | fast_cold | 2.179 | 2.081 | +0.5642 | +0.5838 |
+| nf | slow_fast_lo | 4.568 | 4.472 | +0.0865 | +0.1055 |
+| nf | slow_fast_hi | 4.518 | 4.421 | +0.0964 | +0.1158 |
+| nf | fast_slow_lo | 2.202 | 2.131 | +0.5596 | +0.5737 |
+| nf | fast_slow_hi | 2.153 | 2.083 | +0.5694 | +0.5835 |
+| stability_k | tt | 2.188 | 1.993 | +1.1884 | +0.9930 |
+| stability_k | slow_hot | 2.558 | 2.174 | +1.5580 | +1.1743 |
+| stability_k | slow_cold | 2.04 | 1.89 | +1.0404 | +0.8902 |
+| stability_k | fast_cold | 1.665 | 1.465 | +0.6653 | +0.4646 |
+| stability_k | slow_fast_lo | 2.981 | 2.804 | +1.9813 | +1.8043 |
+| stability_k | slow_fast_hi | 2.925 | 2.793 | +1.9253 | +1.7928 |
+| stability_k | fast_slow_lo | 1.384 | 1.211 | +0.3835 | +0.2109 |
+| stability_k | fast_slow_hi | 1.253 | 1.099 | +0.2526 | +0.0985 |
+| stability_delta | tt | 0.7913 | 0.7799 | +0.2087 | +0.2201 |
+| stability_delta | slow_hot | 0.7703 | 0.758 | +0.2297 | +0.2420 |
+| stability_delta | slow_cold | 0.8006 | 0.7875 | +0.1994 | +0.2125 |
+| stability_delta | fast_cold | 0.8118 | 0.8032 | +0.1882 | +0.1968 |
+| stability_delta | slow_fast_lo | 0.8022 | 0.7955 | +0.1978 | +0.2045 |
+| stability_delta | slow_fast_hi | 0.8012 | 0.7946 | +0.1988 | +0.2054 |
+| stability_delta | fast_slow_lo | 0.7904 | 0.7754 | +0.2096 | +0.2246 |
+| stability_delta | fast_slow_hi | 0.7864 | 0.7712 | +0.2136 | +0.2288 |
 
-The noise figure at slow_hot sets the worst margin, and S11 at slow_hot (+0.10) and the ripple at fast_slow_hi (+0.10) stand next to it. The search moved no core resistor; raising the margin to 15% needs a change in the core, which the search can try by scaling Rd1, Rd2 and Rf1 (the trial above lowered the noise figure with a longer Rd1).
+S21 at slow_fast_lo sets the worst margin (+0.060), with the ripple (+0.073) and k (+0.099) at fast_slow_hi next to it, so the gain at the slow transistors and the damping at the fast ones now pull against each other. Over the four corners of the specification the worst margin is +0.085, S11 at slow_cold (-7.60 dB), with the noise figure at slow_hot at +0.110 (4.45 dB). Ld1 rose by five steps to 4.302 nH, which moves stage 1's peak down and takes gain from the top of the band at the fast corners. The search moved no core resistor; raising the margin to 15% needs a change in the core, which the search can try by scaling Rd1, Rd2 and Rf1 (the trial above lowered the noise figure with a longer Rd1).
 
 ## Model cards and their checks
 
@@ -397,14 +419,14 @@ Rows judged as in the sp bench, extracted core, test mode off and on, commit 8f1
 | Straps doubled | slow_cold | 2.089 | 2.087 | 2.11 | 2.11 |
 | Straps doubled | fast_cold | 1.710 | 1.709 | 1.49 | 1.50 |
 
-Without the local caps the loads return through vdd and the bias block's caps, and k falls below 1 at both corners. The same runs with the off-core values of the retune (commit 365d7d6), the design and a copy with the four straps doubled:
+Without the local caps the loads return through vdd and the bias block's caps, and k falls below 1 at both corners. The same runs with the off-core values of the retune (commit cab3cef), the design and a copy with the four straps doubled:
 
 | Case | Corner | k, off | k, on | Ripple, off (dB) | Ripple, on (dB) |
 |---|---|---|---|---|---|
-| Design | slow_cold | 2.042 | 2.040 | 1.80 | 1.80 |
-| Design | fast_cold | 1.667 | 1.665 | 1.50 | 1.52 |
-| Straps doubled | slow_cold | 2.039 | 2.038 | 1.96 | 1.96 |
-| Straps doubled | fast_cold | 1.667 | 1.665 | 1.54 | 1.55 |
+| Design | slow_cold | 1.891 | 1.890 | 1.82 | 1.82 |
+| Design | fast_cold | 1.466 | 1.465 | 1.18 | 1.19 |
+| Straps doubled | slow_cold | 1.890 | 1.889 | 1.96 | 1.95 |
+| Straps doubled | fast_cold | 1.467 | 1.466 | 1.25 | 1.25 |
 
 ### Rows on the extracted core at commit 8f1ceae
 The off-core parts are those of the earlier retune, not tuned again for this core. Only these runs were made: the sp bench at slow_cold and fast_cold, the noise bench at slow_hot, and `signoff run signoff/core.toml`.
