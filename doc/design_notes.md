@@ -169,18 +169,18 @@ Total extracted capacitance of each RF node (to vss and to other nets) of the co
 The collector to emitter coupling of each stage is about 20 fF, and about 23 fF of rfout is the bottom plate of Cout. The table is from an extraction before the retune of that core, which changed only resistor lengths, and was not made again for the present core.
 
 ### Crossings
-`make crossings` runs the shortest bench of each block at the crossing corners of benches/crossings.toml, outside CI. Figures from its run on the extracted core of this revision (sp at test mode off, noise, bias_step, bias_sweep, detector_check and mux_check). slow_fast is ss transistors and HBT with bcs passives at 105 C, fast_slow is ff and bcs HBT with wcs passives at -40 C, lo and hi are 1.08 and 1.32 V, and fast_hot_lo is ff with bcs passives at 1.08 V and 105 C.
+`make crossings` runs the shortest bench of each block at the crossing corners of benches/crossings.toml, outside CI. Figures from its run at commit 50864cc on the extracted core (sp at test mode off, noise, bias_step, bias_sweep, detector_check and mux_check), 4 minutes 27 seconds on 4 jobs. slow_fast is ss transistors and HBT with bcs passives at 105 C, fast_slow is ff and bcs HBT with wcs passives at -40 C, lo and hi are 1.08 and 1.32 V, and fast_hot_lo is ff with bcs passives at 1.08 V and 105 C.
 
 | Corner | S21 min (dB) | Ripple (dB) | S11 max (dB) | k min | NF max (dB) | bias_loop (%) | Stage current (mA) | Detector ratio (dB) | Mux worst R (ohm) |
 |---|---|---|---|---|---|---|---|---|---|
-| slow_fast_lo | 12.14 | 2.47 | -8.57 | 2.58 | 4.59 | 0.0000 | 8.05 | 0.117 | 993 |
-| slow_fast_hi | 12.54 | 2.48 | -8.68 | 2.52 | 4.54 | 0.0001 | 8.40 | 0.118 | 639 |
-| fast_slow_lo | 19.20 | 2.38 | -7.96 | 1.32 | 2.21 | 0.0000 | 5.15 | 0.116 | 434 |
-| fast_slow_hi | 19.77 | 2.57 | -8.10 | 1.19 | 2.16 | 0.0000 | 5.61 | 0.117 | 451 |
-| slow_cold | 16.29 | 2.04 | -7.88 | 1.99 | 2.79 | 0.0000 | 4.99 | 0.118 | 528 |
-| fast_hot_lo | 15.43 | 2.62 | -8.83 | 1.87 | 3.72 | 0.0000 | 8.78 | 0.116 | 684 |
+| slow_fast_lo | 12.71 | 1.38 | -8.30 | 2.94 | 4.47 | 0.0000 | 8.02 | 0.117 | 993 |
+| slow_fast_hi | 13.13 | 1.37 | -8.41 | 2.95 | 4.42 | 0.0000 | 8.38 | 0.118 | 639 |
+| fast_slow_lo | 18.40 | 2.51 | -7.79 | 1.24 | 2.13 | 0.0000 | 5.13 | 0.116 | 434 |
+| fast_slow_hi | 18.82 | 2.78 | -7.97 | 1.13 | 2.08 | 0.0000 | 5.59 | 0.117 | 451 |
+| slow_cold | 15.95 | 1.82 | -7.60 | 1.89 | 2.72 | 0.0000 | 4.97 | 0.118 | 528 |
+| fast_hot_lo | 16.06 | 1.38 | -8.74 | 2.22 | 3.58 | 0.0000 | 8.74 | 0.116 | 684 |
 
-Every binding row that these benches measure is met at every crossing. The stage current is the bias block's own (bias_sweep, loaded by the stage transistors). The k figures above are at test mode off, and test mode on gives 1.19 at fast_slow_hi as its worst. At fast_hot_lo the off channels of the test mux leak up to 68 uV onto atest (mux_check), over the 10 uV of a reading, but moving det_in by 1.27 mV moved the reading error by only 0.12 uV there, so a difference taken at one channel keeps its accuracy. The stretch row nf_10g is stated at tt only and reads 3.96 dB at slow_fast_lo.
+Every binding row that these benches measure is met at every crossing. The stage current is the bias block's own (bias_sweep, loaded by the stage transistors). The k figures above are at test mode off, and test mode on gives 1.10 at fast_slow_hi as its worst, the thinnest margin of the crossings. At fast_hot_lo the off channels of the test mux leak up to 68 uV onto atest (mux_check), over the 10 uV of a reading, but in a run of an earlier revision moving det_in by 1.27 mV moved the reading error by only 0.12 uV there, so a difference taken at one channel keeps its accuracy. The stretch row nf_10g is stated at tt only and reads 3.86 dB at slow_fast_lo.
 
 ### Test-mode error terms on the extracted core
 The sp bench gives tap_db, 20 log10 abs(1 + S11) at 10 GHz, of -2.15 dB at tt, -2.45 dB at slow_hot and slow_cold and -1.72 dB at fast_cold on the extracted core of this revision, so the input tap term moves by -0.30 to +0.43 dB around tt, against the 0.4 dB spread that finding DR1 of the design review aims at. With the -25 dBm tone, the testmode bench reads the emitter current of stage 2 1.8% above its quiescent value at slow_hot, 13.7% at slow_cold and 21.8% at fast_cold, and that of stage 1 0.3% to 2.2% above, against the 5% that finding DR3 aims at. The testmode row still holds: the error is 0.96 dB at slow_hot, 0.01 dB at slow_cold and 0.98 dB at fast_cold (testmode runs of this revision, extracted core, with the constant of 16.94 dB applied).
