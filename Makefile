@@ -13,6 +13,7 @@ CORNERS := tt slow_hot slow_cold fast_cold
 VALUES ?= build/signoff/alblna/spec/values.csv
 MODEL_SWEEP ?= build/signoff/alblna/spec/model/tt/p1db_sweep.csv
 CARDS_RUN ?= build/signoff/alblna
+VIEWS_RUN ?=
 SEARCH_ROUNDS ?= 8
 SEARCH_CORNERS ?= $(CORNERS)
 SEARCH_JOBS ?= 4
@@ -114,8 +115,9 @@ crossings: all setup
 	signoff sim benches/crossings.toml sp noise bias_sweep detector_check mux_check bias_step --corner slow_fast_lo,slow_fast_hi,fast_slow_lo,fast_slow_hi,slow_cold,fast_hot_lo -j 4
 
 # Write the Touchstone and noise figure views at every corner
+# VIEWS_RUN names a whole signoff run's output folder to read instead.
 views: all setup
-	$(PYTHON) scripts/views.py
+	$(PYTHON) scripts/views.py $(if $(VIEWS_RUN),--run $(VIEWS_RUN))
 
 # Draw the datasheet plots from the views and a whole sign-off run
 plots: setup

@@ -1,5 +1,6 @@
 """Touchstone and noise views of the extracted core"""
 
+import argparse
 import re
 import subprocess
 import sys
@@ -28,14 +29,14 @@ def sim_command(names):
     return ["signoff", "sim", CONFIG, "sp", "noise", "--corner", ",".join(names), "-j", "2", "--out", RUNS]
 
 
-def run_folder(bench, name):
+def run_folder(runs, bench, name):
     """A run's folder, which must hold the extracted core."""
-    folder = ROOT / RUNS / "spec" / bench / name
+    folder = runs / "spec" / bench / name
     cells = folder / "cells.spice"
     if not cells.exists():
-        raise MeasurementError(f"{cells.relative_to(ROOT)} is missing, so the {bench} run at {name} did not start")
+        raise MeasurementError(f"{cells} is missing, so the {bench} run at {name} did not start")
     if not EXTRACTED.search(cells.read_text()):
-        raise MeasurementError(f"{cells.relative_to(ROOT)} does not hold the extracted core")
+        raise MeasurementError(f"{cells} does not hold the extracted core")
     return folder
 
 
@@ -53,39 +54,49 @@ def write_nf(frequency, density, target, comment):
     return load_nf(target)
 
 
-def write_views(corner, origin):
+def write_views(runs, corner, origin):
     comment = f"Generated from the extracted core (parasitics c) at {corner}, test mode off, by {origin}"
     target = VIEWS / f"alblna_{corner}.s2p"
-    network = copy_touchstone(run_folder("sp", f"{corner}_testmode_0") / "alblna.s2p", target, comment)
+    network = copy_touchstone(run_folder(runs, "sp", f"{corner}_testmode_0") / "alblna.s2p", target, comment)
     gain = sparams.db(sparams.at(network.f, network.s[:, 1, 0], sparams.TONE))
     print(f"views: wrote {target.relative_to(ROOT)}, {len(network.f)} points, S21 {gain:.2f} dB at 10 GHz", flush=True)
 
     target = VIEWS / f"alblna_{corner}_nf.csv"
-    frequency, figure = write_nf(*noise.load(run_folder("noise", corner) / "noise.txt"), target, comment)
+    frequency, figure = write_nf(*noise.load(run_folder(runs, "noise", corner) / "noise.txt"), target, comment)
     print(f"views: wrote {target.relative_to(ROOT)}, {len(frequency)} points, "
           f"NF {figure.min():.2f} to {figure.max():.2f} dB", flush=True)
 
 
 def main():
+    parser = argparse.ArgumentParser(description="Write the Touchstone and noise views of the extracted core.")
+    parser.add_argument("--run", help="output folder of a whole signoff run to read instead of running the benches")
+    options = parser.parse_args()
     names = corners()
-    command = sim_command(names)
-    origin = f"make views, which ran: {' '.join(command)}"
 
     # Remove the last views
     VIEWS.mkdir(parents=True, exist_ok=True)
     for old in [*VIEWS.glob("alblna_*.s2p"), *VIEWS.glob("alblna_*_nf.csv")]:
         old.unlink()
 
-    # Run the sp and noise benches
-    print(f"views: running {' '.join(command)}", flush=True)
-    status = subprocess.run(command, cwd=ROOT).returncode
-    if status != 0:
-        sys.exit(f"views: signoff sim exited with status {status}, for a missed row or a failed run; no view was written")
+    # Run the sp and noise benches, or take a sign-off run's
+    if options.run:
+        runs = (ROOT / options.run).resolve()
+        origin = f"make views from the sign-off run in {options.run}"
+        print(f"views: reading the sp and noise runs of {options.run}", flush=True)
+    else:
+        runs = ROOT / RUNS
+        command = sim_command(names)
+        origin = f"make views, which ran: {' '.join(command)}"
+        print(f"views: running {' '.join(command)}", flush=True)
+        status = subprocess.run(command, cwd=ROOT).returncode
+        if status != 0:
+            sys.exit(f"views: signoff sim exited with status {status}, for a missed row or a failed run; "
+                     "no view was written")
 
     # Copy each corner's view
     try:
         for corner in names:
-            write_views(corner, origin)
+            write_views(runs, corner, origin)
     except MeasurementError as error:
         sys.exit(f"views: {error}")
     print(f"views: {2 * len(names)} files in {VIEWS.relative_to(ROOT)}")

@@ -51,6 +51,27 @@ def test_missing_or_garbled_touchstone_is_not_copied(tmp_path):
     assert not (tmp_path / "copy.s2p").exists()
 
 
+# Sign-off run folders
+@pytest.mark.parametrize("cells, message", [
+    (None, "is missing"),
+    ("* core, schematic\n", "does not hold the extracted core"),
+])
+def test_run_without_the_extracted_core_gives_no_view(tmp_path, cells, message):
+    folder = tmp_path / "spec" / "sp" / "tt_testmode_0"
+    folder.mkdir(parents=True)
+    if cells is not None:
+        (folder / "cells.spice").write_text(cells)
+    with pytest.raises(MeasurementError, match=message):
+        views.run_folder(tmp_path, "sp", "tt_testmode_0")
+
+
+def test_run_with_the_extracted_core_gives_its_folder(tmp_path):
+    folder = tmp_path / "spec" / "noise" / "slow_hot"
+    folder.mkdir(parents=True)
+    (folder / "cells.spice").write_text("* stage1\n* core, extracted by magic\n")
+    assert views.run_folder(tmp_path, "noise", "slow_hot") == folder
+
+
 # Noise figure view
 def test_noise_view_reads_back_a_3db_figure(tmp_path):
     frequency = np.linspace(6 * GHZ, 16 * GHZ, 41)
