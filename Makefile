@@ -14,6 +14,7 @@ VALUES ?= build/signoff/alblna/spec/values.csv
 MODEL_SWEEP ?= build/signoff/alblna/spec/model/tt/p1db_sweep.csv
 CARDS_RUN ?= build/signoff/alblna
 VIEWS_RUN ?=
+PLOTS_RUN ?=
 SEARCH_ROUNDS ?= 8
 SEARCH_CORNERS ?= $(CORNERS)
 SEARCH_JOBS ?= 4
@@ -120,8 +121,9 @@ views: all setup
 	$(PYTHON) scripts/views.py $(if $(VIEWS_RUN),--run $(VIEWS_RUN))
 
 # Draw the datasheet plots from the views and a whole sign-off run
+# PLOTS_RUN names that run in every footnote, such as its commit.
 plots: setup
-	$(PYTHON) scripts/datasheet_plots.py --values $(VALUES) --model $(MODEL_SWEEP)
+	$(PYTHON) scripts/datasheet_plots.py --values $(VALUES) --model $(MODEL_SWEEP) --run "$(PLOTS_RUN)"
 
 # Search the off-core parts on the extracted core
 search: all setup

@@ -3,6 +3,7 @@
 import argparse
 import io
 import sys
+import textwrap
 import tomllib
 from pathlib import Path
 
@@ -46,8 +47,9 @@ def new_figure(rows, columns, width=6.4, height=4.2):
 
 
 def save(figure, path, footnote):
-    figure.text(0.01, 0.01, footnote, fontsize=6, color="0.35")
-    figure.tight_layout(rect=(0, 0.04, 1, 1))
+    lines = textwrap.wrap(footnote, int(figure.get_figwidth() * 21))
+    figure.text(0.01, 0.01, "\n".join(lines), fontsize=6, color="0.35")
+    figure.tight_layout(rect=(0, 0.02 + 0.02 * len(lines), 1, 1))
     path.parent.mkdir(parents=True, exist_ok=True)
     # Reduce to a palette, because the antialiased traces of four corners
     # otherwise take near 90 kB at a legible resolution.
@@ -145,6 +147,7 @@ def arguments():
     parser.add_argument("--model", default="build/signoff/alblna/spec/model/tt/p1db_sweep.csv",
                         help="p1db_sweep.csv of the model bench at tt")
     parser.add_argument("--out", default="doc/plots", help="folder for the PNG files")
+    parser.add_argument("--run", required=True, help="the run that made the inputs, named in every footnote")
     return parser.parse_args()
 
 
@@ -157,6 +160,8 @@ def main():
     out = ROOT / options.out
 
     # Check that every input is there
+    if not options.run.strip():
+        return "plots: no run is named for the footnotes; give --run (PLOTS_RUN in make plots)"
     if not model.is_file():
         return (f"plots: the model's power sweep {shown(model)} is missing; it comes from the model bench at tt "
                 "in a whole signoff run of signoff/alblna.toml")
@@ -205,11 +210,12 @@ def main():
     print(f"plots: read {shown(model)}, {len(pin)} input powers, P1dB {p1db:.2f} dBm", flush=True)
 
     # Draw the plots
-    plot_sparams(networks, rows, out / "sparams.png", f"{shown(views)}/alblna_CORNER.s2p (make views)")
-    plot_noise(curves, rows, out / "noise_figure.png", f"{shown(views)}/alblna_CORNER_nf.csv (make views)")
+    run = f", {options.run}"
+    plot_sparams(networks, rows, out / "sparams.png", f"{shown(views)}/alblna_CORNER.s2p (make views){run}")
+    plot_noise(curves, rows, out / "noise_figure.png", f"{shown(views)}/alblna_CORNER_nf.csv (make views){run}")
     plot_testmode(corner_errors, sample_corner, sample_errors, limit, out / "testmode_error.png",
-                  shown(values))
-    plot_model_gain(pin, gain, p1db, out / "model_gain.png", shown(model))
+                  f"{shown(values)}{run}")
+    plot_model_gain(pin, gain, p1db, out / "model_gain.png", f"{shown(model)}{run}")
     return 0
 
 

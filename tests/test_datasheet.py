@@ -213,7 +213,8 @@ def run_plots(*arguments):
 
 
 def test_plots_fail_without_the_model_sweep(case_views):
-    common = ["--views", case_views, "--values", CASES / "values_run.csv", "--out", case_views / "plots"]
+    common = ["--views", case_views, "--values", CASES / "values_run.csv", "--out", case_views / "plots",
+              "--run", "a test run"]
     result = run_plots(*common, "--model", case_views / "absent.csv")
     assert result.returncode != 0 and "absent.csv is missing" in result.stderr
     assert not (case_views / "plots").exists()
@@ -228,8 +229,15 @@ def test_plots_fail_without_the_model_sweep(case_views):
 def test_plots_fail_on_a_missing_view(case_views):
     (case_views / "alblna_slow_cold_nf.csv").unlink()
     result = run_plots("--views", case_views, "--values", CASES / "values_run.csv", "--out", case_views / "plots",
-                       "--model", CASES / "model_gain.csv")
+                       "--model", CASES / "model_gain.csv", "--run", "a test run")
     assert result.returncode != 0 and "alblna_slow_cold_nf.csv" in result.stderr
+
+
+def test_plots_fail_without_a_named_run(case_views):
+    result = run_plots("--views", case_views, "--values", CASES / "values_run.csv", "--out", case_views / "plots",
+                       "--model", CASES / "model_gain.csv", "--run", " ")
+    assert result.returncode != 0 and "no run is named" in result.stderr
+    assert not (case_views / "plots").exists()
 
 
 # Figure of merit
