@@ -7,7 +7,9 @@ kit's model cards, with its severity, the fix taken into the plan, and the
 test or run that now covers it with its latest result. R2-1 and R2-2 come from
 a second reading of the plan, DR16 to DR22 from the review of the first
 cut and of the plan for the drawn core, and DR23 to DR37 from the review of
-the signed-off drawn core, its model view and its test mode. Results are from the extracted core
+the signed-off drawn core, its model view and its test mode. DR43 to DR50
+come from the review of the core with local supplies and of the plan for
+assemblies and the stagger, and are open. Results are from the extracted core
 where the row says so, in the runs named, and each run is repeated by
 ``signoff run`` in CI unless the row says otherwise.
 
@@ -333,8 +335,13 @@ where the row says so, in the runs named, and each run is repeated by
      - Some figures named no run, or another run than the one beside them.
      - minor
      - Every figure in the README, datasheet and design notes names the
-       commit of its run, and figures of earlier revisions say so.
-     - Reading the documents at the next review.
+       commit of its run, and figures of earlier revisions say so. The README
+       and the datasheet take their rows, views, plots and model table from
+       one clean-clone CI run, and each plot names that run in its footnote.
+     - The README and datasheet cite the clean-clone ``.ci/run`` at commit
+       db5466b (SIGNOFF PASS for both configurations, 16 min 54 s on 8
+       cores); make views read that run's sp and noise folders, and make
+       plots fails when no run is named.
    * - DR36
      - rsync installed and patch not; make plots left the model plot out;
        linearity ignored a failed signoff sim; two fits never checked their
@@ -358,3 +365,58 @@ where the row says so, in the runs named, and each run is repeated by
        +0.060 (S21 at slow_fast_lo, 12.71 dB), +0.085 over the four corners
        (commit 1359d1d). Two earlier searches over fewer corners had each
        broken a crossing.
+   * - DR43
+     - Both RF ports share the die's 20 pH ground lead, so the output's
+       current feeds back into the input loop: 22 pH takes k at fast_slow_hi
+       to 0.89 with 3.03 dB of ripple (sp bench, extracted core, e6bdb1e).
+     - serious
+     - Open: the assemblies (common, bumps, wafer) and the rows with every
+       bump doubled belong to the work on assemblies, which follows these
+       repairs.
+     - Locked rows in today's fixture, as before.
+   * - DR44
+     - Stage 1 does not peak near 8 GHz, so the specified stagger is not
+       built; the only peak is the interstage's, near 16.5 GHz.
+     - serious
+     - Open: the stage bench and three attempts at the stagger belong to the
+       work on the stagger. The README and datasheet now describe the
+       amplifier as built.
+     - Not yet covered.
+   * - DR45
+     - The documents' figures came from four earlier revisions.
+     - minor
+     - The README and datasheet take every figure from one clean-clone run
+       (DR35). The assembly behind each figure is named with the work on
+       assemblies.
+     - As DR35.
+   * - DR46
+     - Five benches of signoff/alblna.toml run in no row.
+     - minor
+     - Open: belongs to the work on assemblies.
+     - Not yet covered.
+   * - DR47
+     - The port labels of the core's picture overlap.
+     - minor
+     - Open: belongs to the work on assemblies.
+     - Not yet covered.
+   * - DR48
+     - The test mode is judged with the ports on the common ground lead,
+       not at the tester's probe card, where the committed constant errs
+       1.58 dB at slow_hot (testmode bench, extracted core, e6bdb1e).
+     - serious
+     - Open: the test-mode rows on-wafer with their own constant belong to
+       the work on assemblies.
+     - testmode rows in today's fixture, as before.
+   * - DR49
+     - The off-core search scored four of the five crossings.
+     - minor
+     - Open: belongs to the work on assemblies.
+     - Not yet covered.
+   * - DR50
+     - The stagger as first written moves gain ahead of Q2, so the test
+       tone's compression or the noise figure at slow_hot grows.
+     - serious
+     - Open: each attempt at the stagger holds the gain ahead of Q2 or runs
+       the compression and the noise figure; belongs to the work on the
+       stagger.
+     - Not yet covered.

@@ -1,6 +1,6 @@
 # alblna
 
-alblna is a 6 to 16 GHz low-noise amplifier IP on IHP SG13G2 for the receive front end of a wideband radio. Two common-emitter npn13G2 stages are tuned to different frequencies (staggered peaking): stage 1 is inductively degenerated and peaks near 8 GHz, stage 2 peaks near 14 GHz, and a series interstage inductor absorbs the capacitance between them. A bias block turns a bench reference current into a current that rises with temperature, so gain and input match move less over the junction range. A matched pair of emitter-follower detectors, a transmission-gate test mux and a serial test controller let a production tester check the gain with one 10 GHz tone and DC readings on one analog pin.
+alblna is a 6 to 16 GHz low-noise amplifier IP on IHP SG13G2 for the receive front end of a wideband radio. Two common-emitter npn13G2 stages carry the gain. Stage 1 is inductively degenerated and has shunt feedback from its collector to its base, and a series interstage inductor with the coupling cap absorbs the capacitance between the stages and lifts the top of the band. The architecture calls for staggered peaking, with stage 1 peaking near 8 GHz and stage 2 near 14 GHz. That stagger is not built yet: in an ac run of the extracted core at commit e6bdb1e (design review, DR44), stage 1 is flat from 4 to 11 GHz, because Rd1 swamps Ld1, and the only peak is the interstage network's, near 16.5 GHz. A bias block turns a bench reference current into a current that rises with temperature, so gain and input match move less over the junction range. A matched pair of emitter-follower detectors, a transmission-gate test mux and a serial test controller let a production tester check the gain with one 10 GHz tone and DC readings on one analog pin.
 
 ```
             vdd                                vdd
@@ -25,7 +25,7 @@ The inductors Lb, Le, Ld1, Lm and Ld2 lie outside the core. Each is a lumped mod
 
 ## Supply and ground leads
 
-The IP assumes a bond wire of 1 nH and 0.5 ohm to vdd and a ground lead of 20 pH and 0.02 ohm to vss, such as several down bonds in parallel. Every RF bench feeds the IP through these leads (benches/leads.spice), so the on-chip decoupling and the shared ground return are exercised. A longer ground lead acts as common emitter inductance for both stages: with 30 pH the ripple at slow_cold rose by about 0.6 dB in a schematic run of an earlier revision, before the core was drawn (design notes).
+The IP assumes a bond wire of 1 nH and 0.5 ohm to vdd and a ground lead of 20 pH and 0.02 ohm to vss, such as several down bonds in parallel. Every RF bench feeds the IP through these leads (benches/leads.spice), so the on-chip decoupling and the shared ground return are exercised. Both port sources are referenced to node 0, so the current leaving rfout returns through the same ground lead that sits between the source and Le. A longer ground lead therefore acts as common emitter inductance for both stages and feeds the output back into the input. In sp runs of the extracted core at commit e6bdb1e (design review, DR43), 22 pH instead of 20 pH took Rollett k at fast_slow_hi to 0.89 with 3.03 dB of ripple, 30 pH took k to 0.66 at fast_cold and 0.97 at slow_cold, and 40 pH took S11 to -7.0 dB. The figures below hold for the 20 pH lead only.
 
 ## Drawn core
 
@@ -35,32 +35,43 @@ The core holds both gain stages with their reference transistors, the bias block
 
 ## Results
 
-Every binding row is judged on the extracted core (parasitics "c") at every corner by `signoff run signoff/alblna.toml`, which CI repeats. The figures below come from that run at commit f7f2942 on this machine (SIGNOFF PASS, 8 cores), and the model's rows from `signoff sim signoff/alblna.toml model` at the four corners at commit 08c6f5b, after the model's fit changed. The corners are tt (1.2 V, 27 C), slow_hot (ss with wcs passives and HBT, 1.08 V, 105 C), slow_cold (the same at -40 C) and fast_cold (ff with bcs, 1.32 V, -40 C). The datasheet (doc/datasheet.md) gives the same figures as min, typ and max with the off-core parts and the test-mode sequence.
+Every binding row is judged on the extracted core (parasitics "c") at every corner by `signoff run signoff/alblna.toml`, with the ports and the die on the 20 pH ground lead above. The figures below come from the clean-clone `.ci/run` at commit db5466b on this machine (8 cores, empty HOME), which gave SIGNOFF PASS for both configurations. The model's rows come from the model bench of the same run. The corners are tt (1.2 V, 27 C), slow_hot (ss with wcs passives and HBT, 1.08 V, 105 C), slow_cold (the same at -40 C) and fast_cold (ff with bcs, 1.32 V, -40 C). The datasheet (doc/datasheet.md) gives the same figures as min, typ and max with the off-core parts and the test-mode sequence.
 
 | Row | Limit | tt | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|---|
-| S21, least from 6 to 16 GHz (dB) | at least 12 | 16.12 | 13.68 | 16.26 | 18.33 |
-| Gain ripple, 6.5 to 15.5 GHz (dB) | at most 3 | 2.32 | 2.15 | 2.04 | 2.43 |
-| S11, 7 to 14 GHz (dB) | at most -7 | -8.39 | -7.87 | -7.87 | -9.17 |
-| Noise figure, 7 to 15 GHz (dB) | at most 5 | 3.20 | 4.54 | 2.79 | 2.18 |
-| Rollett k, 0.5 to 40 GHz, test mode off and on | above 1 | 1.92 | 2.34 | 2.00 | 1.41 |
-| Rollett delta, 0.5 to 40 GHz, test mode off and on | below 1 | 0.80 | 0.78 | 0.81 | 0.82 |
+| S21, least from 6 to 16 GHz (dB) | at least 12 | 16.57 | 13.84 | 15.95 | 18.93 |
+| Gain ripple, 6.5 to 15.5 GHz (dB) | at most 3 | 1.35 | 1.55 | 1.82 | 1.18 |
+| S11, 7 to 14 GHz (dB) | at most -7 | -8.19 | -7.62 | -7.60 | -9.11 |
+| Noise figure, 7 to 15 GHz (dB) | at most 5 | 3.10 | 4.45 | 2.72 | 2.08 |
+| Rollett k, 0.5 to 40 GHz, test mode off and on | above 1 | 1.99 | 2.17 | 1.89 | 1.46 |
+| Rollett delta, 0.5 to 40 GHz, test mode off and on | below 1 | 0.78 | 0.76 | 0.79 | 0.80 |
 | Bias loop overshoot at b1 (%) | at most 20 | 0.00 | 0.00 | 0.00 | 0.00 |
-| Test-mode estimate against S21 at 10 GHz (dB) | within 1.5 | 0.00 | 0.98 | 0.01 | 0.98 |
-| Test-mode estimate, mismatch of the detector pair (dB) | within 1.5 | 0.33, worst of 10 samples at tt | | | |
+| Test-mode estimate against S21 at 10 GHz (dB) | within 1.5 | 0.00 | 0.98 | 0.11 | 1.03 |
+| Test-mode estimate, mismatch of the detector pair (dB) | within 1.5 | 0.34, worst of 10 samples at tt | | | |
 | Supply power at 1.2 V, 27 C, test mode off (mW) | at most 18 | 16.47 | | | |
-| Transient gain at 10 GHz, whole circuit, -30 dBm (dB) | at least 12 | 18.37 | 15.93 | 18.30 | 20.52 |
-| Model S21 at 10 GHz against the transistors (dB) | within 1 | 0.18 | 0.09 | 0.25 | 0.27 |
+| Transient gain at 10 GHz, whole circuit, -30 dBm (dB) | at least 12 | 18.09 | 15.64 | 17.96 | 20.22 |
+| Model S21 at 10 GHz against the transistors (dB) | within 1 | 0.13 | 0.00 | 0.13 | 0.20 |
 | Model card S21 against a fresh fit, 6 to 16 GHz (dB) | within 0.1 | 0.00 | 0.00 | 0.00 | 0.00 |
-| Model input P1dB at 10 GHz against the transistors (dB) | within 1 | 0.14 | 0.15 | 0.04 | 0.13 |
-| Noise figure at 10 GHz, stretch (dB) | at most 3.5 | 2.65 | | | |
-| Input P1dB at 10 GHz, from the model, stretch (dBm) | at least -20 | -22.04 | -20.83 | -23.78 | -22.55 |
+| Model input P1dB at 10 GHz against the transistors (dB) | within 1 | 0.06 | 0.08 | 0.15 | 0.16 |
+| Noise figure at 10 GHz, stretch (dB) | at most 3.5 | 2.57 | | | |
+| Input P1dB at 10 GHz, from the model, stretch (dBm) | at least -20 | -20.91 | -19.93 | -22.90 | -21.84 |
 | Controller bench, failed checks, Icarus | 0 | 0 | | | |
 | Controller outputs unknown after reset, Icarus | 0 | 0 | | | |
 | Controller setup and hold slack, slow and fast Liberty, 5% derate (ns) | at least 0 | 9.12 and 0.19 | | | |
 | Controller routing and DRC violations | 0 | 0 | | | |
 
-The test-mode error at tt is zero by construction, because the calibration constant (16.92 dB) is fixed there by `make calibrate` on the extracted core. The stretch row for P1dB is missed at every corner. The transistors' own P1dB, which the model bench reads from its block runs, is -21.9 dBm at tt, so the model does not cause the miss: stage 2 compresses first, near -4 dBm at its output. signoff/core.toml holds the drawn core to DRC, LVS and the s21 row of the core alone with its off-core parts, and it signs off with SIGNOFF PASS. `.ci/run` in a clean clone with an empty HOME at commit 3d8e249 gave every figure above again but the model's rows, whose fit has changed since, SIGNOFF PASS for both configurations, and took 24 minutes 56 seconds on 8 cores: 16 s for signoff/core.toml and 1432 s for signoff/alblna.toml (1151 s for the rows and 280 s for the faults). The four planted faults (Ld2 and Lm values in the off-core parts and the level, a STEP that wraps to channel 0, and a cut vdd strap in the layout) were each caught by their rows in that run. The Lm fault has since become a slip in the off-core values, aimed at model_card, and was caught at tt in a copy of commit 08c6f5b (design notes).
+Where k and delta have two test-mode states, the table gives the worse. The test-mode error at tt is zero by construction, because the calibration constant (16.34 dB) is fixed there by `make calibrate` on the extracted core. The stretch row for P1dB is missed at tt, slow_cold and fast_cold and met at slow_hot. The transistors' own P1dB, which the model bench reads from its block runs, is -20.97 dBm at tt and -23.05 dBm at slow_cold, so the model does not cause the miss: stage 2 compresses first. signoff/core.toml holds the drawn core to DRC, LVS, the kit's antenna deck (0 items) and the s21 row of the core alone with its off-core parts (13.89 dB at slow_hot), and it signs off with SIGNOFF PASS.
+
+The run took 16 minutes 54 seconds: 11 s for signoff/core.toml and 964 s for signoff/alblna.toml (785 s for the rows and 178 s for the faults). Each planted fault was caught by its row in that run:
+
+| Fault | Slip | Caught by |
+|---|---|---|
+| ld2_value | Ld2 typed as 5.579 nH instead of 0.5579 nH in the off-core values | ripple, 4.32 dB at slow_cold |
+| lm_value | Lm typed as 0.4315 nH instead of 0.6315 nH in the off-core values, seen by the model's block runs and the whole circuit alike | model_card, 2.51 dB at fast_cold |
+| step_wrap | STEP wraps from channel 7 to channel 0 | controller bench, 262 failed checks |
+| decouple_strap | the strap from a decoupling cap to the vdd spine drawn on the cap's bottom-plate metal, leaving its top plate open | LVS of signoff/core.toml |
+
+The later commits change only make plots (its script, its tests and its PLOTS_RUN variable) and the documents. The plots in doc/plots and the views behind the datasheet were drawn from this run's folders (`make views VIEWS_RUN=...` and `make plots`).
 
 ## Running
 
@@ -77,8 +88,8 @@ To set up and pass the tests, as CI does:
 `.ci/run` builds build/venv with `make setup` and runs `make test`, which builds the controller, the behavioural model and the core's GDS, runs the tests with pytest, runs `signoff run` on signoff/core.toml and signoff/alblna.toml with the time of each, and prints signoff/pending. The klayout module is taken from $PYTHON_EXE.
 
 Other targets are `make layout` (the core's GDS, build/layout/core.gds, and its strap report), `make bias-sweep` (the bias block from -40 to 105 C at the four corners), `make calibrate` (the test-mode calibration constant at tt on the extracted core, written to benches/testmode_calibration.spice), `make testmode-tolerance` (the test-mode estimate at reltol 1e-4 against 1e-5), `make crossings` (each block's shortest bench at the crossing corners of benches/crossings.toml), `make model` (the behavioural model compiled by OpenVAF into build/model), `make cards` (the model's cards copied from the last `signoff run`, or from a `signoff sim` output folder given as CARDS_RUN), `make linearity` (input P1dB and IIP3 of the fitted model from 6 to 16 GHz at the four corners), `make ctrl` (the controller's self-checking Icarus bench and reset test, which print failures and unknown_outputs) and `make flow` (the controller through the kit's stock OpenROAD flow into build/flow, about a minute on 2 cores, printing its worst slacks and routing violations).
-`make views` runs the sp and noise benches on the extracted core at the four corners, and writes the Touchstone file with test mode off (build/views/alblna_CORNER.s2p) and the noise figure against frequency (build/views/alblna_CORNER_nf.csv) of each corner for your own system simulation.
-`make plots` draws the datasheet plots in doc/plots from those views, from spec/values.csv of a whole `signoff run` (VALUES=path) and from the model's power sweep at tt that the same run leaves (MODEL_SWEEP=path), and fails if any of them is missing.
+`make views` runs the sp and noise benches on the extracted core at the four corners, or reads them from a whole `signoff run` whose output folder you give as VIEWS_RUN, and writes the Touchstone file with test mode off (build/views/alblna_CORNER.s2p) and the noise figure against frequency (build/views/alblna_CORNER_nf.csv) of each corner for your own system simulation.
+`make plots` draws the datasheet plots in doc/plots from those views, from spec/values.csv of a whole `signoff run` (VALUES=path) and from the model's power sweep at tt that the same run leaves (MODEL_SWEEP=path), names the run that you give as PLOTS_RUN in each plot's footnote, and fails if any of them is missing or no run is named.
 `make search` retunes the off-core inductors on the extracted core (and can scale Rd1, Rd2 and Rf1 in a copy of the extracted netlist) with the search bench of signoff/alblna.toml, for a fixed count of rounds (SEARCH_ROUNDS), and prints the values ready for circuits/offcore_values.spice (design notes, off-core search).
 Only `make layout` runs in CI as a target. The sign-off runs the scripts behind `make ctrl` and `make flow` as its ctrl and flow benches. The last results of the others are in doc/design_notes.md.
 

@@ -1,6 +1,6 @@
 # alblna datasheet
 
-alblna is a 6 to 16 GHz low-noise amplifier IP on IHP SG13G2 for the receive front end of a wideband radio. It gives at least 12 dB of gain across the band at every corner from two common-emitter npn13G2 stages tuned to different frequencies (staggered peaking). Stage 1 is inductively degenerated and peaks near 8 GHz, stage 2 peaks near 14 GHz, and a series interstage inductor absorbs the capacitance between them. The bias comes from one bench reference current, turned into a current that rises with temperature, so that gain and input match move less over the junction range. A matched pair of emitter-follower detectors, a transmission-gate test mux and a serial test controller let a production tester check the gain with one 10 GHz tone and DC readings on one analog pin.
+alblna is a 6 to 16 GHz low-noise amplifier IP on IHP SG13G2 for the receive front end of a wideband radio. It gives at least 12 dB of gain across the band at every corner from two common-emitter npn13G2 stages. Stage 1 is inductively degenerated with shunt feedback, and a series interstage inductor absorbs the capacitance between the stages and lifts the top of the band. The staggered peaking of the architecture (stage 1 near 8 GHz, stage 2 near 14 GHz) is not built yet: stage 1 is flat from 4 to 11 GHz, and the only peak is the interstage network's, near 16.5 GHz (ac run of the extracted core at commit e6bdb1e, design review, DR44). The bias comes from one bench reference current, turned into a current that rises with temperature, so that gain and input match move less over the junction range. A matched pair of emitter-follower detectors, a transmission-gate test mux and a serial test controller let a production tester check the gain with one 10 GHz tone and DC readings on one analog pin.
 
 ## Block diagram
 
@@ -70,36 +70,36 @@ Every core port named here lies on the core's top edge but in1, beside the stage
 | Ground lead (several down bonds) | | 20 pH, 0.02 ohm | | |
 | Test clock | | | 50 | MHz |
 
-The corners are tt (typical process, 1.2 V, 27 C), slow_hot (ss with wcs passives and HBT, 1.08 V, 105 C), slow_cold (the same at -40 C) and fast_cold (ff with bcs passives and HBT, 1.32 V, -40 C). A longer ground lead acts as common emitter inductance for both stages: with 30 pH the ripple at slow_cold rose by about 0.6 dB in a schematic run.
+The corners are tt (typical process, 1.2 V, 27 C), slow_hot (ss with wcs passives and HBT, 1.08 V, 105 C), slow_cold (the same at -40 C) and fast_cold (ff with bcs passives and HBT, 1.32 V, -40 C). Both RF ports and the die share the 20 pH ground lead, so a longer lead acts as common emitter inductance for both stages and feeds the output back into the input. In sp runs of the extracted core at commit e6bdb1e (design review, DR43), 22 pH took Rollett k at fast_slow_hi to 0.89, and 30 pH took it to 0.66 at fast_cold. The figures below hold for the 20 pH lead only.
 
 ## Electrical characteristics
 
-The figures below come from the extracted core (parasitics c) in the levels with the off-core parts and the leads above. The rows judged by the specification are from `signoff run signoff/alblna.toml` of commit f7f2942 (SIGNOFF PASS, build/signoff/alblna/spec/values.csv). S22, S12, the noise figure at 10 GHz and its mean are read from the Touchstone and noise views of `make views` at commit 14bc2be, which runs the same sp and noise benches. Min and max are taken over the four corners and over the frequency range given, and typ is tt. `.ci/run` in a clean clone at commit 3d8e249 gave the same figures for every row but the model's, whose fit has changed since.
+The figures below come from the extracted core (parasitics c) in the levels with the off-core parts and the leads above, with both ports and the die on the 20 pH ground lead. Every figure is from the clean-clone `.ci/run` at commit db5466b (SIGNOFF PASS): the rows judged by the specification from its spec/values.csv, and S22, S12, the noise figure at 10 GHz and its mean from the Touchstone and noise views that `make views VIEWS_RUN=build/signoff/alblna` read from the sp and noise runs of the same run. Min and max are taken over the four corners and over the frequency range given, and typ is tt.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Specification |
 |---|---|---|---|---|---|---|
-| Gain, S21 | 6 to 16 GHz | 13.68 | 18.51 at 10 GHz | 21.26 | dB | at least 12 |
-| Gain ripple, peak to peak | 6.5 to 15.5 GHz | 2.04 | 2.32 | 2.43 | dB | at most 3 |
-| Input match, S11 | 7 to 14 GHz | | -8.39 | -7.87 | dB | at most -7 |
-| Output match, S22 | 6 to 16 GHz | | -2.99 | -2.63 | dB | |
-| Reverse isolation, S12 | 6 to 16 GHz | | | -30.56 | dB | |
-| Noise figure, worst in range | 7 to 15 GHz | 2.18 | 3.20 | 4.54 | dB | at most 5 |
-| Noise figure | 10 GHz | 1.79 | 2.65 | 3.80 | dB | at most 3.5 at tt (stretch) |
-| Noise figure, mean | 6 to 16 GHz | 1.89 | 2.78 | 3.97 | dB | |
-| Rollett k | 0.5 to 40 GHz, test mode off and on | 1.41 | 1.92 | | | above 1 |
-| Rollett delta | 0.5 to 40 GHz, test mode off and on | | 0.80 | 0.82 | | below 1 |
-| Transient gain, whole circuit with its controller | 10 GHz, -30 dBm | 15.93 | 18.37 | 20.52 | dB | at least 12 |
-| Input P1dB, behavioural model | 10 GHz | -23.78 | -22.04 | -20.83 | dBm | at least -20 (stretch) |
+| Gain, S21 | 6 to 16 GHz | 13.84 | 18.22 at 10 GHz | 20.44 | dB | at least 12 |
+| Gain ripple, peak to peak | 6.5 to 15.5 GHz | 1.18 | 1.35 | 1.82 | dB | at most 3 |
+| Input match, S11 | 7 to 14 GHz | | -8.19 | -7.60 | dB | at most -7 |
+| Output match, S22 | 6 to 16 GHz | | -3.64 | -3.26 | dB | |
+| Reverse isolation, S12 | 6 to 16 GHz | | | -30.97 | dB | |
+| Noise figure, worst in range | 7 to 15 GHz | 2.08 | 3.10 | 4.45 | dB | at most 5 |
+| Noise figure | 10 GHz | 1.73 | 2.57 | 3.72 | dB | at most 3.5 at tt (stretch) |
+| Noise figure, mean | 6 to 16 GHz | 1.82 | 2.70 | 3.89 | dB | |
+| Rollett k | 0.5 to 40 GHz, test mode off and on | 1.46 | 1.99 | | | above 1 |
+| Rollett delta | 0.5 to 40 GHz, test mode off and on | | 0.78 | 0.80 | | below 1 |
+| Transient gain, whole circuit with its controller | 10 GHz, -30 dBm | 15.64 | 18.09 | 20.22 | dB | at least 12 |
+| Input P1dB, behavioural model | 10 GHz | -22.90 | -20.91 | -19.93 | dBm | at least -20 (stretch) |
 | Supply power, test mode off | 1.2 V, 27 C | | 16.47 | | mW | at most 18 |
 | Bias loop overshoot at b1 | small current step, each sign | | 0.00 | 0.00 | % | at most 20 |
-| Test-mode estimate against S21 | 10 GHz, -25 dBm tone | | 0.00 | 0.98 | dB | within 1.5 |
-| Test-mode estimate, mismatch of the detector pair | tt, 10 samples | | | 0.33 | dB | within 1.5 |
+| Test-mode estimate against S21 | 10 GHz, -25 dBm tone | | 0.00 | 1.03 | dB | within 1.5 |
+| Test-mode estimate, mismatch of the detector pair | tt, 10 samples | | | 0.34 | dB | within 1.5 |
 
-The input P1dB is from the model bench at commit 08c6f5b (`signoff sim signoff/alblna.toml model` at the four corners), which also reads the transistors' own P1dB from its block runs: -21.89 dBm at tt, -20.68 at slow_hot, -23.82 at slow_cold and -22.42 at fast_cold. The stretch row of -20 dBm is missed at every corner, and the stage 2 output, near -4 dBm at its 1 dB point, sets it. The test-mode error at tt is zero by construction, because the calibration constant is fixed there. The output match is poorest at the bottom of the band, where the high-pass output network of Cout and Ld2 reflects. A load that needs a better S22 below 8 GHz needs its own match.
+The input P1dB is from the model bench of the same run, which also reads the transistors' own P1dB from its block runs: -20.97 dBm at tt, -20.01 at slow_hot, -23.05 at slow_cold and -21.68 at fast_cold. The stretch row of -20 dBm is missed at tt, slow_cold and fast_cold, and stage 2, which compresses first, sets it. The test-mode error at tt is zero by construction, because the calibration constant is fixed there. The output match is poorest at the bottom of the band, where the high-pass output network of Cout and Ld2 reflects. A load that needs a better S22 below 8 GHz needs its own match.
 
 ## Test mode
 
-The tester applies a 10 GHz tone of -25 dBm at rfin with rfout on 50 ohm and reads atest with a buffered DC meter. Each detector is read with the tone off and on, and the gain estimate is 10 log10 of the ratio of the two rises plus one calibration constant, 16.9162 dB, fixed at tt on the extracted core (benches/testmode_calibration.spice, written by `make calibrate`). The same constant serves every part. No per-part trim is used.
+The tester applies a 10 GHz tone of -25 dBm at rfin with rfout on 50 ohm and reads atest with a buffered DC meter. Each detector is read with the tone off and on, and the gain estimate is 10 log10 of the ratio of the two rises plus one calibration constant, 16.3369 dB, fixed at tt on the extracted core (benches/testmode_calibration.spice, written by `make calibrate`). The same constant serves every part. No per-part trim is used.
 
 ### Test word
 
@@ -167,14 +167,14 @@ pre_osdi build/model/alblna.osdi
 
 The cards are written by the model bench, which fits every parameter at each corner from block runs of the extracted core (the stages with their next stage as load, and the detectors at the test tone). The sign-off holds each committed card to the circuit: its S21 must lie within 0.1 dB of a fresh fit from 6 to 16 GHz (row model_card), so a card that no longer describes the amplifier fails CI. After a change to the circuit, `make cards` copies the new cards from the last sign-off run. The model is meant for system simulation and for records too long for transistor runs, such as `make linearity`.
 
-The model bench compares the model's S21 at 10 GHz and its input P1dB with the whole transistor circuit at each corner (extracted core, commit 08c6f5b, `signoff sim signoff/alblna.toml model`).
+The model bench compares the model's S21 at 10 GHz and its input P1dB with the whole transistor circuit at each corner (extracted core, the model bench of the clean-clone `.ci/run` at commit db5466b).
 
 | Corner | Model S21 (dB) | Transistors' S21 (dB) | Difference (dB) | Model P1dB (dBm) | Transistors' P1dB (dBm) | Difference (dB) |
 |---|---|---|---|---|---|---|
-| tt | 18.33 | 18.51 | 0.18 | -22.04 | -21.89 | 0.14 |
-| slow_hot | 15.95 | 16.04 | 0.09 | -20.83 | -20.68 | 0.15 |
-| slow_cold | 18.31 | 18.56 | 0.25 | -23.78 | -23.82 | 0.04 |
-| fast_cold | 20.41 | 20.68 | 0.27 | -22.55 | -22.42 | 0.13 |
+| tt | 18.09 | 18.22 | 0.13 | -20.91 | -20.97 | 0.06 |
+| slow_hot | 15.75 | 15.75 | 0.00 | -19.93 | -20.01 | 0.08 |
+| slow_cold | 18.05 | 18.18 | 0.13 | -22.90 | -23.05 | 0.15 |
+| fast_cold | 20.16 | 20.36 | 0.20 | -21.84 | -21.68 | 0.16 |
 
 The specification allows 1 dB of difference in S21, and the project holds the P1dB within 1 dB too. Away from 10 GHz the model departs further, because each stage is fitted with one tank, one feedback element and a constant transconductance. Beyond its P1dB the model compresses harder than the transistors, whose gain falls more slowly with drive than a tanh's.
 
@@ -184,18 +184,18 @@ The reference paper on the 6 to 16 GHz flat-gain amplifier (A 6-16 GHz Broadband
 
 | Input | alblna, tt, extracted core | Reference paper, Table 1 |
 |---|---|---|
-| Peak gain | 18.94 dB | 20.4 dB |
-| 3 dB bandwidth | 5.84 to 17.40 GHz, 11.56 GHz | not stated (about 11.1 GHz gives its figure) |
-| Noise figure, mean | 2.78 dB, 6 to 16 GHz | 2.12 dB |
+| Peak gain | 18.29 dB | 20.4 dB |
+| 3 dB bandwidth | 4.66 to 17.38 GHz, 12.71 GHz | not stated (about 11.1 GHz gives its figure) |
+| Noise figure, mean | 2.70 dB, 6 to 16 GHz | 2.12 dB |
 | Supply power | 16.47 mW at 1.2 V | 9.8 mW at 0.8 V |
 | Process | IHP SG13G2, npn13G2 | 65 nm CMOS, two common-source stages, simulated |
-| Figure of merit | 61.3 | 197.7 |
+| Figure of merit | 60.3 | 197.7 |
 
-The paper's bandwidth is not in its table. About 11.1 GHz gives its 197.7 with its other entries, which is computed here, not quoted. alblna reaches a third of the paper's figure, mostly because its two 6 mA stages at 1.2 V take 1.7 times the power, and its mean noise figure of 2.78 dB makes F - 1 1.4 times larger. It holds its 12 dB over four process, supply and temperature corners on the extracted core, while the paper states typical figures.
+The paper's bandwidth is not in its table. About 11.1 GHz gives its 197.7 with its other entries, which is computed here, not quoted. alblna reaches a third of the paper's figure, mostly because its two 6 mA stages at 1.2 V take 1.7 times the power, and its mean noise figure of 2.70 dB makes F - 1 1.4 times larger. It holds its 12 dB over four process, supply and temperature corners on the extracted core, while the paper states typical figures.
 
 ## Plots
 
-The plots are drawn by scripts/datasheet_plots.py (`make plots`) from the views of `make views` at commit 14bc2be, the values of the sign-off run above and the model's power sweep at tt. Each plot names its source in its footnote.
+The plots are drawn by scripts/datasheet_plots.py (`make plots`) from the views, the values and the model's power sweep at tt of the clean-clone run at commit db5466b above. Each plot names its source and that run in its footnote.
 
 ![S-parameters at the four corners](plots/sparams.png)
 

@@ -1,6 +1,6 @@
 # Design notes
 
-Each entry is a design failure met while building alblna, with its cause and its fix. Figures are from the schematic unless stated, and name the bench and corner that gave them.
+Each entry is a design failure met while building alblna, with its cause and its fix. Figures are from the schematic unless stated, and name the bench and corner that gave them. An entry describes the design as it stood when the failure was met, so where it names no commit its figures are from that earlier revision, not from the design as it is now. The records at the end name the commit of each run.
 
 ## Stage 1 base fed from a noisy reference collector
 A first input sweep with an ideal reference current and Rb taken straight from the reference collector gave a noise figure of 4.1 dB at 10 GHz (typical corner). A per-device noise summary put the reference transistor on top, above Q1 itself. The reference collector has a high impedance at RF, so its whole shot noise of 250 uA flows through Rb into the base of Q1, about 30 times the base shot noise of Q1.
@@ -183,7 +183,7 @@ The collector to emitter coupling of each stage is about 20 fF, and about 23 fF 
 Every binding row that these benches measure is met at every crossing. The stage current is the bias block's own (bias_sweep, loaded by the stage transistors). The k figures above are at test mode off, and test mode on gives 1.10 at fast_slow_hi as its worst, the thinnest margin of the crossings. At fast_hot_lo the off channels of the test mux leak up to 68 uV onto atest (mux_check), over the 10 uV of a reading, but in a run of an earlier revision moving det_in by 1.27 mV moved the reading error by only 0.12 uV there, so a difference taken at one channel keeps its accuracy. The stretch row nf_10g is stated at tt only and reads 3.86 dB at slow_fast_lo.
 
 ### Test-mode error terms on the extracted core
-The sp bench gives tap_db, 20 log10 abs(1 + S11) at 10 GHz, of -2.15 dB at tt, -2.45 dB at slow_hot and slow_cold and -1.72 dB at fast_cold on the extracted core of this revision, so the input tap term moves by -0.30 to +0.43 dB around tt, against the 0.4 dB spread that finding DR1 of the design review aims at. With the -25 dBm tone, the testmode bench reads the emitter current of stage 2 1.8% above its quiescent value at slow_hot, 13.7% at slow_cold and 21.8% at fast_cold, and that of stage 1 0.3% to 2.2% above, against the 5% that finding DR3 aims at. The testmode row still holds: the error is 0.96 dB at slow_hot, 0.01 dB at slow_cold and 0.98 dB at fast_cold (testmode runs of this revision, extracted core, with the constant of 16.94 dB applied).
+The sp bench gives tap_db, 20 log10 abs(1 + S11) at 10 GHz, of -2.15 dB at tt, -2.45 dB at slow_hot and slow_cold and -1.72 dB at fast_cold on the extracted core of the revision recorded at commit b99d77b, an earlier one before the bias mirror's 20 um fingers and the local supplies, so the input tap term moves by -0.30 to +0.43 dB around tt, against the 0.4 dB spread that finding DR1 of the design review aims at. With the -25 dBm tone, the testmode bench reads the emitter current of stage 2 1.8% above its quiescent value at slow_hot, 13.7% at slow_cold and 21.8% at fast_cold, and that of stage 1 0.3% to 2.2% above, against the 5% that finding DR3 aims at. The testmode row still holds: the error is 0.96 dB at slow_hot, 0.01 dB at slow_cold and 0.98 dB at fast_cold (testmode runs of that revision, extracted core, with its constant of 16.94 dB applied). The clean-clone run at commit db5466b gives 0.98 dB at slow_hot, 0.11 dB at slow_cold and 1.03 dB at fast_cold with the constant of 16.34 dB.
 
 ### Controller flow
 `make flow` takes rtl/test_ctrl.sv through the kit's stock OpenROAD flow (flow/config.mk and flow/constraint.sdc, with the RTL read by Yosys's slang front end) into build/flow, and the flow bench of signoff/alblna.toml runs the same script in its own folder. The SDC gives tst_clk a 20 ns period and a 5% derate, and gives the inputs, tst_rst_n included, and the outputs half a period each, so a setup slack near 9 ns is what a short path leaves. The die is 141.12 by 147.42 um and the core 100.80 by 102.06 um (27 rows), which the platform's power ring needs. It holds 92 cells, 17 of them flip-flops, besides the fill. The figures below are from `make flow` at commit af43f4e, which gave the same figures as the runs of earlier revisions.
@@ -232,6 +232,8 @@ IIP3 lies about 9 dB above P1dB at every point, as a tanh stage gives. P1dB rise
 
 ### CI time
 `.ci/run` in a clean clone with an empty HOME at commit da1467d passed in 23 minutes 40 seconds on 8 cores: 13 s for signoff/core.toml, and 1370 s for signoff/alblna.toml, of which the rows took 1092 s and the three faults 276 s. The first clean-clone run at 51ebd9e failed model_agreement at slow_cold (see the model fit above) after 1396 s. The last run, in a clean clone at commit 3d8e249, passed in 24 minutes 56 seconds: 16 s for signoff/core.toml and 1432 s for signoff/alblna.toml (rows 1151 s, faults 280 s).
+
+`.ci/run` in a clean clone with an empty HOME at commit db5466b, the core with local supplies and the off-core values of the third search, passed in 16 minutes 54 seconds on 8 cores: 11 s for signoff/core.toml and 964 s for signoff/alblna.toml (rows 785 s, faults 178 s), SIGNOFF PASS for both. The README and the datasheet take their figures from that run.
 
 ### Off-core search
 The off-core search sets the five off-core inductors (lb_henry, le_henry, ld1_henry, lm_henry and ld2_henry) on the extracted core, and can also scale the lengths of Rd1, Rd2 and Rf1. You run it with `make search`, outside CI. Each round writes a batch of candidates to build/search/batch.csv and runs `signoff sim signoff/alblna.toml search` at the chosen corners. The command bench search (scripts/search_bench.py) runs the sp deck with test mode off and on and the noise deck for every candidate of the batch, one ngspice session a deck, setting each candidate with alterparam and reset. It writes the figures of every candidate in its run folder, one folder a corner. No row uses the bench, so the sign-off does not run it.
