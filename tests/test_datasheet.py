@@ -207,18 +207,18 @@ def case_views(tmp_path):
     return tmp_path
 
 
-def run_plots(*arguments):
+def run_plots(views, model=CASES / "model_gain.csv", run="a test run"):
+    arguments = ["--views", views, "--values", CASES / "values_run.csv", "--out", views / "plots",
+                 "--model", model, "--run", run]
     command = [sys.executable, str(ROOT / "scripts/datasheet_plots.py"), *map(str, arguments)]
     return subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
 
 
 def test_plots_fail_without_the_model_sweep(case_views):
-    common = ["--views", case_views, "--values", CASES / "values_run.csv", "--out", case_views / "plots",
-              "--run", "a test run"]
-    result = run_plots(*common, "--model", case_views / "absent.csv")
+    result = run_plots(case_views, model=case_views / "absent.csv")
     assert result.returncode != 0 and "absent.csv is missing" in result.stderr
     assert not (case_views / "plots").exists()
-    result = run_plots(*common, "--model", CASES / "model_gain.csv")
+    result = run_plots(case_views)
     assert result.returncode == 0, result.stderr
     assert "worst 0.44 dB at sample 6" in result.stdout
     assert "P1dB -18.00 dBm" in result.stdout
@@ -228,14 +228,12 @@ def test_plots_fail_without_the_model_sweep(case_views):
 
 def test_plots_fail_on_a_missing_view(case_views):
     (case_views / "alblna_slow_cold_nf.csv").unlink()
-    result = run_plots("--views", case_views, "--values", CASES / "values_run.csv", "--out", case_views / "plots",
-                       "--model", CASES / "model_gain.csv", "--run", "a test run")
+    result = run_plots(case_views)
     assert result.returncode != 0 and "alblna_slow_cold_nf.csv" in result.stderr
 
 
 def test_plots_fail_without_a_named_run(case_views):
-    result = run_plots("--views", case_views, "--values", CASES / "values_run.csv", "--out", case_views / "plots",
-                       "--model", CASES / "model_gain.csv", "--run", " ")
+    result = run_plots(case_views, run=" ")
     assert result.returncode != 0 and "no run is named" in result.stderr
     assert not (case_views / "plots").exists()
 
