@@ -19,10 +19,11 @@ SEARCH_ROUNDS ?= 8
 SEARCH_CORNERS ?= $(CORNERS)
 SEARCH_JOBS ?= 4
 SEARCH_FLAGS ?=
+TESTMODE_JOBS ?= 4
 comma := ,
 space := $(subst ,, )
 
-.PHONY: all setup layout layout-picture model cards linearity test pytest signoff main ctrl flow bias-sweep calibrate testmode-tolerance crossings views plots search clean
+.PHONY: all setup layout layout-picture model cards linearity test pytest signoff main ctrl flow bias-sweep calibrate calibrate-board testmode-assemblies testmode-tolerance crossings views plots search clean
 
 all: $(RTL) $(GDS) build/model/alblna.osdi
 
@@ -103,9 +104,17 @@ ctrl:
 bias-sweep: setup
 	signoff sim signoff/alblna.toml bias_sweep --corner $(subst $(space),$(comma),$(CORNERS)) --at temp=-40,0,27,65,105 -j 2
 
-# Fix the test-mode calibration constant at tt
+# Fix the on-wafer test-mode calibration constant at tt
 calibrate: all setup
-	$(PYTHON) scripts/calibrate.py
+	$(PYTHON) scripts/calibrate.py --assembly wafer
+
+# Fix the board-level test-mode calibration constant at tt
+calibrate-board: all setup
+	$(PYTHON) scripts/calibrate.py --assembly bumps
+
+# Run the testmode bench on-wafer and on the board at every corner
+testmode-assemblies: all setup
+	signoff sim signoff/alblna.toml testmode --corner $(subst $(space),$(comma),$(CORNERS)) --samples 0 --at assembly=wafer,bumps -j $(TESTMODE_JOBS) --out build/signoff/alblna.testmode_assemblies
 
 # Compare the testmode estimate at reltol 1e-4 and 1e-5
 testmode-tolerance: all setup

@@ -10,6 +10,7 @@ Xmux chan0 chan1 chan2 chan3 chan4 chan5 chan6 chan7 det_in det_out s1 s2 b1 dbi
 * supply, bias and terminate
 Vsupply supply 0 {vdd}
 .include leads.spice
+Xleads supply vdd vss vss1 vss2 rfin rfout port1 port1_gnd port2 port2_gnd meter_gnd leads assembly={common}
 Iref 0 iref 100u
 Rref_source iref 0 1meg
 Rsource rfin 0 50

@@ -9,6 +9,7 @@ Xcore rfin in1 emit1 out1 in2 out2 emit2 rfout_core iref det_en det_in det_out d
 * supply and bias, detectors off
 Vsupply supply 0 {vdd}
 .include leads.spice
+Xleads supply vdd vss vss1 vss2 rfin rfout port1 port1_gnd port2 port2_gnd meter_gnd leads assembly={common}
 Iref 0 iref 100u
 Rref_source iref 0 1meg
 Vdet det_en vss 0

@@ -2,7 +2,7 @@ alblna controller under d_cosim, transistor buffers
 
 .include ../circuits/alblna.spice
 
-Xdut rfin rfout iref atest vdd 0 tst_rst_n tst_clk tst_data tst_load alblna
+Xdut rfin rfout iref atest vdd 0 vss1 vss2 tst_rst_n tst_clk tst_data tst_load alblna
 
 * supply ramp
 Vsupply vdd 0 pwl(0 0 10n 0 30n {vdd})

@@ -1,14 +1,13 @@
 * Tester in mission mode
 
-* ramp the supply through the leads
+* ramp the supply, which the deck's leads feed to the DUT
 Vsupply supply 0 pwl(0 0 5n 0 25n {vdd})
-.include leads.spice
 
 * bias and load with the meter
 Iref 0 iref pwl(0 0 5n 0 25n 100u)
 Rref_source iref 0 1meg
-Rmeter atest 0 10meg
-Cmeter atest 0 2p
+Rmeter atest meter_gnd 10meg
+Cmeter atest meter_gnd 2p
 
 * drive the tester's pins, releasing reset at 60 ns
 Vrst rst_drive 0 pwl(0 0 59n 0 60n {vdd})

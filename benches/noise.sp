@@ -2,11 +2,15 @@ alblna noise figure
 
 .include ../circuits/alblna_analog.spice
 
-Xdut rfin rfout iref atest det_en chan0 chan1 chan2 chan3 chan4 chan5 chan6 chan7 vdd vss alblna_analog
+Xdut rfin rfout iref atest det_en chan0 chan1 chan2 chan3 chan4 chan5 chan6 chan7 vdd vss vss1 vss2 alblna_analog
 
 * supply and bias
 Vsupply supply 0 {vdd}
 .include leads.spice
+* assembly: where each RF port's ground lands (benches/leads.spice)
+.param assembly=common common_henry=20p bump_henry=20p
+Xleads supply vdd vss vss1 vss2 rfin rfout port1 port1_gnd port2 port2_gnd meter_gnd leads
++ assembly={assembly} common_henry={common_henry} bump_henry={bump_henry}
 Iref 0 iref 100u
 Rref_source iref 0 1meg
 
@@ -22,19 +26,19 @@ Vchan6 chan6 vss 0
 Vchan7 chan7 vss 0
 
 * load with the tester's meter
-Rmeter atest 0 10meg
-Cmeter atest 0 2p
+Rmeter atest meter_gnd 10meg
+Cmeter atest meter_gnd 2p
 
 * terminate without noise
 * The figure is the noise that the amplifier adds, referred to 290 K, so
 * neither termination may add its own.
-Vsource source 0 dc 0 ac 1
-Rsource source rfin 50 noisy=0
-Rload rfout 0 50 noisy=0
+Vsource source port1_gnd dc 0 ac 1
+Rsource source port1 50 noisy=0
+Rload port2 port2_gnd 50 noisy=0
 
 .control
 set wr_singlescale
-noise v(rfout) Vsource lin 41 6e9 16e9
+noise v(port2, port2_gnd) Vsource lin 41 6e9 16e9
 setplot noise1
 let density = inoise_spectrum^2
 wrdata noise.txt density

@@ -2,13 +2,18 @@ alblna supply power in mission mode
 
 .include ../circuits/alblna.spice
 
-Xdut rfin rfout iref atest vdd vss tst_rst_n tst_clk tst_data tst_load alblna
+Xdut rfin rfout iref atest vdd vss vss1 vss2 tst_rst_n tst_clk tst_data tst_load alblna
 
 .include mission_drive.spice
+.include leads.spice
+* assembly: where each RF port's ground lands (benches/leads.spice)
+.param assembly=common common_henry=20p bump_henry=20p
+Xleads supply vdd vss vss1 vss2 rfin rfout port1 port1_gnd port2 port2_gnd meter_gnd leads
++ assembly={assembly} common_henry={common_henry} bump_henry={bump_henry}
 
 * terminate the RF ports
-Rsource rfin 0 50
-Rload rfout 0 50
+Rsource port1 port1_gnd 50
+Rload port2 port2_gnd 50
 
 .control
 save v(supply) i(Vsupply) v(xdut.xanalog.dbias) l.xdut.xanalog.xoffcore.xle.l1#branch l.xdut.xanalog.xoffcore.xstrap_emit2.l1#branch

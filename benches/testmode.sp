@@ -9,26 +9,34 @@ alblna test-mode gain estimate
 * testmode-tolerance shows that the estimate does not move with it.
 .option reltol=1e-4 vntol=1e-7
 
-Xdut rfin rfout iref atest vdd vss tst_rst_n tst_clk tst_data tst_load alblna
+Xdut rfin rfout iref atest vdd vss vss1 vss2 tst_rst_n tst_clk tst_data tst_load alblna
 
 * supply through the leads
 Vsupply supply 0 {vdd}
+* The tester reads atest at the probe card, so the test mode is judged on-wafer.
 .include leads.spice
+* assembly: where each RF port's ground lands (benches/leads.spice)
+.param assembly=wafer common_henry=20p bump_henry=20p
+Xleads supply vdd vss vss1 vss2 rfin rfout port1 port1_gnd port2 port2_gnd meter_gnd leads
++ assembly={assembly} common_henry={common_henry} bump_henry={bump_henry}
+* Each test fixture has its own constant. The common assembly is a bound, not
+* a fixture, and takes the wafer's.
+.param calibration_db={assembly == bumps ? calibration_board_db : calibration_wafer_db}
 
 * bias and load with the meter
 Iref 0 iref 100u
 Rref_source iref 0 1meg
-Rmeter atest 0 10meg
-Cmeter atest 0 2p
+Rmeter atest meter_gnd 10meg
+Cmeter atest meter_gnd 2p
 
 * drive the RF ports
 * The 10 GHz tone of -25 dBm (35.6 mV of emf) is gated in series with port 1,
 * so the same ports serve the S-parameters and the transient. It is on for
 * 209 ns in all, which sets most of the deck's time.
-Vport1 rfin tone dc 0 ac 1 portnum 1 z0 50
-Btone tone 0 v = v(gate) * 35.57m * sin(2 * pi * 10g * time)
+Vport1 port1 tone dc 0 ac 1 portnum 1 z0 50
+Btone tone port1_gnd v = v(gate) * 35.57m * sin(2 * pi * 10g * time)
 Vgate gate 0 pwl(0 0 370n 0 371n 1 510n 1 511n 0 680n 0 681n 1)
-Vport2 rfout 0 dc 0 ac 1 portnum 2 z0 50
+Vport2 port2 port2_gnd dc 0 ac 1 portnum 2 z0 50
 
 * drive the tester's pins
 * The 50 MHz clock rises at 100 ns and every 20 ns to 620 ns. Each word is

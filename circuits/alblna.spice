@@ -2,10 +2,10 @@
 
 .include alblna_analog.spice
 
-.subckt alblna rfin rfout iref atest vdd vss tst_rst_n tst_clk tst_data tst_load
+.subckt alblna rfin rfout iref atest vdd vss vss1 vss2 tst_rst_n tst_clk tst_data tst_load
 
 * analog level
-Xanalog rfin rfout iref atest det_en_b chan0_b chan1_b chan2_b chan3_b chan4_b chan5_b chan6_b chan7_b vdd vss alblna_analog
+Xanalog rfin rfout iref atest det_en_b chan0_b chan1_b chan2_b chan3_b chan4_b chan5_b chan6_b chan7_b vdd vss vss1 vss2 alblna_analog
 
 * test pin pads
 Xpad_rst tst_rst_n vss pad c=150f

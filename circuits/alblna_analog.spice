@@ -43,7 +43,10 @@ Xstrap_vss2 vss2 vss strap length={strap_vss2_length} width={strap_vss2_width} t
 
 .ends offcore
 
-.subckt alblna_analog rfin rfout iref atest det_en chan0 chan1 chan2 chan3 chan4 chan5 chan6 chan7 vdd vss
+* vss1 and vss2 are also pins: rfin's and rfout's ground pads (each RF port is
+* ground-signal-ground) land on stage 1's and stage 2's local grounds, which
+* join vss on the die through the straps above.
+.subckt alblna_analog rfin rfout iref atest det_en chan0 chan1 chan2 chan3 chan4 chan5 chan6 chan7 vdd vss vss1 vss2
 
 Xoffcore rfin rfout in1 emit1 out1 in2 out2 emit2 rfout_core iref atest vdd vss vdd1 vss1 vdd2 vss2 offcore
 Xcore rfin in1 emit1 out1 in2 out2 emit2 rfout_core iref det_en det_in det_out dbias s1 s2 b1 vdd vss vdd1 vss1 vdd2 vss2 core

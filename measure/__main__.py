@@ -35,7 +35,7 @@ def noise_figures(folder):
 
 
 def function(folder):
-    time, source, load = tone.load(folder / "tone.txt", ["time", "v(src)", "v(rfout)"])
+    time, source, load = tone.load(folder / "tone.txt", ["time", "emf", "load"])
     start = printed(folder / "run.log", ["window_start"])["window_start"]
     periods = 20
     gain = tone.transducer_gain_db(tone.phasor(time, source, TONE_HZ, start, periods), tone.phasor(time, load, TONE_HZ, start, periods))

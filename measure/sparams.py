@@ -72,7 +72,6 @@ def network_figures(network):
         "k_min": network.stability[stable].min(),
         "delta_max": abs(np.linalg.det(s))[stable].max(),
         "s21_10g_db": db(at(frequency, s21, TONE)),
-        "tap_db": db(1 + reflection),
         "zin_re_10g": (Z0 * (1 + reflection) / (1 - reflection)).real,
         "s11_below_band_max": abs(s11)[window(frequency, BELOW_BAND)].max(),
     }

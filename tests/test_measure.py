@@ -34,7 +34,6 @@ def test_pad_reads_its_loss_match_and_stability():
     delta = 0.01 * 0.01 - 10 ** (-6 / 20)
     assert found["k_min"] == pytest.approx((1 - 2e-4 + delta ** 2) / (2 * 10 ** (-6 / 20)), rel=1e-6)
     assert found["delta_max"] == pytest.approx(abs(delta), rel=1e-6)
-    assert found["tap_db"] == pytest.approx(20 * np.log10(1.01), abs=1e-6)
     assert found["zin_re_10g"] == pytest.approx(50 * 1.01 / 0.99, rel=1e-6)
 
 

@@ -4,6 +4,7 @@ alblna model blocks, small signal
 .include level.spice
 .include $ROOT/benches/model/blocks.spice
 .include $ROOT/benches/leads.spice
+Xleads supply vdd vss vss1 vss2 rfin rfout port1 port1_gnd port2 port2_gnd meter_gnd leads assembly={common}
 
 * drive the input, inject at out1 and at rfout
 Vsource source 0 dc 0 ac 1

@@ -4,6 +4,7 @@ alblna model blocks, large signal at 10 GHz
 .include level.spice
 .include $ROOT/benches/model/blocks.spice
 .include $ROOT/benches/leads.spice
+Xleads supply vdd vss vss1 vss2 rfin rfout port1 port1_gnd port2 port2_gnd meter_gnd leads assembly={common}
 
 * drive the input with the tone
 Vsource source 0 dc 0 sin(0 1m 10e9)

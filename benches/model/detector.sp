@@ -4,6 +4,7 @@ alblna model blocks, detectors at the test tone
 .include level.spice
 .include $ROOT/benches/model/blocks.spice
 .include $ROOT/benches/leads.spice
+Xleads supply vdd vss vss1 vss2 rfin rfout port1 port1_gnd port2 port2_gnd meter_gnd leads assembly={common}
 
 * start the -25 dBm tone after the detectors have settled
 * The source's amplitude is sqrt(8 x 50 ohm x 3.16 uW).
