@@ -16,10 +16,12 @@ CARDS_RUN ?= build/signoff/alblna
 VIEWS_RUN ?=
 PLOTS_RUN ?=
 SEARCH_ROUNDS ?= 8
-SEARCH_CORNERS ?= $(CORNERS)
+CROSSINGS := $(shell python3 -c 'import tomllib; print(*(corner["name"] for corner in tomllib.load(open("benches/crossings.toml", "rb"))["corner"]))')
+SEARCH_CORNERS ?= $(CORNERS) $(CROSSINGS)
 SEARCH_JOBS ?= 4
 SEARCH_FLAGS ?=
 TESTMODE_JOBS ?= 4
+CROSSINGS_JOBS ?= 4
 comma := ,
 space := $(subst ,, )
 
@@ -102,7 +104,7 @@ ctrl:
 
 # Sweep the bias block over temperature at every corner
 bias-sweep: setup
-	signoff sim signoff/alblna.toml bias_sweep --corner $(subst $(space),$(comma),$(CORNERS)) --at temp=-40,0,27,65,105 -j 2
+	signoff sim benches/crossings.toml bias_sweep --corner $(subst $(space),$(comma),$(CORNERS)) --at temp=-40,0,27,65,105 -j 2
 
 # Fix the on-wafer test-mode calibration constant at tt
 calibrate: all setup
@@ -120,12 +122,12 @@ testmode-assemblies: all setup
 testmode-tolerance: all setup
 	$(PYTHON) scripts/tolerance.py
 
-# Run each block's shortest bench at the crossing corners
+# Run each block's shortest bench and the testmode bench at the crossing corners
 crossings: all setup
-	signoff sim benches/crossings.toml sp noise bias_sweep detector_check mux_check bias_step --corner slow_fast_lo,slow_fast_hi,fast_slow_lo,fast_slow_hi,slow_cold,fast_hot_lo -j 4
+	signoff sim benches/crossings.toml sp noise bias_sweep detector_check mux_check bias_step ctrl_cosim testmode --samples 0 --corner $(subst $(space),$(comma),$(CROSSINGS) slow_cold) -j $(CROSSINGS_JOBS) --out build/signoff/crossings
 
-# Write the Touchstone and noise figure views at every corner
-# VIEWS_RUN names a whole signoff run's output folder to read instead.
+# Write the Touchstone and noise figure views of every assembly at every corner, and their table
+# VIEWS_RUN names a whole signoff run's output folder to read the common assembly from.
 views: all setup
 	$(PYTHON) scripts/views.py $(if $(VIEWS_RUN),--run $(VIEWS_RUN))
 
@@ -134,9 +136,9 @@ views: all setup
 plots: setup
 	$(PYTHON) scripts/datasheet_plots.py --values $(VALUES) --model $(MODEL_SWEEP) --run "$(PLOTS_RUN)"
 
-# Search the off-core parts on the extracted core
+# Search the off-core parts on the extracted core at the four corners and the five crossings
 search: all setup
-	$(PYTHON) scripts/search.py --rounds $(SEARCH_ROUNDS) --corners $(subst $(space),$(comma),$(SEARCH_CORNERS)) --jobs $(SEARCH_JOBS) $(SEARCH_FLAGS)
+	$(PYTHON) scripts/search.py --rounds $(SEARCH_ROUNDS) --config benches/crossings.toml --corners $(subst $(space),$(comma),$(SEARCH_CORNERS)) --jobs $(SEARCH_JOBS) $(SEARCH_FLAGS)
 
 # Place and route the controller with the stock OpenROAD flow
 flow:

@@ -157,6 +157,10 @@ let sweep_r = ({$unloaded_plot}.v(sweep_atest) - v(sweep_atest))/test_current
 meas dc r_sweep_max max sweep_r
 let level_at_max = vecmax((sweep_r ge r_sweep_max)*v(swept))
 print r_sweep_max level_at_max
+
+* take the worst of the channels and the sweep
+let r_worst = max(vecmax(resistance), r_sweep_max)
+print r_worst
 .endc
 
 .end

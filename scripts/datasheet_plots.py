@@ -19,8 +19,10 @@ sys.path.insert(0, str(ROOT))
 
 from measure import datasheet, noise, sparams  # noqa: E402
 from measure.sparams import GHZ, MeasurementError  # noqa: E402
+from views import nf_name, touchstone_name  # noqa: E402
 
 LIMITS = ROOT / "signoff/alblna.limits.toml"
+ASSEMBLY = "common"
 BAND = sparams.GAIN_BAND
 SWEEP = (0.5 * GHZ, 40 * GHZ)
 LARGEST_BYTES = 60_000
@@ -167,7 +169,7 @@ def main():
                 "in a whole signoff run of signoff/alblna.toml")
     if not values.is_file():
         return f"plots: {shown(values)} is missing; it comes from a whole signoff run of signoff/alblna.toml"
-    missing = [name for corner in corners for name in (f"alblna_{corner}.s2p", f"alblna_{corner}_nf.csv")
+    missing = [name for corner in corners for name in (touchstone_name(ASSEMBLY, corner), nf_name(ASSEMBLY, corner))
                if not (views / name).is_file()]
     if missing:
         return f"plots: {', '.join(missing)} missing from {shown(views)}; run make views first"
@@ -175,11 +177,11 @@ def main():
     # Read the views
     networks, curves = {}, {}
     for corner in corners:
-        touchstone = views / f"alblna_{corner}.s2p"
+        touchstone = views / touchstone_name(ASSEMBLY, corner)
         networks[corner] = sparams.load(touchstone)
         sparams.window(networks[corner].f, SWEEP)
         print(f"plots: read {shown(touchstone)}, {len(networks[corner].f)} points", flush=True)
-        table = views / f"alblna_{corner}_nf.csv"
+        table = views / nf_name(ASSEMBLY, corner)
         curves[corner] = datasheet.load_nf(table)
         sparams.window(curves[corner][0], BAND)
         print(f"plots: read {shown(table)}, {len(curves[corner][0])} points", flush=True)
@@ -211,8 +213,9 @@ def main():
 
     # Draw the plots
     run = f", {options.run}"
-    plot_sparams(networks, rows, out / "sparams.png", f"{shown(views)}/alblna_CORNER.s2p (make views){run}")
-    plot_noise(curves, rows, out / "noise_figure.png", f"{shown(views)}/alblna_CORNER_nf.csv (make views){run}")
+    plot_sparams(networks, rows, out / "sparams.png",
+                 f"{shown(views)}/{touchstone_name(ASSEMBLY, 'CORNER')} (make views){run}")
+    plot_noise(curves, rows, out / "noise_figure.png", f"{shown(views)}/{nf_name(ASSEMBLY, 'CORNER')} (make views){run}")
     plot_testmode(corner_errors, sample_corner, sample_errors, limit, out / "testmode_error.png",
                   f"{shown(values)}{run}")
     plot_model_gain(pin, gain, p1db, out / "model_gain.png", f"{shown(model)}{run}")

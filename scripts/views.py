@@ -1,6 +1,7 @@
 """Touchstone and noise views of the extracted core"""
 
 import argparse
+import math
 import re
 import subprocess
 import sys
@@ -12,31 +13,74 @@ sys.path.insert(0, str(ROOT))
 
 from measure import noise, sparams  # noqa: E402
 from measure.datasheet import load_nf  # noqa: E402
-from measure.sparams import MeasurementError  # noqa: E402
+from measure.sparams import GHZ, MeasurementError  # noqa: E402
 
 CONFIG = "signoff/alblna.toml"
 LIMITS = ROOT / "signoff/alblna.limits.toml"
 RUNS = "build/signoff/alblna.views"
-VIEWS = ROOT / "build/views"
+VIEWS = "build/views"
+TABLE = "assemblies.md"
+ASSEMBLIES = ["common", "bumps", "wafer"]
+BUMP_HENRY = "20p"
+DESCRIPTIONS = {"common": "common assembly", "bumps": "bumps assembly with 20 pH bumps", "wafer": "wafer assembly"}
 EXTRACTED = re.compile(r"(?m)^\* core, extracted")
+COLUMNS = [("s21_min_db", "S21 min (dB)", 2), ("s21_max_db", "S21 max (dB)", 2), ("s11_max_db", "S11 max (dB)", 2),
+           ("s22_max_db", "S22 max (dB)", 2), ("s12_max_db", "S12 max (dB)", 2), ("nf_max_db", "NF max (dB)", 2),
+           ("k_min", "k min", 3)]
 
 
 def corners():
     return [corner["name"] for corner in tomllib.loads(LIMITS.read_text())["corner"]]
 
 
-def sim_command(names):
-    return ["signoff", "sim", CONFIG, "sp", "noise", "--corner", ",".join(names), "-j", "2", "--out", RUNS]
+def touchstone_name(assembly, corner):
+    return f"alblna_{assembly}_{corner}.s2p"
 
 
-def run_folder(runs, bench, name):
-    """A run's folder, which must hold the extracted core."""
+def nf_name(assembly, corner):
+    return f"alblna_{assembly}_{corner}_nf.csv"
+
+
+def sim_command(bench, assemblies, names):
+    command = ["signoff", "sim", CONFIG, bench, "--corner", ",".join(names),
+               "--at", f"assembly={','.join(assemblies)}", "--at", f"bump_henry={BUMP_HENRY}"]
+    if bench == "sp":
+        command += ["--at", "testmode=0"]
+    return command + ["-j", "2", "--out", f"{RUNS}/{bench}"]
+
+
+def sim_run_name(bench, corner, assembly):
+    # signoff names a run after its --at values in the order given, and
+    # prints testmode=0 as 0.0, so these names follow sim_command exactly
+    name = f"{corner}_assembly_{assembly}_bump_henry_{BUMP_HENRY}"
+    return f"{name}_testmode_0.0" if bench == "sp" else name
+
+
+def last_param(deck, name):
+    """The value that the last .param line of a deck gives name, which is the one ngspice keeps."""
+    values = re.findall(rf"(?mi)^\.param\b.*?\b{name}\s*=\s*(\S+)", deck)
+    return values[-1] if values else None
+
+
+def run_folder(runs, bench, name, assembly):
+    """A run's folder, which must hold the extracted core in the given assembly."""
     folder = runs / "spec" / bench / name
     cells = folder / "cells.spice"
     if not cells.exists():
         raise MeasurementError(f"{cells} is missing, so the {bench} run at {name} did not start")
     if not EXTRACTED.search(cells.read_text()):
         raise MeasurementError(f"{cells} does not hold the extracted core")
+    deck = folder / "run.sp"
+    if not deck.exists():
+        raise MeasurementError(f"{deck} is missing")
+    text = deck.read_text()
+    found = last_param(text, "assembly")
+    if found is None:
+        raise MeasurementError(f"{deck} names no assembly, so its run predates the assemblies")
+    if found != assembly:
+        raise MeasurementError(f"{deck} sets assembly={found}, not {assembly}")
+    if assembly == "bumps" and last_param(text, "bump_henry") != BUMP_HENRY:
+        raise MeasurementError(f"{deck} sets bump_henry={last_param(text, 'bump_henry')}, not {BUMP_HENRY}")
     return folder
 
 
@@ -54,53 +98,144 @@ def write_nf(frequency, density, target, comment):
     return load_nf(target)
 
 
-def write_views(runs, corner, origin):
-    comment = f"Generated from the extracted core (parasitics c) at {corner}, test mode off, by {origin}"
-    target = VIEWS / f"alblna_{corner}.s2p"
-    network = copy_touchstone(run_folder(runs, "sp", f"{corner}_testmode_0") / "alblna.s2p", target, comment)
-    gain = sparams.db(sparams.at(network.f, network.s[:, 1, 0], sparams.TONE))
-    print(f"views: wrote {target.relative_to(ROOT)}, {len(network.f)} points, S21 {gain:.2f} dB at 10 GHz", flush=True)
+def view_figures(network, frequency, figure):
+    """The assemblies table's figures of one Touchstone view and its noise view."""
+    measured = sparams.network_figures(network)
+    band = sparams.window(network.f, sparams.GAIN_BAND)
+    figures = {
+        "s21_min_db": measured["s21_min_db"],
+        "s21_max_db": measured["s21_max_db"],
+        "s11_max_db": measured["s11_max_db"],
+        "s22_max_db": sparams.db(network.s[band, 1, 1]).max(),
+        "s12_max_db": sparams.db(network.s[band, 0, 1]).max(),
+        "nf_max_db": figure[sparams.window(frequency, noise.NOISE_BAND)].max(),
+        "k_min": measured["k_min"],
+    }
+    broken = [name for name, value in figures.items() if not math.isfinite(value)]
+    if broken:
+        raise MeasurementError(f"{', '.join(broken)} not finite")
+    return {name: float(value) for name, value in figures.items()}
 
-    target = VIEWS / f"alblna_{corner}_nf.csv"
-    frequency, figure = write_nf(*noise.load(run_folder(runs, "noise", corner) / "noise.txt"), target, comment)
-    print(f"views: wrote {target.relative_to(ROOT)}, {len(frequency)} points, "
-          f"NF {figure.min():.2f} to {figure.max():.2f} dB", flush=True)
+
+def write_views(assembly, corner, sp_folder, noise_folder, origins, views):
+    """Write one assembly's views at one corner, and give the table's figures read back from them."""
+    def comment(bench):
+        return (f"Generated by scripts/views.py (make views) from the extracted core (parasitics c), "
+                f"{DESCRIPTIONS[assembly]}, at {corner}, test mode off, {origins[bench]}")
+
+    target = views / touchstone_name(assembly, corner)
+    network = copy_touchstone(sp_folder / "alblna.s2p", target, comment("sp"))
+    gain = sparams.db(sparams.at(network.f, network.s[:, 1, 0], sparams.TONE))
+    print(f"views: wrote {target.name}, {len(network.f)} points, S21 {gain:.2f} dB at 10 GHz", flush=True)
+
+    target = views / nf_name(assembly, corner)
+    frequency, figure = write_nf(*noise.load(noise_folder / "noise.txt"), target, comment("noise"))
+    print(f"views: wrote {target.name}, {len(frequency)} points, NF {figure.min():.2f} to {figure.max():.2f} dB",
+          flush=True)
+
+    try:
+        return view_figures(network, frequency, figure)
+    except MeasurementError as error:
+        raise MeasurementError(f"{assembly} at {corner}: {error}") from None
+
+
+def shown(path):
+    try:
+        return str(Path(path).resolve().relative_to(ROOT))
+    except ValueError:
+        return str(path)
+
+
+def band_text(band):
+    return f"{band[0] / GHZ:g} to {band[1] / GHZ:g} GHz"
+
+
+def write_table(rows, target, source):
+    """Write the assemblies table from (assembly, corner, figures) rows."""
+    if not rows:
+        raise MeasurementError("no views to tabulate")
+    lines = [f"Generated by scripts/views.py (make views) from the views in {shown(target.parent)}, {source}.", "",
+             f"S21, S22 and S12 are taken from {band_text(sparams.GAIN_BAND)}, S11 from {band_text(sparams.MATCH_BAND)}, "
+             f"the noise figure from {band_text(noise.NOISE_BAND)} and the Rollett factor k from "
+             f"{band_text(sparams.STABILITY_BAND)}, with test mode off.", "",
+             "| Assembly | Corner | " + " | ".join(title for _, title, _ in COLUMNS) + " |",
+             "|---|---|" + "---:|" * len(COLUMNS)]
+    for assembly, corner, figures in rows:
+        cells = [f"{figures[name]:.{digits}f}" for name, _, digits in COLUMNS]
+        lines.append(f"| {assembly} | {corner} | " + " | ".join(cells) + " |")
+    target.write_text("\n".join(lines) + "\n")
+    return target.read_text()
+
+
+def simulate(assemblies, names):
+    """Run the sp and noise benches of some assemblies, and give each bench's command."""
+    commands = {}
+    for bench in ("sp", "noise"):
+        command = sim_command(bench, assemblies, names)
+        print(f"views: running {' '.join(command)}", flush=True)
+        status = subprocess.run(command, cwd=ROOT).returncode
+        if status != 0:
+            raise MeasurementError(f"signoff sim exited with status {status}, so no view was written")
+        commands[bench] = " ".join(command)
+    return commands
 
 
 def main():
     parser = argparse.ArgumentParser(description="Write the Touchstone and noise views of the extracted core.")
-    parser.add_argument("--run", help="output folder of a whole signoff run to read instead of running the benches")
+    parser.add_argument("--run", help="output folder of a whole signoff run to read the common assembly from")
+    parser.add_argument("--views", default=VIEWS, help="folder for the views and the assemblies table")
     options = parser.parse_args()
     names = corners()
+    views = ROOT / options.views
+    folders, origins = {}, {}
 
-    # Remove the last views
-    VIEWS.mkdir(parents=True, exist_ok=True)
-    for old in [*VIEWS.glob("alblna_*.s2p"), *VIEWS.glob("alblna_*_nf.csv")]:
-        old.unlink()
-
-    # Run the sp and noise benches, or take a sign-off run's
+    # Check the sign-off run before running anything
+    simulated = ASSEMBLIES
     if options.run:
         runs = (ROOT / options.run).resolve()
-        origin = f"make views from the sign-off run in {options.run}"
-        print(f"views: reading the sp and noise runs of {options.run}", flush=True)
-    else:
-        runs = ROOT / RUNS
-        command = sim_command(names)
-        origin = f"make views, which ran: {' '.join(command)}"
-        print(f"views: running {' '.join(command)}", flush=True)
-        status = subprocess.run(command, cwd=ROOT).returncode
-        if status != 0:
-            sys.exit(f"views: signoff sim exited with status {status}, for a missed row or a failed run; "
-                     "no view was written")
-
-    # Copy each corner's view
-    try:
+        if not runs.is_dir():
+            raise MeasurementError(f"the sign-off run {options.run} is missing")
+        print(f"views: reading the common assembly from the sp and noise runs of {options.run}", flush=True)
         for corner in names:
-            write_views(runs, corner, origin)
-    except MeasurementError as error:
-        sys.exit(f"views: {error}")
-    print(f"views: {2 * len(names)} files in {VIEWS.relative_to(ROOT)}")
+            folders["common", corner] = (run_folder(runs, "sp", f"{corner}_testmode_0", "common"),
+                                         run_folder(runs, "noise", corner, "common"))
+        origins["common"] = dict.fromkeys(("sp", "noise"), f"read from the sign-off run in {options.run}")
+        simulated = [assembly for assembly in ASSEMBLIES if assembly != "common"]
+
+    # Run the benches of the other assemblies
+    commands = simulate(simulated, names)
+    for assembly in simulated:
+        origins[assembly] = {bench: f"run by: {command}" for bench, command in commands.items()}
+        for corner in names:
+            folders[assembly, corner] = tuple(
+                run_folder(ROOT / RUNS / bench, bench, sim_run_name(bench, corner, assembly), assembly)
+                for bench in ("sp", "noise"))
+
+    # Remove the last views
+    views.mkdir(parents=True, exist_ok=True)
+    for old in [*views.glob("alblna_*.s2p"), *views.glob("alblna_*_nf.csv"), views / TABLE]:
+        old.unlink(missing_ok=True)
+
+    # Write each assembly's views at each corner
+    rows = []
+    for assembly in ASSEMBLIES:
+        for corner in names:
+            rows.append((assembly, corner, write_views(assembly, corner, *folders[assembly, corner],
+                                                       origins[assembly], views)))
+
+    # Tabulate them
+    if options.run:
+        source = (f"whose common assembly was read from the sign-off run in {options.run} and whose "
+                  f"{' and '.join(simulated)} assemblies were run by signoff sim in {RUNS}")
+    else:
+        source = f"whose assemblies were all run by signoff sim in {RUNS}"
+    text = write_table(rows, views / TABLE, source)
+    print(text, end="", flush=True)
+    print(f"views: {2 * len(rows)} views and {TABLE} in {options.views}")
 
 
 if __name__ == "__main__":
-    main()
+    try:
+        main()
+    except MeasurementError as error:
+        sys.exit(f"views: {error}")

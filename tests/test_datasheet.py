@@ -1,4 +1,4 @@
-"""Tests of the views and the datasheet inputs"""
+"""Tests of the datasheet inputs and plots"""
 
 import shutil
 import subprocess
@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from measure import datasheet, noise, sparams
+from measure import datasheet, sparams
 from measure.sparams import MeasurementError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -29,61 +29,7 @@ def mismatch_lines(errors, corner="tt"):
     return [f"testmode_mismatch,{corner} sample {number},{error},dB,schematic" for number, error in enumerate(errors, 1)]
 
 
-# Touchstone view
-def test_touchstone_view_keeps_the_pad_and_ramp_in_db(tmp_path):
-    pad = views.copy_touchstone(CASES / "pad_3db.s2p", tmp_path / "pad.s2p", "Generated for a test")
-    assert (tmp_path / "pad.s2p").read_text().startswith("! Generated for a test\n")
-    assert sparams.db(pad.s[:, 1, 0]) == pytest.approx(np.full(400, -3.0), abs=1e-3)
-    assert sparams.db(pad.s[:, 0, 0]) == pytest.approx(np.full(400, -40.0), abs=1e-3)
-    ramp = views.copy_touchstone(CASES / "ramp_gain.s2p", tmp_path / "ramp.s2p", "Generated for a test")
-    assert sparams.db(sparams.at(ramp.f, ramp.s[:, 1, 0], 10 * GHZ)) == pytest.approx(15 + 3 * 3.5 / 9, abs=0.01)
-    assert sparams.db(ramp.s[:, 1, 1]) == pytest.approx(np.full(791, 20 * np.log10(0.2)), abs=1e-6)
-    assert sparams.db(ramp.s[:, 0, 1]) == pytest.approx(np.full(791, -40.0), abs=1e-6)
-
-
-def test_missing_or_garbled_touchstone_is_not_copied(tmp_path):
-    with pytest.raises(MeasurementError):
-        views.copy_touchstone(tmp_path / "absent.s2p", tmp_path / "copy.s2p", "Generated")
-    garbled = tmp_path / "garbled.s2p"
-    garbled.write_text("# Hz S RI R 50\n1e9 0.1 0 0.5\n2e9 nonsense\n")
-    with pytest.raises(MeasurementError):
-        views.copy_touchstone(garbled, tmp_path / "copy.s2p", "Generated")
-    assert not (tmp_path / "copy.s2p").exists()
-
-
-# Sign-off run folders
-@pytest.mark.parametrize("cells, message", [
-    (None, "is missing"),
-    ("* core, schematic\n", "does not hold the extracted core"),
-])
-def test_run_without_the_extracted_core_gives_no_view(tmp_path, cells, message):
-    folder = tmp_path / "spec" / "sp" / "tt_testmode_0"
-    folder.mkdir(parents=True)
-    if cells is not None:
-        (folder / "cells.spice").write_text(cells)
-    with pytest.raises(MeasurementError, match=message):
-        views.run_folder(tmp_path, "sp", "tt_testmode_0")
-
-
-def test_run_with_the_extracted_core_gives_its_folder(tmp_path):
-    folder = tmp_path / "spec" / "noise" / "slow_hot"
-    folder.mkdir(parents=True)
-    (folder / "cells.spice").write_text("* stage1\n* core, extracted by magic\n")
-    assert views.run_folder(tmp_path, "noise", "slow_hot") == folder
-
-
 # Noise figure view
-def test_noise_view_reads_back_a_3db_figure(tmp_path):
-    frequency = np.linspace(6 * GHZ, 16 * GHZ, 41)
-    unit = 4 * noise.BOLTZMANN * noise.T0 * noise.SOURCE_OHMS
-    density = np.where(frequency < 11 * GHZ, 1.0, 3.0) * unit
-    read_frequency, figure = views.write_nf(frequency, density, tmp_path / "nf.csv", "Generated for a test")
-    assert (tmp_path / "nf.csv").read_text().startswith("# Generated for a test\nfrequency_hz,nf_db\n")
-    assert read_frequency == pytest.approx(frequency)
-    assert figure[0] == pytest.approx(10 * np.log10(2), abs=1e-4)
-    assert figure[-1] == pytest.approx(10 * np.log10(4), abs=1e-4)
-
-
 @pytest.mark.parametrize("text", [
     "frequency_hz,nf\n6e9,3\n7e9,3\n8e9,3\n",
     "frequency_hz,nf_db\n6e9,3\n7e9,three\n8e9,3\n",
@@ -202,8 +148,8 @@ def test_model_plot_is_a_small_png(tmp_path):
 def case_views(tmp_path):
     frequency = np.linspace(6 * GHZ, 16 * GHZ, 41)
     for corner in CORNERS:
-        shutil.copy(CASES / "band_gain.s2p", tmp_path / f"alblna_{corner}.s2p")
-        views.write_nf(frequency, np.full(41, 1e-18), tmp_path / f"alblna_{corner}_nf.csv", "Generated for a test")
+        shutil.copy(CASES / "band_gain.s2p", tmp_path / views.touchstone_name("common", corner))
+        views.write_nf(frequency, np.full(41, 1e-18), tmp_path / views.nf_name("common", corner), "Generated for a test")
     return tmp_path
 
 
@@ -227,9 +173,9 @@ def test_plots_fail_without_the_model_sweep(case_views):
 
 
 def test_plots_fail_on_a_missing_view(case_views):
-    (case_views / "alblna_slow_cold_nf.csv").unlink()
+    (case_views / "alblna_common_slow_cold_nf.csv").unlink()
     result = run_plots(case_views)
-    assert result.returncode != 0 and "alblna_slow_cold_nf.csv" in result.stderr
+    assert result.returncode != 0 and "alblna_common_slow_cold_nf.csv" in result.stderr
 
 
 def test_plots_fail_without_a_named_run(case_views):

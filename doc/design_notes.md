@@ -130,6 +130,18 @@ The first off-core search on the core with local supplies scored the four corner
 A second search added both fast_slow crossings (commit 365d7d6). make crossings at commit 4d32144 then gave S21 of 11.83 dB at slow_fast_lo, where ss transistors meet bcs passives at 1.08 V and 105 C, so the gain that the second search had given up at the top of the band was missing at that crossing.
 Fix: the search can run the search bench of benches/crossings.toml and holds every row that the specification states at every corner at the crossings named too. The third search scored the four corners and the four crossings of transistors against passives (record below), and its values are the ones committed.
 
+## Both ports on one ground lead
+Every RF bench once referenced both port sources to node 0 and joined the die's ground to it through one 20 pH lead. The current leaving rfout returns through that lead, which also sits between the source and Le, so the lead fed the output back into the input. In the sp bench of the extracted core, k at fast_slow_hi with test mode on fell from 1.099 at 20 pH to 0.991 at 21 pH (commit bb715db, sweep below), and S12 at fast_cold reached -31.1 dB in the band (design review, fourth review, DR43).
+Fix: every RF bench places the subcircuit leads of benches/leads.spice with a parameter assembly. The common fixture stays as the pessimistic bound in which the rows of the specification are judged, and nothing was eased. The flip-chip assembly (bumps) takes each port's ground from its stage's local ground, and the project's rows hold S21, ripple, S11, k and delta there with every bump doubled to 40 pH. The on-wafer assembly (wafer) references each port to its own ground pads. vss1 and vss2 became pins of the analog level and the top level, because the ground pads of rfin and rfout land on them. The circuit did not change.
+
+## Test-mode constant fixed in the common fixture
+The calibration constant of 16.337 dB was fixed with the ports, the tone and the meter on node 0 and the die on the common lead, while the tester reads atest at the probe card. Run on-wafer with that constant, the testmode bench erred 0.90 dB at tt (extracted core, commit bb715db before the constant was written again). In the common fixture vss moves with the lead's voltage, and the input detector reads v(rfin) less v(vss), so the fixture's own feedback entered the constant.
+Fix: the testmode bench runs on-wafer by default, and make calibrate fixed the on-wafer constant at 15.434 dB. A board-level test has its own constant of 15.522 dB (make calibrate-board, bumps assembly with 20 pH bumps). The sp bench now prints tap_db as abs(v(rfin) - v(vss)) over the incident wave at 10 GHz, which is what the input detector sees: -0.60 dB in the common fixture, -1.26 dB on the board and -1.35 dB on-wafer at tt (sp bench, extracted core, commit bb715db).
+
+## Search scored four of the five crossings
+The third off-core search scored the four crossings of transistors against passives and left out fast_hot_lo, fast transistors and passives at 1.08 V and 105 C.
+Fix: make search now runs the search bench of benches/crossings.toml at the four corners and at every crossing of that file by default, and make crossings takes its crossings from the same file.
+
 ## Records
 
 ### Bias sweep
@@ -511,3 +523,44 @@ layout/core.py writes build/layout/straps.txt with every bar of the RF path in t
 | vss2 | TopMetal1 | 4.00 | 3.00 | between vss2 and vss |
 
 The RF lines are now measured to the core's edges (25.8 and 26.0 um, where the old report gave 6.4 and 8.2 um within the stage pair), and the strips, which no netlist held before, are modelled.
+
+## Assemblies
+
+benches/leads.spice sets where each RF port's ground lands. Every RF bench (sp, noise, function, power and testmode) names its assembly, and the model's block runs stay in the common fixture.
+
+| Assembly | Ports | Die's ground | Rows judged there |
+|---|---|---|---|
+| common | between each signal pad and node 0 | one lead of 20 pH and 0.02 ohm | every row of the specification but the test mode |
+| bumps | through a 20 pH signal bump to node 0 on the board | two bumps from vss1 for rfin, two from vss2 for rfout, four from vss, 20 pH and 5 mohm each | s21_bumps, ripple_bumps, s11_bumps, stability_k_bumps and stability_delta_bumps, with every bump doubled to 40 pH |
+| wafer | between each signal pad and its own ground pads on vss1 and vss2 | the supply's ground needle on vss, 20 pH and 0.02 ohm | testmode and testmode_mismatch, with the on-wafer constant |
+
+In every assembly vdd is fed through 1 nH and 0.5 ohm. The bumps' mutual inductance is not modelled.
+
+### Largest common lead
+The sp bench of benches/crossings.toml ran with the common lead swept from 20 to 21 pH in steps of 0.2 pH, test mode off and on, at the four corners and the five crossings (extracted core, commit bb715db, 6 minutes on 2 jobs). Each k is the lower of the two test-mode states.
+
+| Corner | k at 20.0 pH | 20.4 pH | 20.8 pH | 21.0 pH | ripple at 20.8 pH | S11 at 20.8 pH |
+|---|---|---|---|---|---|---|
+| tt | 1.993 | 1.937 | 1.882 | 1.856 | 1.41 dB | -8.12 dB |
+| slow_hot | 2.174 | 2.124 | 2.077 | 2.054 | 1.60 dB | -7.57 dB |
+| slow_cold | 1.890 | 1.836 | 1.784 | 1.759 | 1.88 dB | -7.53 dB |
+| fast_cold | 1.465 | 1.417 | 1.372 | 1.349 | 1.25 dB | -9.02 dB |
+| slow_fast_lo | 2.804 | 2.733 | 2.665 | 2.632 | 1.38 dB | -8.25 dB |
+| slow_fast_hi | 2.793 | 2.723 | 2.656 | 2.624 | 1.37 dB | -8.36 dB |
+| fast_slow_lo | 1.211 | 1.165 | 1.120 | 1.098 | 2.60 dB | -7.70 dB |
+| fast_slow_hi | 1.099 | 1.054 | 1.011 | 0.991 | 2.88 dB | -7.87 dB |
+| fast_hot_lo | 2.222 | 2.161 | 2.102 | 2.074 | 1.43 dB | -8.45 dB |
+
+The largest common lead that keeps k above 1 at every corner, every crossing and both test-mode states is 20.8 pH, set by fast_slow_hi with test mode on. Its mode lies near 27 GHz, where S21 is under 5 dB, so no in-band part reaches it. The flip-chip assembly keeps k at 3.08 and 2.99 (test mode off and on) at fast_slow_hi with every bump doubled to 40 pH (same run).
+
+### Test mode in both assemblies
+`make testmode-assemblies` at commit bb715db ran the testmode bench at the four corners on-wafer and on the board, with the constants of 15.434 dB (wafer) and 15.522 dB (bumps, 20 pH bumps) fixed at tt (extracted core).
+
+| Corner | S21 at 10 GHz, wafer | Error, wafer | S21 at 10 GHz, bumps | Error, bumps |
+|---|---|---|---|---|
+| tt | 17.51 dB | 0.00 dB | 17.57 dB | 0.00 dB |
+| slow_hot | 15.27 dB | 0.65 dB | 15.31 dB | 0.68 dB |
+| slow_cold | 17.52 dB | 0.10 dB | 17.57 dB | 0.10 dB |
+| fast_cold | 19.40 dB | 0.69 dB | 19.49 dB | 0.73 dB |
+
+In the common fixture with its own constant the same bench gave 0.98 dB at slow_hot and 1.03 dB at fast_cold (clean-clone CI run at commit db5466b), so the fixture's lead added about 0.3 dB of the error at both ends.
