@@ -9,7 +9,7 @@ a second reading of the plan, DR16 to DR22 from the review of the first
 cut and of the plan for the drawn core, and DR23 to DR37 from the review of
 the signed-off drawn core, its model view and its test mode. DR43 to DR50
 come from the review of the core with local supplies and of the plan for
-assemblies and the stagger, and are open. Results are from the extracted core
+assemblies and the stagger; DR44 and DR50 stay open for the stagger. Results are from the extracted core
 where the row says so, in the runs named, and each run is repeated by
 ``signoff run`` in CI unless the row says otherwise.
 
@@ -370,10 +370,12 @@ where the row says so, in the runs named, and each run is repeated by
        current feeds back into the input loop: 22 pH takes k at fast_slow_hi
        to 0.89 with 3.03 dB of ripple (sp bench, extracted core, e6bdb1e).
      - serious
-     - Open: the assemblies (common, bumps, wafer) and the rows with every
-       bump doubled belong to the work on assemblies, which follows these
-       repairs.
-     - Locked rows in today's fixture, as before.
+     - Every RF bench places the leads of benches/leads.spice with an
+       assembly (common, bumps, wafer). The locked rows stay in the common
+       fixture; the largest common lead for k above 1 is 20.8 pH.
+     - Rows s21_bumps, ripple_bumps, s11_bumps, stability_k_bumps and
+       stability_delta_bumps, every bump doubled to 40 pH; lead sweep in
+       the design notes (commit bb715db).
    * - DR44
      - Stage 1 does not peak near 8 GHz, so the specified stagger is not
        built; the only peak is the interstage's, near 16.5 GHz.
@@ -385,33 +387,39 @@ where the row says so, in the runs named, and each run is repeated by
    * - DR45
      - The documents' figures came from four earlier revisions.
      - minor
-     - The README and datasheet take every figure from one clean-clone run
-       (DR35). The assembly behind each figure is named with the work on
-       assemblies.
-     - As DR35.
+     - The README and datasheet take their rows from the clean-clone run at
+       db5466b and name its assembly (common, test mode included); the
+       assemblies table comes from make views on the netlists of 930e162.
+     - Open in part: the rows of the clean-clone run at 930e162 are not yet
+       in the documents.
    * - DR46
      - Five benches of signoff/alblna.toml run in no row.
      - minor
-     - Open: belongs to the work on assemblies.
-     - Not yet covered.
+     - mux_check and ctrl_cosim have rows; bias_sweep and detector_check
+       moved to benches/crossings.toml with their reasons.
+     - Rows mux_resistance and ctrl_outputs.
    * - DR47
      - The port labels of the core's picture overlap.
      - minor
-     - Open: belongs to the work on assemblies.
-     - Not yet covered.
+     - The labels are drawn outside the core with leader lines.
+     - doc/core_layout.png, redrawn by make layout-picture.
    * - DR48
      - The test mode is judged with the ports on the common ground lead,
        not at the tester's probe card, where the committed constant errs
        1.58 dB at slow_hot (testmode bench, extracted core, e6bdb1e).
      - serious
-     - Open: the test-mode rows on-wafer with their own constant belong to
-       the work on assemblies.
-     - testmode rows in today's fixture, as before.
+     - The testmode bench runs on-wafer, with the constant of 15.434 dB
+       fixed there; tap_db reads abs(v(rfin) - v(vss)); the board has its
+       own constant of 15.522 dB.
+     - testmode and testmode_mismatch rows on-wafer; make
+       testmode-assemblies (design notes).
    * - DR49
      - The off-core search scored four of the five crossings.
      - minor
-     - Open: belongs to the work on assemblies.
-     - Not yet covered.
+     - make search and make crossings take every crossing of
+       benches/crossings.toml.
+     - make crossings at commit 930e162 (design notes); no search was run
+       again.
    * - DR50
      - The stagger as first written moves gain ahead of Q2, so the test
        tone's compression or the noise figure at slow_hot grows.

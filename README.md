@@ -23,9 +23,17 @@ rfin -pad-+--Lb--Cin--+--(Q1 b  c)--+--Lm--Cc--+--(Q2 b  c)--+--Cout--+-pad- rfo
 
 The inductors Lb, Le, Ld1, Lm and Ld2 lie outside the core. Each is a lumped model with a Q of 12 at 10 GHz, from the kit's Rparasitic with aluminium's temperature coefficient and 7.5 fF per nH at each end. The RF pads carry 60 fF and the other pads 150 fF.
 
-## Supply and ground leads
+## Supply and ground leads, and assemblies
 
-The IP assumes a bond wire of 1 nH and 0.5 ohm to vdd and a ground lead of 20 pH and 0.02 ohm to vss, such as several down bonds in parallel. Every RF bench feeds the IP through these leads (benches/leads.spice), so the on-chip decoupling and the shared ground return are exercised. Both port sources are referenced to node 0, so the current leaving rfout returns through the same ground lead that sits between the source and Le. A longer ground lead therefore acts as common emitter inductance for both stages and feeds the output back into the input. In sp runs of the extracted core at commit e6bdb1e (design review, DR43), 22 pH instead of 20 pH took Rollett k at fast_slow_hi to 0.89 with 3.03 dB of ripple, 30 pH took k to 0.66 at fast_cold and 0.97 at slow_cold, and 40 pH took S11 to -7.0 dB. The figures below hold for the 20 pH lead only.
+The IP assumes a bond wire or board feed of 1 nH and 0.5 ohm to vdd. Where each RF port's ground lands is the bench's assembly, a parameter of the subcircuit leads in benches/leads.spice that every RF bench places. The ground pads of rfin and rfout land on vss1 and vss2, the local grounds of stage 1 and stage 2, which are pins of the IP.
+
+| Assembly | Ports | Die's ground | Rows judged there |
+|---|---|---|---|
+| common | between each signal pad and node 0 | one lead of 20 pH and 0.02 ohm | every row of the specification but the test mode |
+| bumps (flip-chip on a board) | through a 20 pH signal bump to the board's ground | two bumps from vss1 for rfin, two from vss2 for rfout, four from vss, 20 pH and 5 mohm each | the project's rows s21_bumps, ripple_bumps, s11_bumps, stability_k_bumps and stability_delta_bumps, with every bump doubled to 40 pH |
+| wafer (the tester's probe card) | between each signal pad and its own ground pads | the supply's ground needle on vss, 20 pH and 0.02 ohm | testmode and testmode_mismatch |
+
+The common fixture is a pessimistic bound, not a package. The current leaving rfout returns through the same lead that sits between the source and Le, so a longer lead feeds the output back into the input. The largest common lead that keeps Rollett k above 1 at every corner, every crossing and both test-mode states is 20.8 pH (k 1.011 at fast_slow_hi with test mode on, and 0.991 at 21 pH), and at 20.8 pH S11 stays at -7.53 dB or below (sp bench of benches/crossings.toml, extracted core, commit bb715db, design notes). Several down bonds in parallel give about 0.1 to 0.2 nH, so a bonded package needs its RF grounds taken as in the bumps or wafer assembly. With each port's ground at its own stage, k stays at 2.99 or more with every bump doubled to 40 pH.
 
 ## Drawn core
 
@@ -88,7 +96,7 @@ To set up and pass the tests, as CI does:
 `.ci/run` builds build/venv with `make setup` and runs `make test`, which builds the controller, the behavioural model and the core's GDS, runs the tests with pytest, runs `signoff run` on signoff/core.toml and signoff/alblna.toml with the time of each, and prints signoff/pending. The klayout module is taken from $PYTHON_EXE.
 
 Other targets are `make layout` (the core's GDS, build/layout/core.gds, and its strap report), `make bias-sweep` (the bias block from -40 to 105 C at the four corners), `make calibrate` (the test-mode calibration constant at tt on the extracted core, written to benches/testmode_calibration.spice), `make testmode-tolerance` (the test-mode estimate at reltol 1e-4 against 1e-5), `make crossings` (each block's shortest bench at the crossing corners of benches/crossings.toml), `make model` (the behavioural model compiled by OpenVAF into build/model), `make cards` (the model's cards copied from the last `signoff run`, or from a `signoff sim` output folder given as CARDS_RUN), `make linearity` (input P1dB and IIP3 of the fitted model from 6 to 16 GHz at the four corners), `make ctrl` (the controller's self-checking Icarus bench and reset test, which print failures and unknown_outputs) and `make flow` (the controller through the kit's stock OpenROAD flow into build/flow, about a minute on 2 cores, printing its worst slacks and routing violations).
-`make views` runs the sp and noise benches on the extracted core at the four corners, or reads them from a whole `signoff run` whose output folder you give as VIEWS_RUN, and writes the Touchstone file with test mode off (build/views/alblna_CORNER.s2p) and the noise figure against frequency (build/views/alblna_CORNER_nf.csv) of each corner for your own system simulation.
+`make views` runs the sp and noise benches on the extracted core at the four corners in the three assemblies (bumps at 20 pH), or reads the common assembly from a whole `signoff run` whose output folder you give as VIEWS_RUN and runs the other two. It writes the Touchstone file with test mode off (build/views/alblna_ASSEMBLY_CORNER.s2p), the noise figure against frequency (build/views/alblna_ASSEMBLY_CORNER_nf.csv) and a table of each assembly's figures (build/views/assemblies.md) for your own system simulation. `make calibrate` fixes the on-wafer test-mode constant and `make calibrate-board` the board-level one, both at tt, and `make testmode-assemblies` runs the testmode bench in both at every corner.
 `make plots` draws the datasheet plots in doc/plots from those views, from spec/values.csv of a whole `signoff run` (VALUES=path) and from the model's power sweep at tt that the same run leaves (MODEL_SWEEP=path), names the run that you give as PLOTS_RUN in each plot's footnote, and fails if any of them is missing or no run is named.
 `make search` retunes the off-core inductors on the extracted core (and can scale Rd1, Rd2 and Rf1 in a copy of the extracted netlist) with the search bench of signoff/alblna.toml, for a fixed count of rounds (SEARCH_ROUNDS), and prints the values ready for circuits/offcore_values.spice (design notes, off-core search).
 Only `make layout` runs in CI as a target. The sign-off runs the scripts behind `make ctrl` and `make flow` as its ctrl and flow benches. The last results of the others are in doc/design_notes.md.
@@ -114,6 +122,8 @@ The model's own defaults are those of the tt card. The row model_card fails CI w
 | iref | input | 100 uA sourced into the pin | sits near 0.8 V, 0.86 V at -40 C |
 | vdd | supply | 1.08 to 1.32 V | RF path, mux and controller |
 | vss | ground | 0 V | |
+| vss1 | ground | 0 V | rfin's ground pads, stage 1's local ground, joined to vss on the die |
+| vss2 | ground | 0 V | rfout's ground pads, stage 2's local ground, joined to vss on the die |
 | atest | output | 0 to vdd | read by a buffered DC meter (10 Mohm, 2 pF) |
 | tst_rst_n | input | CMOS | active-low reset, pulled down on chip by 100 kohm |
 | tst_clk | input | CMOS, up to 50 MHz | serial clock |

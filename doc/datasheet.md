@@ -34,6 +34,8 @@ The drawn core holds both gain stages with their reference transistors, the bias
 | iref | input | 100 uA sourced into the pin | sits near 0.8 V (0.86 V at -40 C), so the source needs 1.1 V of compliance |
 | vdd | supply | 1.08 to 1.32 V | RF path, mux and controller |
 | vss | ground | 0 V | |
+| vss1 | ground | 0 V | rfin's ground pads, stage 1's local ground, joined to vss on the die |
+| vss2 | ground | 0 V | rfout's ground pads, stage 2's local ground, joined to vss on the die |
 | atest | output | 0 to vdd | for a buffered DC meter (10 Mohm, 2 pF) |
 | tst_rst_n | input | CMOS | active-low reset, pulled down on chip by about 100 kohm |
 | tst_clk | input | CMOS, up to 50 MHz | serial clock |
@@ -67,14 +69,38 @@ Every core port named here lies on the core's top edge but in1, beside the stage
 | Junction temperature | -40 | 27 | 105 | C |
 | Reference current into iref | | 100 | | uA |
 | Supply lead (bond wire) | | 1 nH, 0.5 ohm | | |
-| Ground lead (several down bonds) | | 20 pH, 0.02 ohm | | |
+| Common ground lead, where the rows of the specification are judged | | 20 pH, 0.02 ohm | 20.8 pH for k above 1 | |
+| Flip-chip bump (12 in all, 3 at each RF port) | | 20 pH, 5 mohm | 40 pH, met by the project's rows | |
 | Test clock | | | 50 | MHz |
 
-The corners are tt (typical process, 1.2 V, 27 C), slow_hot (ss with wcs passives and HBT, 1.08 V, 105 C), slow_cold (the same at -40 C) and fast_cold (ff with bcs passives and HBT, 1.32 V, -40 C). Both RF ports and the die share the 20 pH ground lead, so a longer lead acts as common emitter inductance for both stages and feeds the output back into the input. In sp runs of the extracted core at commit e6bdb1e (design review, DR43), 22 pH took Rollett k at fast_slow_hi to 0.89, and 30 pH took it to 0.66 at fast_cold. The figures below hold for the 20 pH lead only.
+The corners are tt (typical process, 1.2 V, 27 C), slow_hot (ss with wcs passives and HBT, 1.08 V, 105 C), slow_cold (the same at -40 C) and fast_cold (ff with bcs passives and HBT, 1.32 V, -40 C).
+
+## Assemblies
+
+The figures of an RF amplifier depend on where each port's ground lands. rfin's ground pads land on vss1 and rfout's on vss2. In the common fixture both ports and the die share one 20 pH lead, a pessimistic bound in which the rows of the specification are judged; the largest common lead that keeps k above 1 at every corner, every crossing and both test-mode states is 20.8 pH (fast_slow_hi, test mode on). In the bumps assembly (flip-chip on a board) each RF port has a signal bump and two ground bumps from its stage's local ground, and vss has four, 20 pH each. In the wafer assembly each port sits between its signal pad and its own ground pads, as on the tester's probe card.
+
+The table below is build/views/assemblies.md, written by `make views` from the extracted core on the netlists of commit 930e162, test mode off, bumps at 20 pH. S21, S22 and S12 are taken from 6 to 16 GHz, S11 from 7 to 14 GHz, the noise figure from 7 to 15 GHz and k from 0.5 to 40 GHz.
+
+| Assembly | Corner | S21 min (dB) | S21 max (dB) | S11 max (dB) | S22 max (dB) | S12 max (dB) | NF max (dB) | k min |
+|---|---|---:|---:|---:|---:|---:|---:|---:|
+| common | tt | 16.57 | 18.29 | -8.19 | -3.64 | -31.03 | 3.10 | 1.994 |
+| common | slow_hot | 13.84 | 15.80 | -7.62 | -3.99 | -31.15 | 4.45 | 2.289 |
+| common | slow_cold | 15.95 | 18.20 | -7.60 | -3.65 | -30.97 | 2.72 | 1.891 |
+| common | fast_cold | 18.93 | 20.44 | -9.11 | -3.26 | -31.14 | 2.08 | 1.466 |
+| bumps | tt | 16.51 | 18.08 | -9.85 | -4.12 | -40.43 | 3.10 | 3.971 |
+| bumps | slow_hot | 14.07 | 15.61 | -8.82 | -4.39 | -40.06 | 4.46 | 5.157 |
+| bumps | slow_cold | 16.54 | 17.91 | -9.24 | -4.13 | -39.35 | 2.73 | 3.513 |
+| bumps | fast_cold | 18.73 | 20.24 | -11.44 | -3.85 | -41.03 | 2.08 | 2.749 |
+| wafer | tt | 16.50 | 18.10 | -9.86 | -4.21 | -41.70 | 3.08 | 3.710 |
+| wafer | slow_hot | 14.06 | 15.62 | -8.81 | -4.47 | -40.71 | 4.43 | 4.982 |
+| wafer | slow_cold | 16.53 | 17.92 | -9.28 | -4.23 | -39.94 | 2.70 | 3.180 |
+| wafer | fast_cold | 18.72 | 20.27 | -11.49 | -3.95 | -43.11 | 2.06 | 2.427 |
+
+The test-mode constant depends on the fixture. On-wafer, where the production test reads atest, it is 15.434 dB; a board-level test with the part flip-chipped uses 15.522 dB (both fixed at tt by make calibrate and make calibrate-board, extracted core, commit bb715db). The estimate then holds within 0.69 dB on-wafer and 0.73 dB on the board at the four corners (make testmode-assemblies, design notes).
 
 ## Electrical characteristics
 
-The figures below come from the extracted core (parasitics c) in the levels with the off-core parts and the leads above, with both ports and the die on the 20 pH ground lead. Every figure is from the clean-clone `.ci/run` at commit db5466b (SIGNOFF PASS): the rows judged by the specification from its spec/values.csv, and S22, S12, the noise figure at 10 GHz and its mean from the Touchstone and noise views that `make views VIEWS_RUN=build/signoff/alblna` read from the sp and noise runs of the same run. Min and max are taken over the four corners and over the frequency range given, and typ is tt.
+The figures below come from the extracted core (parasitics c) in the levels with the off-core parts and the leads above, in the common assembly (both ports and the die on the 20 pH ground lead). The two test-mode rows of the table are still those of that run, in the common fixture with its constant of 16.3369 dB; the test mode is now judged on-wafer with its own constant (section Assemblies). Every figure is from the clean-clone `.ci/run` at commit db5466b (SIGNOFF PASS): the rows judged by the specification from its spec/values.csv, and S22, S12, the noise figure at 10 GHz and its mean from the Touchstone and noise views that `make views VIEWS_RUN=build/signoff/alblna` read from the sp and noise runs of the same run. Min and max are taken over the four corners and over the frequency range given, and typ is tt.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Specification |
 |---|---|---|---|---|---|---|
@@ -99,7 +125,7 @@ The input P1dB is from the model bench of the same run, which also reads the tra
 
 ## Test mode
 
-The tester applies a 10 GHz tone of -25 dBm at rfin with rfout on 50 ohm and reads atest with a buffered DC meter. Each detector is read with the tone off and on, and the gain estimate is 10 log10 of the ratio of the two rises plus one calibration constant, 16.3369 dB, fixed at tt on the extracted core (benches/testmode_calibration.spice, written by `make calibrate`). The same constant serves every part. No per-part trim is used.
+The tester applies a 10 GHz tone of -25 dBm at rfin with rfout on 50 ohm and reads atest with a buffered DC meter. Each detector is read with the tone off and on, and the gain estimate is 10 log10 of the ratio of the two rises plus one calibration constant, 15.4336 dB on-wafer, fixed at tt on the extracted core (benches/testmode_calibration.spice, written by `make calibrate`). A board-level test uses its own, 15.5221 dB (`make calibrate-board`). The same constant serves every part. No per-part trim is used.
 
 ### Test word
 

@@ -564,3 +564,17 @@ The largest common lead that keeps k above 1 at every corner, every crossing and
 | fast_cold | 19.40 dB | 0.69 dB | 19.49 dB | 0.73 dB |
 
 In the common fixture with its own constant the same bench gave 0.98 dB at slow_hot and 1.03 dB at fast_cold (clean-clone CI run at commit db5466b), so the fixture's lead added about 0.3 dB of the error at both ends.
+
+### Crossings in each assembly
+`make crossings` at commit 930e162 ran sp, noise, bias_sweep, detector_check, mux_check, bias_step, ctrl_cosim and testmode (no mismatch samples) at the five crossings of benches/crossings.toml and at slow_cold (extracted core). The sp rows are in the common fixture, the bump rows in the bumps assembly at 40 pH and the test mode on-wafer. Every row of the specification and of the project was met at every crossing. The stretch row nf_10g, stated at tt only, read 3.86 dB at slow_fast_lo and 3.58 dB at fast_hot_lo. S11 is the worst over 7 to 14 GHz, k the lower of the two test-mode states.
+
+| Crossing | S21 min | ripple | S11 | NF | k | delta | test-mode error, wafer | S21 min, bumps | ripple, bumps | S11, bumps | k, bumps | mux R (ohm) | wrong outputs |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| slow_fast_lo | 12.71 | 1.38 | -8.30 | 4.47 | 2.804 | 0.796 | 0.57 | 12.65 | 1.61 | -9.37 | 5.209 | 1418 | 0 |
+| slow_fast_hi | 13.13 | 1.37 | -8.41 | 4.42 | 2.793 | 0.795 | 0.48 | 13.06 | 1.58 | -9.53 | 5.109 | 735 | 0 |
+| fast_slow_lo | 18.40 | 2.51 | -7.79 | 2.13 | 1.211 | 0.775 | 0.58 | 19.48 | 0.99 | -9.99 | 3.140 | 839 | 0 |
+| fast_slow_hi | 18.82 | 2.78 | -7.97 | 2.08 | 1.099 | 0.771 | 0.71 | 20.08 | 0.90 | -10.41 | 2.993 | 451 | 0 |
+| fast_hot_lo | 16.06 | 1.38 | -8.74 | 3.58 | 2.222 | 0.785 | 0.28 | 15.95 | 1.51 | -10.27 | 4.319 | 688 | 0 |
+| slow_cold | 15.95 | 1.82 | -7.60 | 2.72 | 1.890 | 0.788 | 0.10 | 16.58 | 1.06 | -9.15 | 3.683 | 3246 | 0 |
+
+S21, ripple, S11 and NF are in dB. The bias loop's overshoot stayed under 0.0001% at every crossing.
