@@ -10,6 +10,7 @@ of the file is kept as it is.
 
 import argparse
 import re
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -31,6 +32,8 @@ CONSTANTS = {
 def run_testmode(project, assembly="wafer"):
     """Run the testmode bench at tt alone in one assembly, and return its run folder."""
     out = project / "build/calibrate" / assembly
+    # clear the last run, so that a failed run can't leave its readings behind
+    shutil.rmtree(out, ignore_errors=True)
     # The testmode row misses while the constant is not yet fixed, so the
     # exit status of signoff sim says nothing here. A run that failed leaves no
     # readings in its logs, and printed() then stops the script.
