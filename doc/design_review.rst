@@ -387,11 +387,13 @@ where the row says so, in the runs named, and each run is repeated by
    * - DR45
      - The documents' figures came from four earlier revisions.
      - minor
-     - The README and datasheet take their rows from the clean-clone run at
-       db5466b and name its assembly (common, test mode included); the
-       assemblies table comes from make views on the netlists of 930e162.
-     - Open in part: the rows of the clean-clone run at 930e162 are not yet
-       in the documents.
+     - The README and datasheet take their rows, views, plots and model
+       table from the clean-clone run at 930e162 and name each row's
+       assembly (common, bumps at 40 pH, or on-wafer for the test mode);
+       each plot names its assembly in its title.
+     - The clean-clone ``.ci/run`` at 930e162 (SIGNOFF PASS for both
+       configurations, 22 min on 8 cores); make views and make plots read
+       that run's folders.
    * - DR46
      - Five benches of signoff/alblna.toml run in no row.
      - minor

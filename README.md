@@ -43,34 +43,41 @@ The core holds both gain stages with their reference transistors, the bias block
 
 ## Results
 
-Every binding row is judged on the extracted core (parasitics "c") at every corner by `signoff run signoff/alblna.toml`, with the ports and the die on the 20 pH ground lead above. The figures below come from the clean-clone `.ci/run` at commit db5466b on this machine (8 cores, empty HOME), which gave SIGNOFF PASS for both configurations. The model's rows come from the model bench of the same run. The corners are tt (1.2 V, 27 C), slow_hot (ss with wcs passives and HBT, 1.08 V, 105 C), slow_cold (the same at -40 C) and fast_cold (ff with bcs, 1.32 V, -40 C). The datasheet (doc/datasheet.md) gives the same figures as min, typ and max with the off-core parts and the test-mode sequence.
+Every row of the specification is judged on the extracted core (parasitics "c") at every corner by `signoff run signoff/alblna.toml`, in the common assembly (both ports and the die on the 20 pH ground lead above), except the two test-mode rows, which are judged on-wafer, where the tester reads. The bump rows of the project are judged in the bumps assembly with every bump doubled to 40 pH. The figures below come from the clean-clone `.ci/run` at commit 930e162 on this machine (8 cores, empty HOME), which gave SIGNOFF PASS for both configurations. The later commits change the documents, the plot script's titles and the calibration script's clearing of its run folder, and no circuit, bench or row. The model's rows come from the model bench of the same run. The corners are tt (1.2 V, 27 C), slow_hot (ss with wcs passives and HBT, 1.08 V, 105 C), slow_cold (the same at -40 C) and fast_cold (ff with bcs, 1.32 V, -40 C). The datasheet (doc/datasheet.md) gives the same figures as min, typ and max with the off-core parts and the test-mode sequence.
 
-| Row | Limit | tt | slow_hot | slow_cold | fast_cold |
-|---|---|---|---|---|---|
-| S21, least from 6 to 16 GHz (dB) | at least 12 | 16.57 | 13.84 | 15.95 | 18.93 |
-| Gain ripple, 6.5 to 15.5 GHz (dB) | at most 3 | 1.35 | 1.55 | 1.82 | 1.18 |
-| S11, 7 to 14 GHz (dB) | at most -7 | -8.19 | -7.62 | -7.60 | -9.11 |
-| Noise figure, 7 to 15 GHz (dB) | at most 5 | 3.10 | 4.45 | 2.72 | 2.08 |
-| Rollett k, 0.5 to 40 GHz, test mode off and on | above 1 | 1.99 | 2.17 | 1.89 | 1.46 |
-| Rollett delta, 0.5 to 40 GHz, test mode off and on | below 1 | 0.78 | 0.76 | 0.79 | 0.80 |
-| Bias loop overshoot at b1 (%) | at most 20 | 0.00 | 0.00 | 0.00 | 0.00 |
-| Test-mode estimate against S21 at 10 GHz (dB) | within 1.5 | 0.00 | 0.98 | 0.11 | 1.03 |
-| Test-mode estimate, mismatch of the detector pair (dB) | within 1.5 | 0.34, worst of 10 samples at tt | | | |
-| Supply power at 1.2 V, 27 C, test mode off (mW) | at most 18 | 16.47 | | | |
-| Transient gain at 10 GHz, whole circuit, -30 dBm (dB) | at least 12 | 18.09 | 15.64 | 17.96 | 20.22 |
-| Model S21 at 10 GHz against the transistors (dB) | within 1 | 0.13 | 0.00 | 0.13 | 0.20 |
-| Model card S21 against a fresh fit, 6 to 16 GHz (dB) | within 0.1 | 0.00 | 0.00 | 0.00 | 0.00 |
-| Model input P1dB at 10 GHz against the transistors (dB) | within 1 | 0.06 | 0.08 | 0.15 | 0.16 |
-| Noise figure at 10 GHz, stretch (dB) | at most 3.5 | 2.57 | | | |
-| Input P1dB at 10 GHz, from the model, stretch (dBm) | at least -20 | -20.91 | -19.93 | -22.90 | -21.84 |
-| Controller bench, failed checks, Icarus | 0 | 0 | | | |
-| Controller outputs unknown after reset, Icarus | 0 | 0 | | | |
-| Controller setup and hold slack, slow and fast Liberty, 5% derate (ns) | at least 0 | 9.12 and 0.19 | | | |
-| Controller routing and DRC violations | 0 | 0 | | | |
+| Row | Assembly | Limit | tt | slow_hot | slow_cold | fast_cold |
+|---|---|---|---|---|---|---|
+| S21, least from 6 to 16 GHz (dB) | common | at least 12 | 16.57 | 13.84 | 15.95 | 18.93 |
+| Gain ripple, 6.5 to 15.5 GHz (dB) | common | at most 3 | 1.35 | 1.55 | 1.82 | 1.18 |
+| S11, 7 to 14 GHz (dB) | common | at most -7 | -8.19 | -7.62 | -7.60 | -9.11 |
+| Noise figure, 7 to 15 GHz (dB) | common | at most 5 | 3.10 | 4.45 | 2.72 | 2.08 |
+| Rollett k, 0.5 to 40 GHz, test mode off and on | common | above 1 | 1.99 | 2.17 | 1.89 | 1.46 |
+| Rollett delta, 0.5 to 40 GHz, test mode off and on | common | below 1 | 0.78 | 0.76 | 0.79 | 0.80 |
+| Bias loop overshoot at b1 (%) | none (bias block) | at most 20 | 0.00 | 0.00 | 0.00 | 0.00 |
+| Test-mode estimate against S21 at 10 GHz (dB) | wafer | within 1.5 | 0.00 | 0.65 | 0.10 | 0.69 |
+| Test-mode estimate, mismatch of the detector pair (dB) | wafer | within 1.5 | 0.28, worst of 10 samples at tt | | | |
+| Supply power at 1.2 V, 27 C, test mode off (mW) | common | at most 18 | 16.47 | | | |
+| Transient gain at 10 GHz, whole circuit, -30 dBm (dB) | common | at least 12 | 18.09 | 15.64 | 17.96 | 20.22 |
+| Model S21 at 10 GHz against the transistors (dB) | common | within 1 | 0.13 | 0.00 | 0.13 | 0.20 |
+| Model card S21 against a fresh fit, 6 to 16 GHz (dB) | common | within 0.1 | 0.00 | 0.00 | 0.00 | 0.00 |
+| Model input P1dB at 10 GHz against the transistors (dB) | common | within 1 | 0.06 | 0.08 | 0.15 | 0.16 |
+| Noise figure at 10 GHz, stretch (dB) | common | at most 3.5 | 2.57 | | | |
+| Input P1dB at 10 GHz, from the model, stretch (dBm) | common | at least -20 | -20.91 | -19.93 | -22.90 | -21.84 |
+| Controller bench, failed checks, Icarus | none | 0 | 0 | | | |
+| Controller outputs unknown after reset, Icarus | none | 0 | 0 | | | |
+| Controller setup and hold slack, slow and fast Liberty, 5% derate (ns) | none | at least 0 | 9.12 and 0.19 | | | |
+| Controller routing and DRC violations | none | 0 | 0 | | | |
+| S21, least from 6 to 16 GHz, project row (dB) | bumps, 40 pH | at least 12 | 16.55 | 14.10 | 16.58 | 18.77 |
+| Gain ripple, 6.5 to 15.5 GHz, project row (dB) | bumps, 40 pH | at most 3 | 1.25 | 1.21 | 1.06 | 1.21 |
+| S11, 7 to 14 GHz, project row (dB) | bumps, 40 pH | at most -7 | -9.80 | -8.80 | -9.15 | -11.35 |
+| Rollett k, 0.5 to 40 GHz, test mode off and on, project row | bumps, 40 pH | above 1 | 3.99 | 5.17 | 3.68 | 3.03 |
+| Rollett delta, 0.5 to 40 GHz, test mode off and on, project row | bumps, 40 pH | below 1 | 0.78 | 0.76 | 0.79 | 0.80 |
+| Test mux gate on-resistance, worst channel, project row (ohm) | none (mux) | at most 5000 | 783 | 1418 | 3246 | 451 |
+| Controller outputs off their rail under d_cosim, on transistors, project row | none | 0 | 0 | 0 | 0 | 0 |
 
-Where k and delta have two test-mode states, the table gives the worse. The test-mode error at tt is zero by construction, because the calibration constant (16.34 dB) is fixed there by `make calibrate` on the extracted core. The stretch row for P1dB is missed at tt, slow_cold and fast_cold and met at slow_hot. The transistors' own P1dB, which the model bench reads from its block runs, is -20.97 dBm at tt and -23.05 dBm at slow_cold, so the model does not cause the miss: stage 2 compresses first. signoff/core.toml holds the drawn core to DRC, LVS, the kit's antenna deck (0 items) and the s21 row of the core alone with its off-core parts (13.89 dB at slow_hot), and it signs off with SIGNOFF PASS.
+Where k and delta have two test-mode states, the table gives the worse. The test-mode error at tt is near zero by construction, because the on-wafer calibration constant (15.4336 dB) is fixed there by `make calibrate` on the extracted core. The stretch row for P1dB is missed at tt, slow_cold and fast_cold and met at slow_hot. The transistors' own P1dB, which the model bench reads from its block runs, is -20.97 dBm at tt and -23.05 dBm at slow_cold (the model_p1db row's readings above put the model within 0.16 dB of it), so the model does not cause the miss: stage 2 compresses first. signoff/core.toml holds the drawn core to DRC, LVS, the kit's antenna deck (0 items) and the s21 row of the core alone with its off-core parts (13.89 dB at slow_hot), and it signs off with SIGNOFF PASS.
 
-The run took 16 minutes 54 seconds: 11 s for signoff/core.toml and 964 s for signoff/alblna.toml (785 s for the rows and 178 s for the faults). Each planted fault was caught by its row in that run:
+The whole `.ci/run` took 1320 s (22 minutes): 14 s for signoff/core.toml and 1247 s for signoff/alblna.toml (1013 s for the rows and 233 s for the faults). Each planted fault was caught by its row in that run:
 
 | Fault | Slip | Caught by |
 |---|---|---|
@@ -79,7 +86,7 @@ The run took 16 minutes 54 seconds: 11 s for signoff/core.toml and 964 s for sig
 | step_wrap | STEP wraps from channel 7 to channel 0 | controller bench, 262 failed checks |
 | decouple_strap | the strap from a decoupling cap to the vdd spine drawn on the cap's bottom-plate metal, leaving its top plate open | LVS of signoff/core.toml |
 
-The later commits change only make plots (its script, its tests and its PLOTS_RUN variable) and the documents. The plots in doc/plots and the views behind the datasheet were drawn from this run's folders (`make views VIEWS_RUN=...` and `make plots`).
+The plots in doc/plots and the views behind the datasheet were drawn from this run's folders (`make views VIEWS_RUN=build/signoff/alblna` and `make plots`); the S-parameter and noise plots are in the common assembly, the test-mode plot on-wafer.
 
 ## Running
 

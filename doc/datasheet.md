@@ -100,7 +100,7 @@ The test-mode constant depends on the fixture. On-wafer, where the production te
 
 ## Electrical characteristics
 
-The figures below come from the extracted core (parasitics c) in the levels with the off-core parts and the leads above, in the common assembly (both ports and the die on the 20 pH ground lead). The two test-mode rows of the table are still those of that run, in the common fixture with its constant of 16.3369 dB; the test mode is now judged on-wafer with its own constant (section Assemblies). Every figure is from the clean-clone `.ci/run` at commit db5466b (SIGNOFF PASS): the rows judged by the specification from its spec/values.csv, and S22, S12, the noise figure at 10 GHz and its mean from the Touchstone and noise views that `make views VIEWS_RUN=build/signoff/alblna` read from the sp and noise runs of the same run. Min and max are taken over the four corners and over the frequency range given, and typ is tt.
+The figures below come from the extracted core (parasitics c) in the levels with the off-core parts and the leads above. Every row but the two test-mode rows is in the common assembly (both ports and the die on the 20 pH ground lead); the test-mode rows are on-wafer (each port between its signal pad and its own ground pads, the meter on the die's ground), with the on-wafer constant of 15.4336 dB. Every figure is from the clean-clone `.ci/run` at commit 930e162 (SIGNOFF PASS): the rows judged by the specification from its spec/values.csv, and S22, S12, the noise figure at 10 GHz and its mean from the Touchstone and noise views that `make views VIEWS_RUN=build/signoff/alblna` read from the sp and noise runs of the same run. The later commits change no circuit, bench or row. Min and max are taken over the four corners and over the frequency range given, and typ is tt.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Specification |
 |---|---|---|---|---|---|---|
@@ -118,10 +118,10 @@ The figures below come from the extracted core (parasitics c) in the levels with
 | Input P1dB, behavioural model | 10 GHz | -22.90 | -20.91 | -19.93 | dBm | at least -20 (stretch) |
 | Supply power, test mode off | 1.2 V, 27 C | | 16.47 | | mW | at most 18 |
 | Bias loop overshoot at b1 | small current step, each sign | | 0.00 | 0.00 | % | at most 20 |
-| Test-mode estimate against S21 | 10 GHz, -25 dBm tone | | 0.00 | 1.03 | dB | within 1.5 |
-| Test-mode estimate, mismatch of the detector pair | tt, 10 samples | | | 0.34 | dB | within 1.5 |
+| Test-mode estimate against S21, on-wafer | 10 GHz, -25 dBm tone | | 0.00 | 0.69 | dB | within 1.5 |
+| Test-mode estimate, mismatch of the detector pair, on-wafer | tt, 10 samples | | | 0.28 | dB | within 1.5 |
 
-The input P1dB is from the model bench of the same run, which also reads the transistors' own P1dB from its block runs: -20.97 dBm at tt, -20.01 at slow_hot, -23.05 at slow_cold and -21.68 at fast_cold. The stretch row of -20 dBm is missed at tt, slow_cold and fast_cold, and stage 2, which compresses first, sets it. The test-mode error at tt is zero by construction, because the calibration constant is fixed there. The output match is poorest at the bottom of the band, where the high-pass output network of Cout and Ld2 reflects. A load that needs a better S22 below 8 GHz needs its own match.
+The input P1dB is from the model bench of the same run, which also reads the transistors' own P1dB from its block runs: -20.97 dBm at tt, -20.01 at slow_hot, -23.05 at slow_cold and -21.68 at fast_cold. The stretch row of -20 dBm is missed at tt, slow_cold and fast_cold, and stage 2, which compresses first, sets it. The test-mode error at tt is near zero by construction, because the on-wafer constant is fixed there. The output match is poorest at the bottom of the band, where the high-pass output network of Cout and Ld2 reflects. A load that needs a better S22 below 8 GHz needs its own match.
 
 ## Test mode
 
@@ -193,7 +193,7 @@ pre_osdi build/model/alblna.osdi
 
 The cards are written by the model bench, which fits every parameter at each corner from block runs of the extracted core (the stages with their next stage as load, and the detectors at the test tone). The sign-off holds each committed card to the circuit: its S21 must lie within 0.1 dB of a fresh fit from 6 to 16 GHz (row model_card), so a card that no longer describes the amplifier fails CI. After a change to the circuit, `make cards` copies the new cards from the last sign-off run. The model is meant for system simulation and for records too long for transistor runs, such as `make linearity`.
 
-The model bench compares the model's S21 at 10 GHz and its input P1dB with the whole transistor circuit at each corner (extracted core, the model bench of the clean-clone `.ci/run` at commit db5466b).
+The model bench compares the model's S21 at 10 GHz and its input P1dB with the whole transistor circuit at each corner (extracted core, common assembly, the model bench of the clean-clone `.ci/run` at commit 930e162).
 
 | Corner | Model S21 (dB) | Transistors' S21 (dB) | Difference (dB) | Model P1dB (dBm) | Transistors' P1dB (dBm) | Difference (dB) |
 |---|---|---|---|---|---|---|
@@ -221,7 +221,7 @@ The paper's bandwidth is not in its table. About 11.1 GHz gives its 197.7 with i
 
 ## Plots
 
-The plots are drawn by scripts/datasheet_plots.py (`make plots`) from the views, the values and the model's power sweep at tt of the clean-clone run at commit db5466b above. Each plot names its source and that run in its footnote.
+The plots are drawn by scripts/datasheet_plots.py (`make plots`) from the views, the values and the model's power sweep at tt of the clean-clone run at commit 930e162 above. Each plot names its source and that run in its footnote, and its assembly in its title: the S-parameters and the noise figure in the common assembly, the test-mode error on-wafer, and the model fitted to block runs in the common assembly.
 
 ![S-parameters at the four corners](plots/sparams.png)
 

@@ -245,7 +245,9 @@ IIP3 lies about 9 dB above P1dB at every point, as a tanh stage gives. P1dB rise
 ### CI time
 `.ci/run` in a clean clone with an empty HOME at commit da1467d passed in 23 minutes 40 seconds on 8 cores: 13 s for signoff/core.toml, and 1370 s for signoff/alblna.toml, of which the rows took 1092 s and the three faults 276 s. The first clean-clone run at 51ebd9e failed model_agreement at slow_cold (see the model fit above) after 1396 s. The last run, in a clean clone at commit 3d8e249, passed in 24 minutes 56 seconds: 16 s for signoff/core.toml and 1432 s for signoff/alblna.toml (rows 1151 s, faults 280 s).
 
-`.ci/run` in a clean clone with an empty HOME at commit db5466b, the core with local supplies and the off-core values of the third search, passed in 16 minutes 54 seconds on 8 cores: 11 s for signoff/core.toml and 964 s for signoff/alblna.toml (rows 785 s, faults 178 s), SIGNOFF PASS for both. The README and the datasheet take their figures from that run.
+`.ci/run` in a clean clone with an empty HOME at commit db5466b, the core with local supplies and the off-core values of the third search, passed in 16 minutes 54 seconds on 8 cores: 11 s for signoff/core.toml and 964 s for signoff/alblna.toml (rows 785 s, faults 178 s), SIGNOFF PASS for both. The README and the datasheet took their figures from that run until the assemblies were named.
+
+`.ci/run` in a clean clone with an empty HOME at commit 930e162, with the assemblies, the on-wafer test mode and the rows of the bumps assembly, passed in 22 minutes (1320 s) on 8 cores: 14 s for signoff/core.toml and 1247 s for signoff/alblna.toml (rows 1013 s, faults 233 s), SIGNOFF PASS for both. The bump rows and the two test-mode rows added about 230 s to the rows. The README and the datasheet take their figures, views and plots from that run; the later commits change no circuit, bench or row.
 
 ### Off-core search
 The off-core search sets the five off-core inductors (lb_henry, le_henry, ld1_henry, lm_henry and ld2_henry) on the extracted core, and can also scale the lengths of Rd1, Rd2 and Rf1. You run it with `make search`, outside CI. Each round writes a batch of candidates to build/search/batch.csv and runs `signoff sim signoff/alblna.toml search` at the chosen corners. The command bench search (scripts/search_bench.py) runs the sp deck with test mode off and on and the noise deck for every candidate of the batch, one ngspice session a deck, setting each candidate with alterparam and reset. It writes the figures of every candidate in its run folder, one folder a corner. No row uses the bench, so the sign-off does not run it.
