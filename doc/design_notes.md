@@ -249,6 +249,8 @@ IIP3 lies about 9 dB above P1dB at every point, as a tanh stage gives. P1dB rise
 
 `.ci/run` in a clean clone with an empty HOME at commit 930e162, with the assemblies, the on-wafer test mode and the rows of the bumps assembly, passed in 22 minutes (1320 s) on 8 cores: 14 s for signoff/core.toml and 1247 s for signoff/alblna.toml (rows 1013 s, faults 233 s), SIGNOFF PASS for both. The bump rows and the two test-mode rows added about 230 s to the rows. The README and the datasheet take their figures, views and plots from that run; the later commits change no circuit, bench or row.
 
+The clean-clone `.ci/run` at commit d7603d7, after the documents took those figures, passed in 23 minutes 36 seconds on 8 cores: 14 s for signoff/core.toml and 1349 s for signoff/alblna.toml (rows 1112 s, faults 236 s), SIGNOFF PASS for both, and every figure of the report and of each row's reading at each corner that was compared (testmode, stability_k, s21_bumps, mux_resistance) repeated the run at 930e162.
+
 ### Off-core search
 The off-core search sets the five off-core inductors (lb_henry, le_henry, ld1_henry, lm_henry and ld2_henry) on the extracted core, and can also scale the lengths of Rd1, Rd2 and Rf1. You run it with `make search`, outside CI. Each round writes a batch of candidates to build/search/batch.csv and runs `signoff sim signoff/alblna.toml search` at the chosen corners. The command bench search (scripts/search_bench.py) runs the sp deck with test mode off and on and the noise deck for every candidate of the batch, one ngspice session a deck, setting each candidate with alterparam and reset. It writes the figures of every candidate in its run folder, one folder a corner. No row uses the bench, so the sign-off does not run it.
 
