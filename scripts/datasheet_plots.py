@@ -19,7 +19,7 @@ sys.path.insert(0, str(ROOT))
 
 from measure import datasheet, noise, sparams  # noqa: E402
 from measure.sparams import GHZ, MeasurementError  # noqa: E402
-from views import nf_name, touchstone_name  # noqa: E402
+from views import nf_name, shown, touchstone_name  # noqa: E402
 
 LIMITS = ROOT / "signoff/alblna.limits.toml"
 ASSEMBLY = "common"
@@ -37,13 +37,6 @@ def specification():
     limits = tomllib.loads(LIMITS.read_text())
     rows = {row["name"]: row for row in limits["spec"]}
     return [corner["name"] for corner in limits["corner"]], rows
-
-
-def shown(path):
-    try:
-        return str(Path(path).resolve().relative_to(ROOT))
-    except ValueError:
-        return str(path)
 
 
 def new_figure(rows, columns, width=6.4, height=4.2):
