@@ -430,3 +430,10 @@ where the row says so, in the runs named, and each run is repeated by
        the compression and the noise figure; belongs to the work on the
        stagger.
      - Not yet covered.
+   * - DR51
+     - Documents gave noiseless 20 ns readings as the tester's, 20.8 pH
+       without its pin arrangement, and left the stagger off the pending list.
+     - minor
+     - The datasheet and README state each condition; signoff/pending lists
+       the stagger.
+     - Documents only; not simulated.

@@ -33,7 +33,7 @@ The IP assumes a bond wire or board feed of 1 nH and 0.5 ohm to vdd. Where each 
 | bumps (flip-chip on a board) | through a 20 pH signal bump to the board's ground | two bumps from vss1 for rfin, two from vss2 for rfout, four from vss, 20 pH and 5 mohm each | the project's rows s21_bumps, ripple_bumps, s11_bumps, stability_k_bumps and stability_delta_bumps, with every bump doubled to 40 pH |
 | wafer (the tester's probe card) | between each signal pad and its own ground pads | the supply's ground needle on vss, 20 pH and 0.02 ohm | testmode and testmode_mismatch |
 
-The common fixture is a pessimistic bound, not a package. The current leaving rfout returns through the same lead that sits between the source and Le, so a longer lead feeds the output back into the input. The largest common lead that keeps Rollett k above 1 at every corner, every crossing and both test-mode states is 20.8 pH (k 1.011 at fast_slow_hi with test mode on, and 0.991 at 21 pH), and at 20.8 pH S11 stays at -7.53 dB or below (sp bench of benches/crossings.toml, extracted core, commit bb715db, design notes). Several down bonds in parallel give about 0.1 to 0.2 nH, so a bonded package needs its RF grounds taken as in the bumps or wafer assembly. With each port's ground at its own stage, k stays at 2.99 or more with every bump doubled to 40 pH.
+The common fixture is a pessimistic bound, not a package. The current leaving rfout returns through the same lead that sits between the source and Le, so a longer lead feeds the output back into the input. The largest common lead that keeps Rollett k above 1 at every corner, every crossing and both test-mode states is 20.8 pH (k 1.011 at fast_slow_hi with test mode on, and 0.991 at 21 pH), and at 20.8 pH S11 stays at -7.53 dB or below (sp bench of benches/crossings.toml, extracted core, commit bb715db, design notes). That figure holds for the non-RF pins as the sp bench has them: iref fed from a current source with 1 Mohm and no cable capacitance, atest loaded by the 10 Mohm, 2 pF meter alone, and the test pins tst_clk, tst_data and tst_load open. With those pins returned to the board's ground (the reference source with its cable capacitance, the meter, and the tester's 50 ohm drivers on the test pins, each reached through a bond wire), k at fast_slow_hi falls below 1 at 20.8 pH, and with the same parts placed on the pads it falls below 1 at 20 pH as well. fast_slow_hi is a crossing of benches/crossings.toml, not a corner of the specification, and these pin arrangements were run outside the project's benches, none of which covers them. Several down bonds in parallel give about 0.1 to 0.2 nH, so a bonded package needs its RF grounds taken as in the bumps or wafer assembly. With each port's ground at its own stage, k stays at 2.99 or more with every bump doubled to 40 pH.
 
 ## Drawn core
 
@@ -154,7 +154,7 @@ rfin and rfout also reach the core for the detector taps. The returns of the two
 
 ## Test mode
 
-The tester applies a 10 GHz tone of -25 dBm at rfin with rfout on 50 ohm, and reads atest in this order: the input detector with the tone off and then on, the output detector with the tone on and then off, and dbias with the tone off and then on. dbias follows vdd, so its step is taken out of both detector rises. The gain estimate is 10 log10 of the ratio of the corrected rises plus one calibration constant, fixed at tt and the same for every part.
+The tester applies a 10 GHz tone of -25 dBm at rfin with rfout on 50 ohm, and reads atest in this order: the input detector with the tone off and then on, the output detector with the tone on and then off, and dbias with the tone off and then on. dbias follows vdd, so its step is taken out of both detector rises. The gain estimate is 10 log10 of the ratio of the corrected rises plus one calibration constant, fixed at tt and the same for every part. The testmode bench averages each reading over 20 ns in a transient, in which the devices add no noise, so its figures exclude device noise. On a part, device noise at atest over a single 20 ns reading is comparable with the detectors' rises, so an estimate from single 20 ns readings can fall outside its 1.5 dB limit; the tester averages each reading over many readings, or a longer window, before it forms the estimate (datasheet, Test mode).
 
 ## Layout of the repository
 

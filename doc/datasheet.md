@@ -69,7 +69,7 @@ Every core port named here lies on the core's top edge but in1, beside the stage
 | Junction temperature | -40 | 27 | 105 | C |
 | Reference current into iref | | 100 | | uA |
 | Supply lead (bond wire) | | 1 nH, 0.5 ohm | | |
-| Common ground lead, where the rows of the specification are judged | | 20 pH, 0.02 ohm | 20.8 pH for k above 1 | |
+| Common ground lead, where the rows of the specification are judged | | 20 pH, 0.02 ohm | 20.8 pH for k above 1, with iref, atest and the test pins as in Assemblies | |
 | Flip-chip bump (12 in all, 3 at each RF port) | | 20 pH, 5 mohm | 40 pH, met by the project's rows | |
 | Test clock | | | 50 | MHz |
 
@@ -77,7 +77,7 @@ The corners are tt (typical process, 1.2 V, 27 C), slow_hot (ss with wcs passive
 
 ## Assemblies
 
-The figures of an RF amplifier depend on where each port's ground lands. rfin's ground pads land on vss1 and rfout's on vss2. In the common fixture both ports and the die share one 20 pH lead, a pessimistic bound in which the rows of the specification are judged; the largest common lead that keeps k above 1 at every corner, every crossing and both test-mode states is 20.8 pH (fast_slow_hi, test mode on). In the bumps assembly (flip-chip on a board) each RF port has a signal bump and two ground bumps from its stage's local ground, and vss has four, 20 pH each. In the wafer assembly each port sits between its signal pad and its own ground pads, as on the tester's probe card.
+The figures of an RF amplifier depend on where each port's ground lands. rfin's ground pads land on vss1 and rfout's on vss2. In the common fixture both ports and the die share one 20 pH lead, a pessimistic bound in which the rows of the specification are judged; the largest common lead that keeps k above 1 at every corner, every crossing and both test-mode states is 20.8 pH (fast_slow_hi, test mode on). That figure holds for the non-RF pins as the sp bench has them: iref fed from a current source with 1 Mohm and no cable capacitance, atest loaded by the 10 Mohm, 2 pF meter alone, and the test pins tst_clk, tst_data and tst_load open. With those pins returned to the board's ground (the reference source with its cable capacitance, the meter, and the tester's 50 ohm drivers on the test pins, each reached through a bond wire), k at fast_slow_hi falls below 1 at 20.8 pH, and with the same parts placed on the pads it falls below 1 at 20 pH as well. fast_slow_hi is a crossing of benches/crossings.toml, not a corner of the specification, and these pin arrangements were run outside the project's benches, none of which covers them. In the bumps assembly (flip-chip on a board) each RF port has a signal bump and two ground bumps from its stage's local ground, and vss has four, 20 pH each. In the wafer assembly each port sits between its signal pad and its own ground pads, as on the tester's probe card.
 
 The table below is build/views/assemblies.md, written by `make views` from the extracted core on the netlists of commit 930e162, test mode off, bumps at 20 pH. S21, S22 and S12 are taken from 6 to 16 GHz, S11 from 7 to 14 GHz, the noise figure from 7 to 15 GHz and k from 0.5 to 40 GHz.
 
@@ -121,7 +121,7 @@ The figures below come from the extracted core (parasitics c) in the levels with
 | Test-mode estimate against S21, on-wafer | 10 GHz, -25 dBm tone | | 0.00 | 0.69 | dB | within 1.5 |
 | Test-mode estimate, mismatch of the detector pair, on-wafer | tt, 10 samples | | | 0.28 | dB | within 1.5 |
 
-The input P1dB is from the model bench of the same run, which also reads the transistors' own P1dB from its block runs: -20.97 dBm at tt, -20.01 at slow_hot, -23.05 at slow_cold and -21.68 at fast_cold. The stretch row of -20 dBm is missed at tt, slow_cold and fast_cold, and stage 2, which compresses first, sets it. The test-mode error at tt is near zero by construction, because the on-wafer constant is fixed there. The output match is poorest at the bottom of the band, where the high-pass output network of Cout and Ld2 reflects. A load that needs a better S22 below 8 GHz needs its own match.
+The input P1dB is from the model bench of the same run, which also reads the transistors' own P1dB from its block runs: -20.97 dBm at tt, -20.01 at slow_hot, -23.05 at slow_cold and -21.68 at fast_cold. The stretch row of -20 dBm is missed at tt, slow_cold and fast_cold, and stage 2, which compresses first, sets it. The test-mode error at tt is near zero by construction, because the on-wafer constant is fixed there. The test-mode figures come from the testmode bench, a transient without device noise, and exclude it (Test mode, Tester sequence). The output match is poorest at the bottom of the band, where the high-pass output network of Cout and Ld2 reflects. A load that needs a better S22 below 8 GHz needs its own match.
 
 ## Test mode
 
@@ -161,7 +161,7 @@ With TEST at 0 the mux is parked on channel 0 and the detectors are off. After r
 | tst_clk period | 20 ns or more |
 | tst_data and tst_load setup to the rising edge | 10 ns, as timed by the flow |
 | Outputs valid after the load edge | within half a period |
-| Wait from a word or a tone change to a reading | 40 to 80 ns, each reading averaged over 20 ns, with the 10 Mohm, 2 pF meter |
+| Wait from a word or a tone change to a reading | 40 to 80 ns, with the 10 Mohm, 2 pF meter. 20 ns is the averaging window of each reading in the testmode bench, a transient in which the devices add no noise, so the bench's figures exclude device noise. On a part the tester averages each reading over many readings, or a longer window, before forming the estimate |
 
 ### Tester sequence
 
@@ -174,7 +174,7 @@ With TEST at 0 the mux is parked on channel 0 and the detectors are off. After r
 | 5 | 1000_1111 (TEST, DET, channel 7) | off | dbias, off |
 | 6 | | on | dbias, on |
 
-The output detector is read on and then off, so the mux never steps from vdd to a detector, whose emitter resistor would take about 300 ns to pull the meter down. dbias follows vdd, so its step with the tone is taken out of both detector rises. The testmode bench runs this sequence with the controller as RTL, the tone gated on and off, and the meter on atest, and compares the estimate with S21 at 10 GHz. The waits hold for the meter above only. A meter with more capacitance needs longer waits, which were not simulated.
+The output detector is read on and then off, so the mux never steps from vdd to a detector, whose emitter resistor would take about 300 ns to pull the meter down. dbias follows vdd, so its step with the tone is taken out of both detector rises. The testmode bench runs this sequence with the controller as RTL, the tone gated on and off, and the meter on atest, and compares the estimate with S21 at 10 GHz. The waits hold for the meter above only. A meter with more capacitance needs longer waits, which were not simulated. The testmode bench is noiseless. On a part, device noise at atest over a single 20 ns reading is comparable with the detectors' rises, so an estimate formed from single 20 ns readings can fall outside its 1.5 dB limit. The tester therefore averages each reading over many readings, or over a longer window, as a DC meter does, before it forms the estimate. No bench of the project estimates the readings' noise.
 
 ## Behavioural model
 

@@ -555,7 +555,7 @@ The sp bench of benches/crossings.toml ran with the common lead swept from 20 to
 | fast_slow_hi | 1.099 | 1.054 | 1.011 | 0.991 | 2.88 dB | -7.87 dB |
 | fast_hot_lo | 2.222 | 2.161 | 2.102 | 2.074 | 1.43 dB | -8.45 dB |
 
-The largest common lead that keeps k above 1 at every corner, every crossing and both test-mode states is 20.8 pH, set by fast_slow_hi with test mode on. Its mode lies near 27 GHz, where S21 is under 5 dB, so no in-band part reaches it. The flip-chip assembly keeps k at 3.08 and 2.99 (test mode off and on) at fast_slow_hi with every bump doubled to 40 pH (same run).
+The largest common lead that keeps k above 1 at every corner, every crossing and both test-mode states is 20.8 pH with the non-RF pins as the sp bench has them (README, Supply and ground leads, and assemblies), set by fast_slow_hi with test mode on. Its mode lies near 27 GHz, where S21 is under 5 dB, so no in-band part reaches it. The flip-chip assembly keeps k at 3.08 and 2.99 (test mode off and on) at fast_slow_hi with every bump doubled to 40 pH (same run).
 
 ### Test mode in both assemblies
 `make testmode-assemblies` at commit bb715db ran the testmode bench at the four corners on-wafer and on the board, with the constants of 15.434 dB (wafer) and 15.522 dB (bumps, 20 pH bumps) fixed at tt (extracted core).
